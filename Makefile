@@ -1,0 +1,40 @@
+# Atarail build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := atarail_bias atarail_ea atarail_pass atarail_cbias atarail_cgate atarail_fbdiv atarail_bleed
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all netlists sim check test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so we restore them and drop
+# the closing .end, which lets the benches include the cell as a subcircuit.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# Transient bench at tt, 27 C: start-up, load step and release
+sim: netlists
+	signoff sim signoff/atarail.toml transient --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole; SIGNOFF OPEN passes with open items listed
+check: netlists test
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

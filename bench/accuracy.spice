@@ -1,0 +1,32 @@
+* Atarail output accuracy over a 0.5 to 10 mA load sweep
+
+.include $ROOT/netlist/atarail_core.spice
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+Xreg vdd 0 vref vout atarail
+
+* Load block
+Iload vout 0 0.5m
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vout = v(vout)
+let vref = v(vref)
+let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
+print vout vref ib_ea > op.txt
+dc Iload 0.5m 10m 0.5m
+let vref = v(vref)
+let vout = v(vout)
+wrdata dc.txt vout vref
+.endc
+.end

@@ -1,0 +1,34 @@
+* Atarail headroom at 10 mA: the reference swept up until the output drops out
+
+.include $ROOT/netlist/atarail_core.spice
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+Xreg vdd 0 vref vout atarail
+
+* Load block
+Iload vout 0 10m
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vout = v(vout)
+let vref = v(vref)
+let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
+let tail_vds = @m.xreg.xregulator.xcore.xea.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let tail_vdsat = @m.xreg.xregulator.xcore.xea.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+print vout vref ib_ea tail_vds tail_vdsat > op.txt
+dc Vreference 1.2 1.8 5m
+let vref_sweep = v(vref)
+let vout = v(vout)
+wrdata dc.txt vref_sweep vout
+.endc
+.end

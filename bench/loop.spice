@@ -1,0 +1,42 @@
+* Atarail loop gain by Tian's method, broken at the feedback node
+
+.include $ROOT/netlist/atarail_core.spice
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+* Regulator with the loop opened between divider and amplifier
+Xreg vdd 0 vref vout fb_return fb_forward atarail_split
+Vbreak fb_forward fb_return dc 0 ac 1
+Iinject 0 fb_return dc 0 ac 0
+
+* Load block
+Iload vout 0 {iload}
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vout = v(vout)
+let vref = v(vref)
+let ib_ea = @m.xreg.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
+print vout vref ib_ea > op.txt
+
+* voltage injection, then current injection
+ac dec 40 10 1g
+let fb_return = v(fb_return)
+let fb_forward = v(fb_forward)
+wrdata ac_voltage.txt fb_return fb_forward
+alter Vbreak acmag = 0
+alter Iinject acmag = 1
+ac dec 40 10 1g
+let i_break = i(Vbreak)
+wrdata ac_current.txt i_break
+.endc
+.end

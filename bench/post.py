@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Figures of the Atarail benches, computed from the columns each deck writes.
+
+Usage: post.py BENCH [RUN_FOLDER]  (the folder defaults to $SIGNOFF_DIR)
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+NOMINAL_BIAS = 5e-6
+TARGET_GAIN = 1.5
+REGULATION_BAND = 0.02
+
+# transient deck timing
+STEP_ON = 30e-6
+STEP_OFF = 40e-6
+RUN_END = 50e-6
+SETTLED_WINDOWS = ((27e-6, 30e-6), (37e-6, 40e-6), (47e-6, 50e-6))
+LEVEL_WINDOW = 0.5e-6
+
+# quiescent deck timing
+IDLE_WINDOW = (40e-6, 50e-6)
+
+HEADROOM_START = 1.2
+DROPOUT_FRACTION = 0.005
+
+
+class MeasureError(Exception):
+    """The data can't give a figure: a missing, empty or garbled file or column."""
+
+
+class NoFigure(Exception):
+    """The circuit isn't doing its job, so no figure may be printed."""
+
+
+# Reading
+
+def read_columns(path, names):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    header = lines[0]
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows don't match the header {header}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = rows[:, header.index(name)]
+    return columns
+
+
+def read_complex(path, names):
+    """Read an AC wrdata file; each complex vector is a real and an imaginary column."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    header = lines[0]
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from None
+    vectors = header[1::2]
+    if header[2::2] != vectors or rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows don't hold a scale and a complex column pair per vector")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {"frequency": rows[:, 0]}
+    for name in names:
+        if name not in vectors:
+            raise MeasureError(f"{path}: no vector {name}")
+        index = 1 + 2 * vectors.index(name)
+        columns[name] = rows[:, index] + 1j * rows[:, index + 1]
+    return columns
+
+
+def read_values(path, names):
+    """Read 'name = number' lines, as ngspice's print writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if "=" not in line:
+                continue
+            key, _, text = line.partition("=")
+            try:
+                values[key.strip()] = float(text.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}") from None
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path}: no value {name}")
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return values
+
+
+# Helpers
+
+def window_mask(time, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if not mask.any():
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return mask
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean over a window, so uneven steps don't bias it."""
+    mask = window_mask(time, start, stop)
+    if mask.sum() == 1:
+        return float(value[mask][0])
+    return float(trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def check_operating_point(values):
+    """Raise NoFigure unless the output is on target and the bias runs."""
+    target = TARGET_GAIN * values["vref"]
+    error = values["vout"] / target - 1
+    if abs(error) > REGULATION_BAND:
+        raise NoFigure(f"operating point: vout {values['vout']:.4f} V is {100 * error:+.2f}% from {target:.4f} V")
+    current = abs(values["ib_ea"])
+    if current < 0.5 * NOMINAL_BIAS:
+        raise NoFigure(f"operating point: bias current {1e6 * current:.3f} uA is under half of nominal")
+
+
+def interpolate_log(frequency, value, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the swept range")
+    return float(np.interp(math.log10(at), np.log10(frequency), value))
+
+
+# Figures
+
+def transient_figures(time, vout, vref):
+    target = TARGET_GAIN * vref
+    error = np.abs(vout / target - 1) * 100
+    settled = np.zeros_like(time, dtype=bool)
+    for start, stop in SETTLED_WINDOWS:
+        settled |= window_mask(time, start, stop)
+    figures = {"error_pct": float(error[settled].max())}
+
+    before_step = window_mean(time, vout, STEP_ON - LEVEL_WINDOW, STEP_ON)
+    level_error = before_step / window_mean(time, target, STEP_ON - LEVEL_WINDOW, STEP_ON) - 1
+    if abs(level_error) > REGULATION_BAND:
+        raise NoFigure(f"vout before the step is {100 * level_error:+.2f}% from target",
+                       figures)
+    after_step = window_mask(time, STEP_ON, STEP_OFF)
+    figures["droop_mv"] = 1000 * (before_step - float(vout[after_step].min()))
+
+    before_release = window_mean(time, vout, STEP_OFF - LEVEL_WINDOW, STEP_OFF)
+    after_release = window_mask(time, STEP_OFF, RUN_END)
+    figures["release_mv"] = 1000 * (float(vout[after_release].max()) - before_release)
+    figures["peak_v"] = float(vout.max())
+    return figures
+
+
+def startup_figures(time, vout, vref, vds_cascode, vds_follower):
+    final = float(vout[-1])
+    target = TARGET_GAIN * float(vref[-1])
+    if abs(final / target - 1) > REGULATION_BAND:
+        raise NoFigure(f"final vout {final:.4f} V is {100 * (final / target - 1):+.2f}% from {target:.4f} V")
+    outside = np.abs(vout / final - 1) >= REGULATION_BAND
+    if not outside.any():
+        raise NoFigure("vout never left the 2% band, so the supply ramp did not reach the regulator")
+    last = int(np.flatnonzero(outside)[-1])
+    if last == len(time) - 1:
+        raise NoFigure("vout is outside its band at the end of the run")
+    # crossing of the band edge between the last outside sample and the next one
+    edge = final * (1 + REGULATION_BAND * np.sign(vout[last] - final))
+    fraction = (edge - vout[last]) / (vout[last + 1] - vout[last])
+    settle = time[last] + min(max(fraction, 0.0), 1.0) * (time[last + 1] - time[last])
+    return {
+        "settle_us": 1e6 * float(settle),
+        "overshoot_pct": max(0.0, 100 * (float(vout.max()) - final) / final),
+        "max_vds_v": float(max(vds_cascode.max(), vds_follower.max())),
+    }
+
+
+def loop_gain(voltage_run, current_run):
+    """Loop gain by Tian's method from the two injections at the break.
+
+    voltage_run: V(return) and V(forward) with the series source at 1 V.
+    current_run: the current through the series source, from the forward side
+    to the return side (ngspice's sign), with 1 A injected into the return node.
+    Middlebrook's combination of the voltage and current gains gives T.
+    """
+    v_return, v_forward = voltage_run
+    i_source = current_run
+    voltage_gain = -v_return / v_forward
+    i_forward = -i_source
+    i_return = i_forward - 1
+    current_gain = -i_return / i_forward
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def stability_figures(frequency, gain):
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise NoFigure(f"loop gain {magnitude[0]:.3g} is not above 1 at {frequency[0]:g} Hz")
+    if np.real(gain[0]) <= 0:
+        raise NoFigure("loop gain is not positive at the lowest frequency, so the feedback is not negative")
+    below = np.flatnonzero(magnitude < 1)
+    if not below.size:
+        raise NoFigure("loop gain stays above 1 over the whole sweep")
+    index = int(below[0])
+    log_f = np.log10(frequency[index - 1:index + 1])
+    log_m = np.log10(magnitude[index - 1:index + 1])
+    fraction = -log_m[0] / (log_m[1] - log_m[0])
+    ugf = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase_at_ugf = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    figures = {"pm_deg": 180 + float(phase_at_ugf), "ugf_hz": float(ugf)}
+    beyond = np.flatnonzero(phase <= -180)
+    if beyond.size and beyond[0] > 0:
+        index = int(beyond[0])
+        fraction = (-180 - phase[index - 1]) / (phase[index] - phase[index - 1])
+        log_m = np.log10(magnitude[index - 1:index + 1])
+        figures["gm_db"] = -20 * float(log_m[0] + fraction * (log_m[1] - log_m[0]))
+    return figures
+
+
+def psrr_figures(frequency, vout, vdd):
+    rejection = -20 * np.log10(np.abs(vout / vdd))
+    return {
+        "psrr_1mhz_db": interpolate_log(frequency, rejection, 1e6),
+        "psrr_10mhz_db": interpolate_log(frequency, rejection, 10e6),
+    }
+
+
+def noise_figures(frequency, density, low=10.0, high=1e6):
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(f"the noise sweep does not span {low:g} to {high:g} Hz")
+    mask = (frequency >= low) & (frequency <= high)
+    power = trapezoid(density[mask] ** 2, frequency[mask])
+    return {"vn_uvrms": 1e6 * math.sqrt(power)}
+
+
+def quiescent_figures(time, rail, load, vout, vref):
+    start, stop = IDLE_WINDOW
+    target = TARGET_GAIN * window_mean(time, vref, start, stop)
+    level = window_mean(time, vout, start, stop)
+    if abs(level / target - 1) > REGULATION_BAND:
+        raise NoFigure(f"idle vout {level:.4f} V is {100 * (level / target - 1):+.2f}% from target")
+    return {"iq_ua": 1e6 * window_mean(time, rail - load, start, stop)}
+
+
+def headroom_figures(vref, vout):
+    order = np.argsort(vref)
+    vref, vout = vref[order], vout[order]
+    if abs(vref[0] - HEADROOM_START) > 1e-6:
+        raise MeasureError(f"the sweep starts at {vref[0]:g} V, not {HEADROOM_START:g} V")
+    shortfall = vout / (TARGET_GAIN * vref) - (1 - DROPOUT_FRACTION)
+    if shortfall[0] < 0:
+        raise NoFigure(f"vout is already {DROPOUT_FRACTION:.1%} low at {HEADROOM_START:g} V")
+    low = np.flatnonzero(shortfall < 0)
+    if not low.size:
+        edge = float(vref[-1])
+        note = f"no dropout up to {edge:g} V, so the margin is at least the figure"
+    else:
+        index = int(low[0])
+        fraction = shortfall[index - 1] / (shortfall[index - 1] - shortfall[index])
+        edge = float(vref[index - 1] + fraction * (vref[index] - vref[index - 1]))
+        note = ""
+    return {"margin_mv": 1000 * TARGET_GAIN * (edge - HEADROOM_START)}, note
+
+
+def accuracy_figures(vout, vref):
+    error = 100 * (vout / (TARGET_GAIN * vref) - 1)
+    return [("error_pct", float(error.max())), ("error_pct", float(error.min()))]
+
+
+# Benches
+
+def run(bench, folder):
+    path = lambda name: os.path.join(folder, name)
+    if bench == "transient":
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref"])
+        return list(transient_figures(data["time"], data["vout"], data["vref"]).items())
+    if bench == "startup":
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vds_cascode", "vds_follower"])
+        return list(startup_figures(data["time"], data["vout"], data["vref"],
+                                    data["vds_cascode"], data["vds_follower"]).items())
+    if bench == "loop":
+        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
+        voltage = read_complex(path("ac_voltage.txt"), ["fb_return", "fb_forward"])
+        current = read_complex(path("ac_current.txt"), ["i_break"])
+        if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
+            raise MeasureError("the two injection runs have different frequencies")
+        gain = loop_gain((voltage["fb_return"], voltage["fb_forward"]), current["i_break"])
+        return list(stability_figures(voltage["frequency"], gain).items())
+    if bench == "psrr":
+        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
+        data = read_complex(path("ac.txt"), ["vout", "vdd"])
+        return list(psrr_figures(data["frequency"], data["vout"], data["vdd"]).items())
+    if bench == "noise":
+        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
+        data = read_columns(path("noise.txt"), ["frequency", "onoise_spectrum"])
+        return list(noise_figures(data["frequency"], data["onoise_spectrum"]).items())
+    if bench == "quiescent":
+        data = read_columns(path("tran.txt"), ["time", "i_rail", "i_load", "vout", "vref"])
+        return list(quiescent_figures(data["time"], data["i_rail"], data["i_load"],
+                                      data["vout"], data["vref"]).items())
+    if bench == "headroom":
+        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "tail_vds", "tail_vdsat"])
+        check_operating_point(values)
+        data = read_columns(path("dc.txt"), ["vref_sweep", "vout"])
+        figures, note = headroom_figures(data["vref_sweep"], data["vout"])
+        if note:
+            print(f"note: {note}")
+        figures["tail_margin_mv"] = 1000 * (values["tail_vds"] - values["tail_vdsat"])
+        return list(figures.items())
+    if bench == "accuracy":
+        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
+        data = read_columns(path("dc.txt"), ["vout", "vref"])
+        return accuracy_figures(data["vout"], data["vref"])
+    raise MeasureError(f"no bench {bench}")
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[1], folder)
+    except NoFigure as reason:
+        print(f"no figure: {reason.args[0]}")
+        for name, value in (reason.args[1].items() if len(reason.args) > 1 else []):
+            print(f"{name} = {value:.6g}")
+        return 0
+    except MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

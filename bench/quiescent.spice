@@ -1,0 +1,29 @@
+* Atarail quiescent current at 0.5 mA
+
+.include $ROOT/netlist/atarail_core.spice
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+Xreg vdd 0 vref vout atarail
+
+* Load block
+Rload vout 0 3.6k
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 50u
+let vref = v(reference)
+let vout = v(vout)
+let i_rail = -i(Vsupply)
+let i_load = v(vout) / 3.6k
+wrdata tran.txt i_rail i_load vout vref
+.endc
+.end

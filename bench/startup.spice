@@ -1,0 +1,29 @@
+* Atarail start-up from a 10 us supply ramp into a resistive load
+
+.include $ROOT/netlist/atarail_core.spice
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+Xreg vdd 0 vref vout atarail
+
+* Load block
+Rload vout 0 {1.8/iload}
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 30u
+let vref = v(reference)
+let vout = v(vout)
+let vds_cascode = v(xreg.xregulator.vdd_pass) - v(xreg.xregulator.xcore.xpass.mid)
+let vds_follower = v(xreg.xregulator.xcore.xpass.mid) - v(xreg.xregulator.vout_pass)
+wrdata tran.txt vout vref vds_cascode vds_follower
+.endc
+.end

@@ -1,0 +1,30 @@
+* Atarail transient: start-up, 0.5 to 10 mA load step and release
+
+.include $ROOT/netlist/atarail_core.spice
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+Xreg vdd 0 vref vout atarail
+
+* Load block
+* The 3.6 kohm resistor carries the 0.5 mA base load through start-up, where a
+* current sink would pull vout below ground, and the sink adds the 9.5 mA step.
+Rbase vout 0 3.6k
+Istep vout 0 pwl(0 0 30u 0 30.01u 9.5m 40u 9.5m 40.01u 0)
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 50u
+let vref = v(reference)
+let vout = v(vout)
+wrdata tran.txt vout vref
+.endc
+.end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it
+and who got only the requirements and the plan. They worked concrete cases by
+hand from the kit's model cards. A second reading of the plan later added two
+cases. Every case below held for the plan as it stood, and the plan was changed
+for each. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Supply ripple at 1 MHz, 10 mA, reaches the output through the
+       follower's gds and through Cgd into the held gate. The two paths are in
+       phase and sum to about -26 dB, and a loop crossing near 0.5 MHz wins
+       back 1 to 2 dB, so the 30 dB row fails.
+     - high
+     - A second native device in series above the follower, as a drain
+       cascode on vcasc, an RC-filtered node 0.45 V under the rail. PMOS bias
+       filters return to vdd.
+     - psrr bench at every corner, which also prints the follower's gm, gmb,
+       gds and Cgd
+   * - The budget took the native follower's threshold as 0.45 V. The card
+       gives +0.10 V at ss, -40 C and -0.22 V at ff, 85 C with 1.8 V of
+       source-body voltage, so the gate must span 1.45 to 1.95 V.
+     - medium
+     - Budget rewritten from the card. The amplifier must also reach down to
+       1.45 V.
+     - pass-cell operating point at 0.6 and 10 mA, ss and ff
+       (bench/blocks/pass_op.spice), headroom and loop benches
+   * - At ss, -40 C and 3.0 V the input pair's threshold leaves the tail node
+       at 0.13 to 0.19 V, and a tail sized for 0.2 V of overdrive falls into
+       triode. The bias current is also 0.6 to 0.7 of nominal there.
+     - medium
+     - Pair at gm/Id of 18 or more (W/L of 25 or more), tail in weak
+       inversion (W/L of 100 or more) with 50 mV above VDSAT. The headroom
+       sweep starts at 1.2 V.
+     - tail_margin_mv of the headroom bench
+   * - A dead reference leaves vout near 0.1 V, yet settle time measured
+       against the run's own final value is short and the overshoot is zero,
+       so both start-up rows pass. A reference that kicks and dies, or whose
+       start-up branch never turns off, passes bias_startup.
+     - high
+     - The startup bench prints nothing when the final value is more than 2%
+       off target. late_us is the time beyond which the current stays above a
+       quarter of nominal, and no figure is printed when the final current is
+       outside half to twice nominal or the start-up branch still carries 1%
+       of it. AC and noise benches check their operating point the same way.
+     - planted fault open_startup, which must fail bias_startup, and the tests
+       of the post script
+   * - A signed error fails a row with a lone max only by being negative, as
+       the 10 mA window always sits a little low.
+     - medium
+     - transient.error_pct and the model's droop error are absolute, droop_mv
+       is positive. Only accuracy.error_pct is signed, against both bounds.
+     - function_typical, and the tests of the post script
+   * - On the 10 to 0.5 mA release at 85 C and 3.6 V the follower can't sink,
+       so vout rises about 150 mV toward the limit of the load's 1.8 V
+       devices, and no row reads it.
+     - medium
+     - The transient bench prints release_mv and peak_v, carried as stretch
+       rows (peak at most 1.95 V). An active pull-down is later work.
+     - stretch rows release and peak
+   * - While vout is still near 0 on a 3.6 V rail a single follower sees about
+       3.5 V from drain to source, beyond the 3.3 V the kit documents.
+     - low
+     - The cascode of the first case splits the rail.
+     - max_vds_v of the startup bench
+   * - The CPU budget of CI left out several benches and the planted faults.
+     - low
+     - Recounted at 385 runs and about 3,700 s, plus about 2,400 s of faults
+       and layout checks. Faults aim at short benches.
+     - CI run time
+   * - Accuracy, droop and 1 MHz rejection are judged on the schematic only,
+       although the specification asks for them on the extracted core. With
+       1.5 pF from the vdd straps to the gate, 5% of the ripple reaches the
+       gate (about -26 dB), which the schematic can't show.
+     - high
+     - An analog configuration for the drawn core, with DRC, LVS and
+       extraction, and the accuracy, transient and psrr benches rerun on its
+       extracted netlist. The rows stay open until then.
+     - pending item core_extracted
+   * - On a 10 us ramp to 3.6 V at ff and 0.5 mA, vcasc lags the rail by its
+       RC, so the follower stays drain-limited while the amplifier drives the
+       gate to the rail. When the cascode catches up the wound-up gate lets
+       vout overshoot by 10 to 20%.
+     - high
+     - See the start-up limiter in the pass cell.
+     - startup_overshoot at ff, 3.6 V, 0.5 mA

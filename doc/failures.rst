@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met while building the regulator, with its cause and
+the fix that went in. Tool traps that cost a run are kept too, because they
+will catch the next person.
+
+Current reference
+-----------------
+
+Start-up branch left on at ss, 3.6 V
+   A pull-up of two PMOS with their gates on vss gave 0.8 uA, more than the
+   10 um sense device could sink at ss, -40 C. The sense node floated to 2.1 V,
+   the start-up device conducted and ib_ea rose 7.9%. The pull-up is now four
+   0.42/20 PMOS with their gates on the NMOS bias line, and the sense device is
+   20 um wide.
+
+Supply ripple on the PMOS gate line
+   The large drain of the 8x NMOS sat on the PMOS gate line, so 1 MHz ripple
+   moved ib_ea by -13 dB. An NMOS cascode on that device and a filter capacitor
+   from the gate line to vdd brought it to about -27 dB.
+
+Cascode squeezed the 8x device
+   With the cascode's bias diode at 1/4 the 8x device had 85 mV of VDS at ss,
+   -40 C. The diode is now 1/8.
+
+Reference 9.3 us late on a 10 us ramp
+   The start-up device had its source on the NMOS gate line, so it limited
+   itself and could not discharge the filter capacitor. Its source is now on
+   vss and the reference starts during the ramp.
+
+Parameter named ln
+   A trial netlist named a parameter ln, which ngspice reads as its log
+   function, and every device failed with an undefined parameter. It was
+   renamed.
+
+Pass cell and passives
+----------------------
+
+Threshold step at the 0.6 um bin edge
+   A longer native channel for supply rejection hit a threshold about 0.13 V
+   higher at L = 0.6 um. The longer follower grew its 0.6 to 10 mA VGS change
+   to 160 to 210 mV (droop near 236 mV at ff), so both arrays stay at 0.5 um.
+
+Gate-drain capacitance read 1000 times low
+   BSIM4's operating-point cgd leaves out the overlap capacitance, which is
+   nearly all of it here (1.5 fF against 0.53 pF). The benches add cgdo, which
+   agrees with an AC measurement on one slice (34.0 against 33.9 fF).
+
+Poly resistors 2% off
+   The first lengths came from the sheet resistance alone. The model adds a
+   head resistance of about 346/(W + 0.156) ohm and uses L + 0.247 um, so the
+   lengths were set again from simulation.
+
+No model for a 125 um native device
+   A bare ngspice run binned the device on its total width, which is over the
+   101 um bin limit. Binning goes by finger width with the hsa compatibility
+   mode, which the sign-off runner sets.
+
+Benches
+-------
+
+Figure names turned into numbers
+   In a .control block a tag such as 0p6ma was read as the number 0. The
+   pass-cell bench names its cases light and full.
+
+Measure that finds nothing voids the run
+   A .meas with no crossing voids the run before the deck can print why, and a
+   failed .meas keeps an old value. The start-up crossing is found on the
+   waveform vectors, and the other figures come from the post script.

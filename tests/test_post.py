@@ -1,0 +1,242 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import post  # noqa: E402
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# Transient
+
+def transient_wave(offset_low=0.0, offset_high=0.0, droop=0.12, release=0.08):
+    time = np.linspace(0, 50e-6, 50001)
+    vout = np.full_like(time, 1.8 * (1 + offset_low))
+    high_load = (time > 30e-6) & (time <= 40e-6)
+    vout[high_load] = 1.8 * (1 + offset_high)
+    dip = (time > 30e-6) & (time < 30.2e-6)
+    vout[dip] -= droop * np.sin(np.pi * (time[dip] - 30e-6) / 0.2e-6)
+    bump = (time > 40e-6) & (time < 40.2e-6)
+    vout[bump] += release * np.sin(np.pi * (time[bump] - 40e-6) / 0.2e-6)
+    vout[time < 10e-6] = 1.8 * time[time < 10e-6] / 10e-6
+    return time, vout, np.full_like(time, 1.2)
+
+
+def test_transient_known_droop_and_release():
+    time, vout, vref = transient_wave()
+    figures = post.transient_figures(time, vout, vref)
+    assert figures["droop_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["release_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["peak_v"] == pytest.approx(1.88, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high, worst", [(0.003, -0.006, 0.6), (-0.006, 0.003, 0.6)])
+def test_transient_error_takes_the_worst_window_in_either_order(low, high, worst):
+    time, vout, vref = transient_wave(offset_low=low, offset_high=high)
+    assert post.transient_figures(time, vout, vref)["error_pct"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_transient_gives_no_droop_when_off_target():
+    time, vout, vref = transient_wave(offset_low=0.05)
+    with pytest.raises(post.NoFigure) as caught:
+        post.transient_figures(time, vout, vref)
+    assert caught.value.args[1]["error_pct"] == pytest.approx(5, rel=1e-6)
+
+
+# Start-up
+
+def startup_wave(bump=0.0):
+    time = np.linspace(0, 30e-6, 30001)
+    rising = np.clip(time - 5e-6, 0, None)
+    vout = 1.8 * (1 - np.exp(-rising / 1e-6))
+    vout += bump * np.exp(-((time - 12e-6) / 0.3e-6) ** 2)
+    return time, vout, np.full_like(time, 1.2)
+
+
+def test_startup_settle_time_of_an_exponential():
+    time, vout, vref = startup_wave()
+    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time))
+    assert figures["settle_us"] == pytest.approx(5 + math.log(50), abs=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_overshoot_and_late_settling():
+    time, vout, vref = startup_wave(bump=0.09)
+    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time))
+    # the bump sits on the exponential 7 time constants in
+    expected = 100 * (1.8 * (1 - math.exp(-7)) + 0.09 - 1.8) / 1.8
+    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.01)
+    assert figures["settle_us"] > 12
+
+
+@pytest.mark.parametrize("cascode_peak, follower_peak", [(3.1, 2.2), (2.2, 3.1)])
+def test_startup_max_vds_in_either_order(cascode_peak, follower_peak):
+    time, vout, vref = startup_wave()
+    cascode = cascode_peak * np.exp(-((time - 6e-6) / 1e-6) ** 2)
+    follower = follower_peak * np.exp(-((time - 7e-6) / 1e-6) ** 2)
+    figures = post.startup_figures(time, vout, vref, cascode, follower)
+    assert figures["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_startup_refuses_a_dead_regulator():
+    time, vout, vref = startup_wave()
+    with pytest.raises(post.NoFigure):
+        post.startup_figures(time, 0.06 * vout, vref, vout, vout)
+
+
+# Loop
+
+def two_pole(frequency, dc_gain=1000.0, first=1e3, second=2e6, sign=1.0):
+    s = 1j * frequency
+    return sign * dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_stability_of_a_two_pole_loop():
+    frequency = np.logspace(1, 9, 801)
+    figures = post.stability_figures(frequency, two_pole(frequency))
+    # |T| = 1 solved on a dense grid, independently of the interpolation
+    dense = np.logspace(5, 7, 200001)
+    index = np.argmin(np.abs(np.abs(two_pole(dense)) - 1))
+    expected_pm = 180 + np.degrees(np.angle(two_pole(dense[index])))
+    assert figures["ugf_hz"] == pytest.approx(dense[index], rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(expected_pm, abs=0.1)
+    assert "gm_db" not in figures
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    frequency = np.logspace(1, 9, 1601)
+    gain = two_pole(frequency, second=1e6) / (1 + 1j * frequency / 1e6)
+    figures = post.stability_figures(frequency, gain)
+    # phase crossing solved on a dense grid, independently of the interpolation
+    dense = np.logspace(5, 7, 200001)
+    dense_gain = two_pole(dense, second=1e6) / (1 + 1j * dense / 1e6)
+    phase = np.degrees(np.unwrap(np.angle(dense_gain)))
+    index = np.argmin(np.abs(phase + 180))
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(abs(dense_gain[index])), abs=0.1)
+
+
+def test_stability_refuses_positive_feedback():
+    frequency = np.logspace(1, 9, 801)
+    with pytest.raises(post.NoFigure):
+        post.stability_figures(frequency, two_pole(frequency, sign=-1.0))
+
+
+def test_tian_on_a_known_loop(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    shutil.copy(os.path.join(CASES, "tian_loop.spice"), tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_loop.spice"], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    voltage = post.read_complex(str(tmp_path / "ac_voltage.txt"), ["fb_return", "fb_forward"])
+    current = post.read_complex(str(tmp_path / "ac_current.txt"), ["i_break"])
+    gain = post.loop_gain((voltage["fb_return"], voltage["fb_forward"]), current["i_break"])
+    assert np.real(gain) == pytest.approx(1000 * (1 / (1 / 10e3 + 1 / 1e3)) / (10e3 + 1 / (1 / 10e3 + 1 / 1e3)), rel=1e-6)
+
+
+# Supply rejection, noise, quiescent current
+
+def test_psrr_known_attenuation_at_both_frequencies():
+    frequency = np.logspace(3, 8, 501)
+    vdd = np.ones_like(frequency, dtype=complex)
+    vout = 0.01 * np.sqrt(frequency / 1e6) + 0j
+    figures = post.psrr_figures(frequency, vout, vdd)
+    assert figures["psrr_1mhz_db"] == pytest.approx(40, abs=0.01)
+    assert figures["psrr_10mhz_db"] == pytest.approx(30, abs=0.01)
+
+
+def test_noise_of_a_white_density():
+    frequency = np.logspace(1, 6, 201)
+    density = np.full_like(frequency, 100e-9)
+    figures = post.noise_figures(frequency, density)
+    assert figures["vn_uvrms"] == pytest.approx(100e-9 * math.sqrt(1e6 - 10) * 1e6, rel=1e-6)
+
+
+def test_noise_refuses_a_short_sweep():
+    frequency = np.logspace(2, 6, 101)
+    with pytest.raises(post.MeasureError):
+        post.noise_figures(frequency, np.ones_like(frequency))
+
+
+def test_quiescent_current_is_rail_less_load():
+    time = np.linspace(0, 50e-6, 5001)
+    figures = post.quiescent_figures(time, np.full_like(time, 700e-6), np.full_like(time, 500e-6),
+                                     np.full_like(time, 1.8), np.full_like(time, 1.2))
+    assert figures["iq_ua"] == pytest.approx(200, rel=1e-9)
+
+
+# Headroom and accuracy
+
+def test_headroom_finds_the_dropout_edge():
+    vref = np.arange(1.2, 1.8001, 0.005)
+    vout = np.minimum(1.5 * vref, 2.4)
+    figures, note = post.headroom_figures(vref, vout)
+    edge = 2.4 / (1.5 * 0.995)
+    assert figures["margin_mv"] == pytest.approx(1500 * (edge - 1.2), abs=0.5)
+    assert note == ""
+
+
+def test_headroom_refuses_an_output_already_low():
+    vref = np.arange(1.2, 1.8001, 0.005)
+    with pytest.raises(post.NoFigure):
+        post.headroom_figures(vref, np.full_like(vref, 1.7))
+
+
+@pytest.mark.parametrize("errors", [(0.2, -0.4), (-0.4, 0.2)])
+def test_accuracy_prints_worst_high_then_worst_low(errors):
+    vref = np.full(2, 1.2)
+    vout = 1.8 * (1 + np.array(errors) / 100)
+    figures = post.accuracy_figures(vout, vref)
+    assert figures == [("error_pct", pytest.approx(0.2)), ("error_pct", pytest.approx(-0.4))]
+
+
+def test_operating_point_checks():
+    post.check_operating_point({"vout": 1.81, "vref": 1.2, "ib_ea": -5e-6})
+    with pytest.raises(post.NoFigure):
+        post.check_operating_point({"vout": 1.70, "vref": 1.2, "ib_ea": -5e-6})
+    with pytest.raises(post.NoFigure):
+        post.check_operating_point({"vout": 1.80, "vref": 1.2, "ib_ea": -2e-6})
+
+
+# Bad input
+
+@pytest.mark.parametrize("case", ["garbled_value.txt", "missing_column.txt", "short_row.txt", "not_finite.txt"])
+def test_garbled_columns_fail(case):
+    with pytest.raises(post.MeasureError):
+        post.read_columns(os.path.join(CASES, case), ["time", "vout", "vref"])
+
+
+def test_garbled_values_fail():
+    with pytest.raises(post.MeasureError):
+        post.read_values(os.path.join(CASES, "garbled_op.txt"), ["vout", "vref", "ib_ea"])
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert post.main(["post.py", "transient", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert post.main(["post.py", "nobench", str(tmp_path)]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    time, vout, vref = transient_wave()
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref"], [time, vout, vref])
+    assert post.main(["post.py", "transient", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["error_pct", "droop_mv", "release_mv", "peak_v"]
