@@ -1,4 +1,4 @@
-atarail_bias start-up from a supply ramp, with its real loads
+* atarail_bias start-up from a supply ramp, with its real loads
 
 * supply ramp through 1 ohm
 vsup supply 0 pwl(0 0 {ramp} {vdd})
@@ -30,55 +30,12 @@ xcbias vdd ib_casc 0 atarail_cbias
 .tran 1n {ramp + 20u} 0 {min(ramp / 500, 50n)}
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 let ib_ea = abs(@m.xdut.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id])
-let nominal = 5e-6
-let quarter = nominal / 4
-let last = length(time) - 1
-let final_ua = ib_ea[last] * 1e6
-let startup_na = abs(@m.xdut.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id][last]) * 1e9
-echo "final_ib_ea_ua = $&final_ua"
-echo "final_startup_na = $&startup_na"
-
-* last point below a quarter of nominal, found on the vectors because a .meas
-* that finds nothing voids the run before the reason can be printed
-let below = ib_ea lt quarter
-let index = vector(length(time))
-let last_below = vecmax(below * index)
-let cross_time = -1
-if last_below < last
-  let next = last_below + 1
-  let i_below = ib_ea[last_below]
-  let i_next = ib_ea[next]
-  let t_below = time[last_below]
-  let t_next = time[next]
-  let cross_time = t_below + (quarter - i_below) * (t_next - t_below) / (i_next - i_below)
-end
-
-let healthy = 1
-if final_ua < 2.5
-  echo "bias_startup: no late_us, final ib_ea $&final_ua uA is below half of nominal"
-  let healthy = 0
-end
-if final_ua > 10
-  echo "bias_startup: no late_us, final ib_ea $&final_ua uA is above twice nominal"
-  let healthy = 0
-end
-if startup_na > 50
-  echo "bias_startup: no late_us, start-up branch still carries $&startup_na nA"
-  let healthy = 0
-end
-if cross_time < 0
-  echo "bias_startup: no late_us, ib_ea ends below a quarter of nominal"
-  let healthy = 0
-end
-
-if healthy > 0
-  let late = (cross_time - ramp_end) * 1e6
-  if late < 0
-    let late = 0
-  end
-  echo "late_us = $&late"
-end
+let i_startup = abs(@m.xdut.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id])
+wrdata tran.txt ib_ea i_startup
+print ramp_end > ramp.txt
 .endc
 .end

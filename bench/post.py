@@ -26,6 +26,10 @@ LEVEL_WINDOW = 0.5e-6
 # quiescent deck timing
 IDLE_WINDOW = (40e-6, 50e-6)
 
+# bias_startup: the reference counts as running above a quarter of nominal
+RUNNING_FRACTION = 0.25
+STARTUP_LEAK_FRACTION = 0.01
+
 HEADROOM_START = 1.2
 DROPOUT_FRACTION = 0.005
 
@@ -40,8 +44,8 @@ class NoFigure(Exception):
 
 # Reading
 
-def read_columns(path, names):
-    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
+def read_table(path):
+    """Header and rows of a wrdata file written with wr_vecnames and wr_singlescale."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
@@ -49,14 +53,19 @@ def read_columns(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     header = lines[0]
+    if any(len(line) != len(header) for line in lines[1:]):
+        raise MeasureError(f"{path}: rows don't match the header {header}")
     try:
         rows = np.array([[float(value) for value in line] for line in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed value ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows don't match the header {header}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
+    return header, rows
+
+
+def read_columns(path, names):
+    header, rows = read_table(path)
     columns = {}
     for name in names:
         if name not in header:
@@ -66,23 +75,11 @@ def read_columns(path, names):
 
 
 def read_complex(path, names):
-    """Read an AC wrdata file; each complex vector is a real and an imaginary column."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
-    header = lines[0]
-    try:
-        rows = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed value ({error})") from None
+    """Read an AC file, where each complex vector is a real and an imaginary column."""
+    header, rows = read_table(path)
     vectors = header[1::2]
-    if header[2::2] != vectors or rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows don't hold a scale and a complex column pair per vector")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: a value is not finite")
+    if header[2::2] != vectors:
+        raise MeasureError(f"{path}: columns don't come in real and imaginary pairs")
     columns = {"frequency": rows[:, 0]}
     for name in names:
         if name not in vectors:
@@ -283,6 +280,23 @@ def headroom_figures(vref, vout):
     return {"margin_mv": 1000 * TARGET_GAIN * (edge - HEADROOM_START)}, note
 
 
+def bias_startup_figures(time, current, startup_current, ramp_end):
+    final = float(current[-1])
+    if not 0.5 * NOMINAL_BIAS <= final <= 2 * NOMINAL_BIAS:
+        raise NoFigure(f"final ib_ea {1e6 * final:.4g} uA is outside half to twice nominal")
+    leak = float(startup_current[-1])
+    if leak > STARTUP_LEAK_FRACTION * NOMINAL_BIAS:
+        raise NoFigure(f"the start-up branch still carries {1e9 * leak:.4g} nA at the end")
+    level = RUNNING_FRACTION * NOMINAL_BIAS
+    below = np.flatnonzero(current < level)
+    if not below.size:
+        return {"late_us": 0.0}
+    last = int(below[-1])
+    fraction = (level - current[last]) / (current[last + 1] - current[last])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return {"late_us": max(0.0, 1e6 * float(crossing - ramp_end))}
+
+
 def accuracy_figures(vout, vref):
     error = 100 * (vout / (TARGET_GAIN * vref) - 1)
     return [("error_pct", float(error.max())), ("error_pct", float(error.min()))]
@@ -332,6 +346,10 @@ def run(bench, folder):
         check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
         data = read_columns(path("dc.txt"), ["vout", "vref"])
         return accuracy_figures(data["vout"], data["vref"])
+    if bench == "bias_startup":
+        ramp = read_values(path("ramp.txt"), ["ramp_end"])["ramp_end"]
+        data = read_columns(path("tran.txt"), ["time", "ib_ea", "i_startup"])
+        return list(bias_startup_figures(data["time"], data["ib_ea"], data["i_startup"], ramp).items())
     raise MeasureError(f"no bench {bench}")
 
 

@@ -5,7 +5,7 @@ The plan was read before any design work by reviewers who had no part in it
 and who got only the requirements and the plan. They worked concrete cases by
 hand from the kit's model cards. A second reading of the plan later added two
 cases. Every case below held for the plan as it stood, and the plan was changed
-for each. No limit of the specification was eased.
+for each, except the one on the extracted core, which waits for the layout. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,12 @@ for each. No limit of the specification was eased.
        gate to the rail. When the cascode catches up the wound-up gate lets
        vout overshoot by 10 to 20%.
      - high
-     - See the start-up limiter in the pass cell.
-     - startup_overshoot at ff, 3.6 V, 0.5 mA
+     - Confirmed in simulation before the fix (16% at tt, 85 C, 3.6 V,
+       10 mA, and 12.7% at ff). A native device in the pass cell (Mcatch,
+       4/0.5) runs from vdd to vcasc with its gate on the follower's gate. It
+       drags vcasc up behind the gate while vcasc lags, so the gate can't wind
+       up, and it is off in regulation. A gate clamp to vcasc was not used,
+       because a native diode conducts backwards with its gate and source
+       together.
+     - startup_overshoot at every corner, and the row startup_windup at ff,
+       3.6 V, 0.5 mA

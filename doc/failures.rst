@@ -34,6 +34,50 @@ Parameter named ln
    function, and every device failed with an undefined parameter. It was
    renamed.
 
+Error amplifier
+---------------
+
+PMOS drain and source swapped
+   The pfet3 symbol has its source on the top pin, and the first netlist had
+   every PMOS reversed. The schematic generator now puts the source label on
+   the top pin for PMOS, and the netlist was read device by device.
+
+Cascode bias diode too weak
+   With the vcp diode at W/L of 0.25, vcp sat at 1.1 V and the folding PMOS
+   lost about 0.9 V of headroom. At W/L of 1 they sat 30 mV from triode. The
+   diode is now 4/6, which leaves 80 to 180 mV.
+
+Mirror 15 mV from triode
+   Shrinking the NMOS mirror to 5/8 for its pole left it 15 mV from triode. The
+   vcn diode went from 2/10 to 1.5/12, which gives 126 to 259 mV of margin.
+
+Second pole at 17 MHz
+   The mirror and the 10 kohm reference resistance against the pair's gate
+   capacitance made a second pole at 17 to 18 MHz. A 5/8 mirror and a 120/1.8
+   pair (from 150/2) moved it to 20 to 29 MHz.
+
+Block bench loaded by the divider
+   The amplifier bench hung the 30 kohm divider on out, which needs more than
+   the 20 uA the amplifier can source, so out stuck at 0.58 V. The bench closes
+   its DC loop through a controlled-source copy of the divider, as the real
+   divider sits on vout.
+
+Regulator
+---------
+
+Start-up overshoot of 5 to 16%
+   On a 10 us supply ramp vcasc lagged the rail by up to 1.5 V through its 3 us
+   RC. The follower sat drain-limited with vout tracking its drain, and the
+   amplifier wound the gate up to 2.7 V. When the cascode caught up, vout went
+   to 2.08 V (16%, tt, 85 C, 3.6 V, 10 mA) until the gate slewed down. A diode
+   clamp from the gate to the follower's drain or to vcasc was rejected,
+   because a native device conducts tens of uA backwards at ff with its gate
+   and source together. The fix is a small native device (Mcatch, 4/0.5) from
+   vdd to vcasc with its gate on the follower's gate. It drags vcasc up behind
+   the gate while vcasc lags, so the gate can't wind up, and it is off in
+   regulation with vcasc 0.5 V or more above the gate. Overshoot is now under
+   0.6% and settling under 10.2 us at tt, ss and ff.
+
 Pass cell and passives
 ----------------------
 
@@ -63,6 +107,20 @@ Benches
 Figure names turned into numbers
    In a .control block a tag such as 0p6ma was read as the number 0. The
    pass-cell bench names its cases light and full.
+
+Two runs of one bench at once
+   Running signoff sim twice at once on the same configuration and bench
+   empties the other run's folder. Block studies run one after another, each
+   designer from a configuration of their own.
+
+Device current not saved in a transient
+   An @m device current read after a transient gave "no such vector", because
+   ngspice saves device currents only when a .save names them.
+
+Loop variable inside a device path
+   A foreach variable in the middle of an @m device path was not expanded, so
+   the psrr deck reads one follower instance and multiplies by the 16
+   identical instances.
 
 Measure that finds nothing voids the run
    A .meas with no crossing voids the run before the deck can print why, and a

@@ -212,12 +212,59 @@ def test_operating_point_checks():
         post.check_operating_point({"vout": 1.80, "vref": 1.2, "ib_ea": -2e-6})
 
 
+# Bias start-up
+
+def bias_wave(crossings, final=5e-6):
+    """A current that sits at zero and steps to final at each rising time, dropping back between."""
+    time = np.linspace(0, 30e-6, 30001)
+    current = np.zeros_like(time)
+    for rise, fall in crossings:
+        current[(time >= rise) & (time < fall)] = final
+    return time, current, np.zeros_like(time)
+
+
+def test_bias_running_before_the_ramp_ends_is_zero():
+    time, current, leak = bias_wave([(3e-6, 1.0)])
+    assert post.bias_startup_figures(time, current, leak, 10e-6)["late_us"] == 0.0
+
+
+def test_bias_late_by_a_known_time():
+    time = np.linspace(0, 30e-6, 30001)
+    current = np.clip((time - 11e-6) / 1e-6, 0, 1) * 5e-6
+    figures = post.bias_startup_figures(time, current, np.zeros_like(time), 10e-6)
+    assert figures["late_us"] == pytest.approx(1.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("starts", [[(2e-6, 6e-6), (12e-6, 1.0)], [(12e-6, 1.0), (2e-6, 6e-6)]])
+def test_bias_kick_that_dies_counts_from_the_last_start(starts):
+    time, current, leak = bias_wave(starts)
+    assert post.bias_startup_figures(time, current, leak, 10e-6)["late_us"] == pytest.approx(2.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("final", [2e-6, 11e-6])
+def test_bias_refuses_a_final_current_out_of_range(final):
+    time, current, leak = bias_wave([(3e-6, 1.0)], final=final)
+    with pytest.raises(post.NoFigure):
+        post.bias_startup_figures(time, current, leak, 10e-6)
+
+
+def test_bias_refuses_a_startup_branch_left_on():
+    time, current, leak = bias_wave([(3e-6, 1.0)])
+    with pytest.raises(post.NoFigure):
+        post.bias_startup_figures(time, current, leak + 60e-9, 10e-6)
+
+
 # Bad input
 
 @pytest.mark.parametrize("case", ["garbled_value.txt", "missing_column.txt", "short_row.txt", "not_finite.txt"])
 def test_garbled_columns_fail(case):
     with pytest.raises(post.MeasureError):
         post.read_columns(os.path.join(CASES, case), ["time", "vout", "vref"])
+
+
+def test_unpaired_ac_columns_fail():
+    with pytest.raises(post.MeasureError):
+        post.read_complex(os.path.join(CASES, "unpaired_ac.txt"), ["vout", "vdd"])
 
 
 def test_garbled_values_fail():

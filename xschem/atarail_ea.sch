@@ -177,6 +177,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l25 lab=mirror}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l26 lab=vcn}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l27 lab=sinkp}
+T {low overdrive leaves room under the output} 1270 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1500 -300 0 0 {name=Mncn
 L=1
 W=10
@@ -250,6 +251,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l37 lab=vbp}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l38 lab=ib}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l39 lab=vss}
+T {5 uA copies of ib} 70 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -600 0 0 {name=Mpbd
 L=6
 W=15
@@ -305,7 +307,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l47 lab=vcp}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l48 lab=vcp}
-T {weak diode sets about 0.35 V across the sources} 370 -580 0 0 0.2 0.2 {}
+T {weak diode leaves about 0.4 V across the sources} 370 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1800 -600 0 0 {name=Mpbn
 L=6
 W=15
@@ -324,6 +326,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l51 lab=vcn}
+T {5 uA into the vcn diode} 1870 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1800 -300 0 0 {name=Mncd
 L=12
 W=1.5
@@ -342,4 +345,5 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=l52 lab=vcn}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l53 lab=vcn}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l54 lab=vss}
-T {weak diode sets about 0.5 V across the mirror} 1870 -280 0 0 0.2 0.2 {}
+T {weak diode leaves about 0.65 V across the mirror} 1870 -280 0 0 0.2 0.2 {}
+T {Typed out by generate_ea.py, edit the script and not this file} -400 -800 0 0 0.25 0.25 {}

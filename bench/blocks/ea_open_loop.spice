@@ -5,12 +5,9 @@ atarail_ea open-loop gain, swing, margins and noise
 * supply and bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vsupply2 supply2 0 {vdd}
-rsupply2 supply2 vdd2 1
 ibias 0 ib {5u * ibscale}
-ibias2 0 ib2 {5u * ibscale}
 
-* reference
+* reference, its source resistor kept silent so the noise is the amplifier's own
 vref ref 0 {vref}
 rref ref inp 10k noisy=0
 
@@ -21,45 +18,39 @@ x1 vdd 0 inp inn out ib atarail_ea
 cgate out 0 25p
 cgd out 0 0.6p
 efeedback fb 0 out 0 {2 / 3}
-lclose fb inn 1e9
+vshift fbshift fb 0
+lclose fbshift inn 1e9
 cstim inn stim 1
 vstim stim 0 dc 0 ac 1
 
-* second copy in open loop for the swing sweep
-x2 vdd2 0 inp2 inn2 out2 ib2 atarail_ea
-vref2 inp2 0 {vref}
-vdiff inn2 inp2 0
-cgate2 out2 0 25.6p
-
 .control
-save all
 op
 let vout = v(out)
-let vinn = v(inn)
+let vinp_dc = v(inp)
+let offset_uv = 1e6 * (v(inn) - v(inp))
 let vib = v(ib)
-let itotal = -i(vsupply)
+let supply_ua = -1e6 * i(vsupply)
 let tail_vds = @m.x1.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vds]
 let tail_vdsat = @m.x1.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let tail_margin = 1000 * (tail_vds - tail_vdsat)
 let gm_inp = @m.x1.xminp.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let gm_inn = @m.x1.xminn.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let id_inn = @m.x1.xminn.msky130_fd_pr__nfet_g5v0d10v5[id]
-let id_tail = @m.x1.xmtail.msky130_fd_pr__nfet_g5v0d10v5[id]
-let gm_pair = (gm_inp + gm_inn) / 2
+let id_tail = 1e6 * @m.x1.xmtail.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gm_pair = 1e6 * (gm_inp + gm_inn) / 2
 let gm_over_id = gm_inn / id_inn
-let loop_ugf = gm_pair * (2 / 3) * 0.92 / (2 * pi * 25p)
+let loop_ugf = 1e-6 * gm_pair * (2 / 3) * 0.92 / (2 * pi * 25p)
 echo "out_dc_v = $&vout"
-echo "inn_dc_v = $&vinn"
+echo "offset_uv = $&offset_uv"
+set refvolt = "$&vinp_dc"
 echo "ib_pin_v = $&vib"
-echo "supply_ua = $&itotal"
+echo "supply_ua = $&supply_ua"
 echo "tail_ua = $&id_tail"
 echo "tail_margin_mv = $&tail_margin"
 echo "gm_pair_us = $&gm_pair"
 echo "gm_over_id = $&gm_over_id"
 echo "loop_ugf_est_hz = $&loop_ugf"
-print v(x1.tail) @m.x1.xmpsn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.x1.xmpcn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.x1.xmncn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.x1.xmnmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.x1.xmpcn.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmncn.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.x1.xmnmn.msky130_fd_pr__nfet_g5v0d10v5[vth] v(x1.foldp) v(x1.foldn) v(x1.mirror) v(x1.sinkp) v(x1.sinkn) v(x1.vbp) v(x1.vcp) v(x1.vcn)
-let itotal_ua = itotal * 1e6
-echo "supply_ua = $&itotal_ua"
+print v(x1.tail) v(x1.foldp) v(x1.foldn) v(x1.mirror) v(x1.sinkn) v(x1.vbp) v(x1.vcp) v(x1.vcn)
 
 ac dec 50 1 1g
 let gain = -v(out) / v(inn)
@@ -83,18 +74,49 @@ let vn_out_uvrms = 1.5 * vn_in_uvrms
 echo "vn_in_uvrms = $&vn_in_uvrms"
 echo "vn_reg_out_uvrms = $&vn_out_uvrms"
 
-dc vdiff -20m 20m 10u
-let slope = abs(deriv(v(out2)))
-let peak = vecmax(slope)
-let inrange = slope ge (peak / 2)
-let out_max_v = vecmax(v(out2) * inrange)
-let out_min_v = vecmin(v(out2) * inrange + 10 * (1 - inrange))
-let rail_high_v = vecmax(v(out2))
-let rail_low_v = vecmin(v(out2))
+* output range
+* The DC loop is moved to each output level by an offset in the feedback,
+* and the gain is read at 1 Hz there. The range is where it stays above 60 dB.
+setplot const
+let step = 0
+set levels = ( )
+set gains = ( )
+set peak = -1000
+while step < 71
+  let shift = $refvolt - (0.1 + 0.05 * step) / 1.5
+  alter vshift dc = $&shift
+  op
+  let level = v(out)
+  set levels = ( $levels $&level )
+  ac lin 1 1 1
+  let gainstep = db(-v(out) / v(inn))
+  set gains = ( $gains $&gainstep )
+  if gainstep > $peak
+    set peak = "$&gainstep"
+  end
+  let step = step + 1
+end
+
+let floor = 60
+let out_max_v = 0
+let out_min_v = 10
+let index = 1
+foreach gain $gains
+  if $gain > floor
+    let level = $levels[$&index]
+    if level > out_max_v
+      let out_max_v = level
+    end
+    if level < out_min_v
+      let out_min_v = level
+    end
+  end
+  let index = index + 1
+end
+let peak_gain_db = $peak
+echo "peak_gain_db = $&peak_gain_db"
 echo "out_max_v = $&out_max_v"
 echo "out_min_v = $&out_min_v"
-echo "out_rail_high_v = $&rail_high_v"
-echo "out_rail_low_v = $&rail_low_v"
 .endc
 
 .end

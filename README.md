@@ -1,0 +1,93 @@
+# Atarail
+
+Atarail is a capless 1.8 V regulator for the LO divider and prescaler supply of
+a SKY130 radio transceiver. It takes the 3.0 to 3.6 V chip rail and holds a 0.5
+to 10 mA load within 250 mV when the load steps in 10 ns, with no external
+capacitor. The output is the source of a native NMOS follower
+(nfet_03v3_nvt), whose 1/gm answers a load step within nanoseconds while its
+gate is held by a 25 pF cap_mim_m3_1 capacitor. A folded-cascode error
+amplifier compares two thirds of the output with the 1.2 V reference and moves
+that gate, and the gate capacitor sets the loop's dominant pole. A second
+native device above the follower is a drain cascode on an RC-filtered copy of
+the rail, so supply ripple does not reach the output through the follower's
+drain.
+
+```
+vdd ──► bias ──ib_ea───► ea ──gate──┬──► follower (native) ──► vout ──► load
+          │      vref ──► inp        │        ▲ drain            │   0.5 to 10 mA,
+          │        fb ──► inn      cgate      │                  │   200 pF via 1 ohm
+          ├──ib_casc──► cbias ──vcasc──► cascode (native, drain at vdd)
+          │                 ▲                                    │
+          │                 └── catch-up (native, gate on gate)  │
+          └──ib_bleed─► bleed (100 uA sink at vout)    fbdiv: vout ──► fb = 2/3 vout
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make sim` | Netlists the cells and runs the transient bench at tt, 27 C (start-up, 0.5 to 10 mA step and release), printing its figures |
+| `make check` | The test command: netlists, the post script's tests, then `signoff run` on every configuration in signoff/ |
+
+The project needs `signoff`, the sign-off command installed on the design
+machines, together with ngspice, xschem, the sky130A PDK under `$PDK_ROOT`,
+GNU make, patch, and Python 3 with the packages in requirements.txt. `.ci/run`
+installs what a registry serves and stops with a plain message when one of the
+others is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that every failure is on the list of open items
+in signoff/pending, which CI prints after each run.
+
+## Cells
+
+Leaf cells are xschem schematics under xschem/, netlisted to build/netlist by
+`make netlists`. Some are typed out by a script beside them
+(generate_bias.py, generate_pass.py, generate_ea.py), which says so in the
+schematic. The core and the top level are hand-written SPICE under netlist/.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| atarail_bias | vdd vss ib_ea ib_bleed ib_casc | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 5, 5 and 1.5 uA at tt |
+| atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 20 uA |
+| atarail_pass | vdd vcasc gate vout vss | native cascode and follower, 16 x 125 um each at L = 0.5 um, and the start-up catch-up device |
+| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from vdd and 10 pF of MIM, which make vcasc |
+| atarail_cgate | gate vss | 14 MIM units, 25 pF, top plate on gate |
+| atarail_fbdiv | vout fb vss | three 30 kohm res_high_po units and two dummies |
+| atarail_bleed | vout vss ib | 1:20 NMOS mirror, 100 uA at vout |
+| atarail_core | vdd vss vref fb gate vcasc vout ib | atarail_ea and atarail_pass, the part to be drawn |
+| atarail | vdd vss vref vout | every block with estimated wire loads |
+
+The top level is written as atarail_split, whose feedback node is brought out
+on two ports, and atarail, which joins them. The loop bench opens the loop
+between the two ports, so the product itself carries no probe.
+
+## Benches
+
+Every bench is a plain ngspice deck under bench/. The supply comes through
+1 ohm, the reference through 10 kohm, and the output drives the load block (a
+current sink, or a resistor through start-up, with 200 pF through 1 ohm). The
+decks write their waveforms to the run folder and bench/post.py turns them
+into figures. It prints no figure, and says why, when the circuit is not doing
+its job (output more than 2% off target, bias under half of nominal).
+bias_startup computes late_us in its own control block. Block benches for
+each cell are under bench/blocks.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| transient | start-up at 0.5 mA, step to 10 mA at 30 us in 10 ns, back at 40 us | error_pct, droop_mv, release_mv, peak_v |
+| startup | 10 us supply ramp into a resistive load | settle_us, overshoot_pct, max_vds_v |
+| loop | AC loop gain by Tian's method at fb | pm_deg, ugf_hz, gm_db |
+| psrr | AC on the supply at 10 mA | psrr_1mhz_db, psrr_10mhz_db and the follower's gm, gmb, gds, Cgd |
+| noise | .noise at vout, reference resistor noiseless | vn_uvrms (10 Hz to 1 MHz) |
+| quiescent | transient at 0.5 mA, idle | iq_ua |
+| headroom | 10 mA, vref swept 1.2 to 1.8 V at 3.0 V | margin_mv, tail_margin_mv |
+| accuracy | DC load sweep 0.5 to 10 mA, 20 mismatch samples | error_pct (worst high, worst low) |
+| bias_startup | bias cell with its real loads, 10 us and 1 ms ramps | late_us |
+
+## Documents
+
+doc/design_review.rst keeps the review of the plan and the test that covers
+each finding. doc/failures.rst keeps the design failures met on the way.
