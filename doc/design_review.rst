@@ -99,3 +99,50 @@ for each, except the one on the extracted core, which waits for the layout. No l
        together.
      - startup_overshoot at every corner, and the row startup_windup at ff,
        3.6 V, 0.5 mA
+
+Review of the start-up catch-up
+-------------------------------
+
+The catch-up device (Mcatch in the pass cell) changes the architecture, so it
+went through the same kind of review. The reviewer worked candidate faults
+through schematic simulations of the whole regulator, with the device and
+with a copy of the pass cell without it, and found no fault. The candidates
+and the figures that cleared them are below (schematic, `signoff sim` at tt,
+ss and ff over 3.0 and 3.6 V, -40 and 85 C, and 0.5 and 10 mA unless the row
+says otherwise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Candidate
+     - Result
+   * - Conduction in regulation
+     - vcasc stays at least 0.645 V above the gate (ss, 3.0 V, 85 C, 10 mA),
+       and the device carries at most 1.4 pA
+   * - Load step and release
+     - the gap stays above 0.644 V, and droop and release move by under
+       0.1 mV
+   * - Headroom sweep to 1.8 V at 3.0 V
+     - margin of at least 704 mV with the device, 591 mV without it, because
+       it lifts vcasc near dropout
+   * - Stability where it conducts (vref 1.5 to 1.7 V, ss, 3.0 V, 85 C)
+     - phase margin 84 to 92 deg
+   * - Loop, supply rejection and noise in regulation
+     - phase margin within 0.001 deg, rejection within 0.05 dB, noise within
+       0.001 uV of the cell without the device
+   * - Start-up on 10 us and 1 ms ramps
+     - overshoot at most 0.52% and 0.007%
+   * - Supply dip to 2.0 V for 10 us
+     - recovery overshoot at most 1.0%, against 10.3% without the device
+   * - Power cycling, 3.6 V off for 3 us and back in 10 us
+     - every case returns to 1.800 V with a peak of at most 1.809 V
+   * - Voltage across the device
+     - at most 1.41 V drain to source and 3.25 V source to body, under what
+       the cascode already sees
+   * - Mismatch (by hand)
+     - a 10 mV threshold spread against a 0.645 V gap, with picoamps of
+       current
+
+Not run in that review: accuracy with mismatch samples, bias_startup, ramps
+faster than 10 us and overload current. The drawn core must contain Mcatch.

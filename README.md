@@ -24,7 +24,37 @@ vdd ──► bias ──ib_ea───► ea ──gate──┬──► follo
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/atarail.toml` on the
+schematic netlists (every leaf cell from its xschem schematic, the core and
+top level as hand-written SPICE with estimated wire loads), run on
+2026-12-25 on the commit that added this table. Each row holds at tt, ss and
+ff, over 3.0 and 3.6 V and -40 and 85 C, and the worst value is given with
+the place where it fell. No figure here comes from an extracted layout or from
+the model, neither of which exists yet.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| accuracy | -1.5 to 1.5 % | +0.252 % (range -0.202 to +0.252) | ss, -40 C, 3.6 V, mismatch sample 9 of 20 | met on the schematic, pending on the extracted core |
+| droop | at most 250 mV | 164 mV | ss, 85 C, 3.0 V | met on the schematic, pending on the extracted core |
+| phase_margin | at least 50 deg | 81.1 deg | ff, 85 C, 3.6 V, 0.5 mA | met on the schematic |
+| psrr (1 MHz) | at least 30 dB | 34.7 dB | ff, 85 C, 3.0 V | met on the schematic, pending on the extracted core |
+| psrr_10mhz (stretch) | at least 30 dB | 32.4 dB | ff, 85 C, 3.0 V | met on the schematic |
+| quiescent | at most 300 uA | 198 uA | tt | met on the schematic |
+| startup_time | at most 20 us | 10.1 us | ss, -40 C, 3.0 V, 10 mA | met on the schematic |
+| startup_overshoot | at most 5 % | 0.52 % | ss, -40 C, 3.6 V, 10 mA | met on the schematic |
+| noise | at most 150 uVrms | 39.6 uVrms | tt, 85 C, 3.6 V, 0.5 mA | met on the schematic |
+| function_typical | at most 1.5 % | 0.0025 % | tt, -40 C | met on the schematic |
+| function | at most 1.5 % | 0.0035 % | ss, -40 C, 3.0 V | met on the schematic |
+| headroom | at least 0 mV | 704 mV | ss, -40 C, 3.0 V | met on the schematic |
+| bias_startup | at most 2 us | 0 us | every corner and ramp | met on the schematic |
+| model_droop | at most 15 % | none | | pending: the model is not written |
+| release (stretch) | at most 250 mV | 158 mV | ss, 85 C, 3.0 V | met on the schematic |
+| peak (stretch) | at most 1.95 V | 1.958 V | ss, 85 C, 3.0 V | missed on the schematic, listed as open |
+| startup_windup | at most 5 % | 0.31 % | ff, -40 C, 3.6 V, 0.5 mA | met on the schematic |
+
+The planted fault open_startup, which disconnects the reference's start-up
+device, is caught by bias_startup in all 24 of its runs. Everything still open
+is listed in signoff/pending.
 
 ## Using it
 
