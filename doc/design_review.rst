@@ -5,7 +5,9 @@ The plan was read before any design work by reviewers who had no part in it
 and who got only the requirements and the plan. They worked concrete cases by
 hand from the kit's model cards. A second reading of the plan later added two
 cases. Every case below held for the plan as it stood, and the plan was changed
-for each, except the one on the extracted core, which waits for the layout. No limit of the specification was eased.
+for each, except the one on the extracted core, which waits for the layout.
+The figures in the failing cases are the reviewers' hand estimates from the
+model cards, unless the fix says that a simulation confirmed them. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1

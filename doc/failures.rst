@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while building the regulator, with its cause and
 the fix that went in. Tool traps that cost a run are kept too, because they
-will catch the next person.
+will catch the next person. Every figure here comes from a schematic
+simulation: the cell's own block bench under bench/blocks, run with
+`signoff sim`, or under Regulator the named bench of the whole regulator.
 
 Current reference
 -----------------
@@ -66,8 +68,8 @@ Regulator
 ---------
 
 Start-up overshoot of 5 to 16%
-   On a 10 us supply ramp vcasc lagged the rail by up to 1.5 V through its 3 us
-   RC. The follower sat drain-limited with vout tracking its drain, and the
+   The startup bench (`signoff sim`, tt and ff) showed it. On a 10 us supply
+   ramp vcasc lagged the rail by up to 1.5 V through its 3 us RC. The follower sat drain-limited with vout tracking its drain, and the
    amplifier wound the gate up to 2.7 V. When the cascode caught up, vout went
    to 2.08 V (16%, tt, 85 C, 3.6 V, 10 mA) until the gate slewed down. A diode
    clamp from the gate to the follower's drain or to vcasc was rejected,
@@ -75,8 +77,9 @@ Start-up overshoot of 5 to 16%
    and source together. The fix is a small native device (Mcatch, 4/0.5) from
    vdd to vcasc with its gate on the follower's gate. It drags vcasc up behind
    the gate while vcasc lags, so the gate can't wind up, and it is off in
-   regulation with vcasc 0.5 V or more above the gate. Overshoot is now under
-   0.6% and settling under 10.2 us at tt, ss and ff.
+   regulation with vcasc 0.5 V or more above the gate. In the full
+   `signoff run` overshoot is now under 0.6% and settling under 10.2 us at tt,
+   ss and ff.
 
 Pass cell and passives
 ----------------------

@@ -47,7 +47,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l4 lab=tail}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=ib}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
-T {W/L 100 keeps it in weak inversion, VDS near 0.15 V at ss} 370 20 0 0 0.2 0.2 {}
+T {W/L 100 keeps it in weak inversion, VDS 0.22 V at ss, -40 C} 370 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 600 -200 0 0 {name=Minp
 L=1.8
 W=120

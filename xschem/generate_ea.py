@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.abspath(__file__))
 DEVICES = [
     ("Mbias", "n", "ib", "ib", "vss", 50, 2, 2, 0, 0, "ib diode, tail / 4"),
     ("Mtail", "n", "tail", "ib", "vss", 200, 2, 8, 300, 0,
-     "W/L 100 keeps it in weak inversion, VDS near 0.15 V at ss"),
+     "W/L 100 keeps it in weak inversion, VDS 0.22 V at ss, -40 C"),
     ("Minp", "n", "foldp", "inp", "tail", 120, 1.8, 6, 600, -200,
      "W*L 216 for offset, W/L 67 for gm/Id near 19"),
     ("Minn", "n", "foldn", "inn", "tail", 120, 1.8, 6, 900, -200, ""),

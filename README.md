@@ -26,10 +26,12 @@ vdd ──► bias ──ib_ea───► ea ──gate──┬──► follo
 
 The figures below come from `signoff run signoff/atarail.toml` on the
 schematic netlists (every leaf cell from its xschem schematic, the core and
-top level as hand-written SPICE with estimated wire loads), run on
-2026-12-25 on the commit that added this table. Each row holds at tt, ss and
-ff, over 3.0 and 3.6 V and -40 and 85 C, and the worst value is given with
-the place where it fell. No figure here comes from an extracted layout or from
+top level as hand-written SPICE with estimated wire loads), in the `.ci/run`
+of the commit that added this table, on 2026-12-25. Each row runs at tt, ss
+and ff, over 3.0 and 3.6 V and -40 and 85 C, except quiescent (tt only),
+function_typical (tt at -40, 27 and 85 C), headroom (3.0 V) and
+startup_windup (ff, 3.6 V). The worst value is given with the place where it
+fell. No figure here comes from an extracted layout or from
 the model, neither of which exists yet.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -74,9 +76,10 @@ in signoff/pending, which CI prints after each run.
 ## Cells
 
 Leaf cells are xschem schematics under xschem/, netlisted to build/netlist by
-`make netlists`. Some are typed out by a script beside them
-(generate_bias.py, generate_pass.py, generate_ea.py), which says so in the
-schematic. The core and the top level are hand-written SPICE under netlist/.
+`make netlists`. Every schematic is typed out from a device table by a script
+beside it (generate_bias.py, generate_ea.py, and generate_pass.py for the pass
+cell, both capacitors, the divider and the bleed), and says so, so a change
+goes into the script. The core and the top level are hand-written SPICE under netlist/.
 
 | Cell | Ports | Contents |
 |---|---|---|
