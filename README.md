@@ -104,9 +104,9 @@ Every bench is a plain ngspice deck under bench/. The supply comes through
 current sink, or a resistor through start-up, with 200 pF through 1 ohm). The
 decks write their waveforms to the run folder and bench/post.py turns them
 into figures. It prints no figure, and says why, when the circuit is not doing
-its job (output more than 2% off target, bias under half of nominal).
-bias_startup computes late_us in its own control block. Block benches for
-each cell are under bench/blocks.
+its job (output more than 2% off target, bias under half of nominal, or for
+bias_startup a final current outside half to twice nominal or a start-up
+branch still on). Block benches for each cell are under bench/blocks.
 
 | Bench | Analysis | Figures |
 |---|---|---|
