@@ -127,5 +127,6 @@ Loop variable inside a device path
 
 Measure that finds nothing voids the run
    A .meas with no crossing voids the run before the deck can print why, and a
-   failed .meas keeps an old value. The start-up crossing is found on the
-   waveform vectors, and the other figures come from the post script.
+   failed .meas keeps an old value. The sign-off benches use no .meas, and every
+   figure they give is computed by the post script from the waveforms they
+   write.

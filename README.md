@@ -106,7 +106,9 @@ decks write their waveforms to the run folder and bench/post.py turns them
 into figures. It prints no figure, and says why, when the circuit is not doing
 its job (output more than 2% off target, bias under half of nominal, or for
 bias_startup a final current outside half to twice nominal or a start-up
-branch still on). Block benches for each cell are under bench/blocks.
+branch still on). Block benches for each cell are under bench/blocks. They
+are design aids that print their figures from the deck itself, and no row
+reads them.
 
 | Bench | Analysis | Figures |
 |---|---|---|
