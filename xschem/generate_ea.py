@@ -38,10 +38,6 @@ PINS = [("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "ipin"),
         ("out", "opin"), ("ib", "ipin")]
 
 
-def sizes(table):
-    return {row[0]: row for row in table}
-
-
 def schematic(devices):
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     label = 0
