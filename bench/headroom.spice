@@ -23,9 +23,7 @@ op
 let vout = v(vout)
 let vref = v(vref)
 let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
-let tail_vds = @m.xreg.xregulator.xcore.xea.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vds]
-let tail_vdsat = @m.xreg.xregulator.xcore.xea.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-print vout vref ib_ea tail_vds tail_vdsat > op.txt
+print vout vref ib_ea > op.txt
 dc Vreference 1.2 1.8 5m
 let vref_sweep = v(vref)
 let vout = v(vout)

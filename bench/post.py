@@ -334,13 +334,11 @@ def run(bench, folder):
         return list(quiescent_figures(data["time"], data["i_rail"], data["i_load"],
                                       data["vout"], data["vref"]).items())
     if bench == "headroom":
-        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "tail_vds", "tail_vdsat"])
-        check_operating_point(values)
+        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
         data = read_columns(path("dc.txt"), ["vref_sweep", "vout"])
         figures, note = headroom_figures(data["vref_sweep"], data["vout"])
         if note:
             print(f"note: {note}")
-        figures["tail_margin_mv"] = 1000 * (values["tail_vds"] - values["tail_vdsat"])
         return list(figures.items())
     if bench == "accuracy":
         check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))

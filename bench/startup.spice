@@ -22,8 +22,8 @@ set wr_vecnames
 tran 10n 30u
 let vref = v(reference)
 let vout = v(vout)
-let vds_cascode = v(xreg.xregulator.vdd_pass) - v(xreg.xregulator.xcore.xpass.mid)
-let vds_follower = v(xreg.xregulator.xcore.xpass.mid) - v(xreg.xregulator.vout_pass)
+let vds_cascode = v(xreg.xregulator.vdd_core) - v(xreg.xregulator.xcore.xpass.mid)
+let vds_follower = v(xreg.xregulator.xcore.xpass.mid) - v(xreg.xregulator.vout_core)
 wrdata tran.txt vout vref vds_cascode vds_follower
 .endc
 .end

@@ -7,12 +7,8 @@
 * Current reference
 Xbias vdd_bias vss ib_ea ib_bleed vcasc atarail_bias
 
-* Core: amplifier and native pass cell
-Xcore vdd_pass vss vref fb_amplifier gate vcasc vout_pass ib_ea atarail_core
-
-* Cascode gate filter and gate capacitor
-Xcbias vdd_bias vcasc vss atarail_cbias
-Xcgate gate vss atarail_cgate
+* Core: amplifier, pass cell, gate capacitor and vcasc filter
+Xcore vdd_core vss vref fb_amplifier gate vcasc vout_core ib_ea atarail_core
 
 * Feedback divider and bleed
 Xfbdiv vout fb_divider vss atarail_fbdiv
@@ -20,16 +16,23 @@ Xbleed vout vss ib_bleed atarail_bleed
 
 * Estimated wiring
 * The 10 mA path gets a strap resistance, and the divider senses at the output pin.
-Rvdd_strap vdd vdd_pass 0.15
+Rvdd_strap vdd vdd_core 0.15
 Rvdd_bias vdd vdd_bias 2
-Rvout_strap vout_pass vout 0.15
+Rvout_strap vout_core vout 0.15
 Cvout_route vout vss 0.3p
 Cvdd_route vdd vss 0.5p
-Cgate_route gate vss 40f
-Cvcasc_route vcasc vss 30f
 Cfb_route fb_divider vss 20f
 Cib_ea_route ib_ea vss 15f
 Cib_bleed_route ib_bleed vss 15f
+
+* Gate and vcasc nets inside the core, until it is drawn
+* Their coupling to vdd stands at the most that the layout may add.
+Cgate_route gate vss 100f
+Cgate_vdd gate vdd_core 0.2p
+Cvcasc_route vcasc vss 30f
+Cvcasc_vdd vcasc vdd_core 0.25p
+Cfb_core fb_amplifier vss 15f
+Cvref_core vref vss 15f
 
 .ends atarail_split
 

@@ -1,21 +1,17 @@
-* Atarail core: error amplifier and native pass cell, the part that is drawn
+* Atarail core: error amplifier, native pass cell, gate capacitor and vcasc filter
 
 .subckt atarail_core vdd vss vref fb gate vcasc vout ib
 
 * Amplifier
 * vref on inp and fb on inn, so a rising fb pulls the gate down
-Xea vdd vss vref fb gate_ea ib atarail_ea
+Xea vdd vss vref fb gate ib atarail_ea
 
-* Pass cell
-Xpass vdd vcasc gate_pass vout vss atarail_pass
+* Pass cell and its held gate
+Xpass vdd vcasc gate vout vss atarail_pass
+Xcgate gate vss atarail_cgate
 
-* Estimated wiring inside the core
-* The gate strap runs the length of the pass array, about 300 um of metal 2.
-Rgate_strap gate_ea gate_pass 2
-Cgate_strap gate_pass vss 60f
-Rgate_port gate_ea gate 0.5
-Cfb_route fb vss 15f
-Cvref_route vref vss 15f
-Cib_route ib vss 10f
+* Cascode gate filter
+* The bias cell's ib_casc sinks the filter's current through the vcasc port.
+Xcbias vdd vcasc vss atarail_cbias
 
 .ends atarail_core

@@ -205,16 +205,17 @@ def test_accuracy_prints_worst_high_then_worst_low(errors):
 
 
 def test_operating_point_checks():
-    post.check_operating_point({"vout": 1.81, "vref": 1.2, "ib_ea": -5e-6})
+    nominal = post.NOMINAL_BIAS
+    post.check_operating_point({"vout": 1.81, "vref": 1.2, "ib_ea": -nominal})
     with pytest.raises(post.NoFigure):
-        post.check_operating_point({"vout": 1.70, "vref": 1.2, "ib_ea": -5e-6})
+        post.check_operating_point({"vout": 1.70, "vref": 1.2, "ib_ea": -nominal})
     with pytest.raises(post.NoFigure):
-        post.check_operating_point({"vout": 1.80, "vref": 1.2, "ib_ea": -2e-6})
+        post.check_operating_point({"vout": 1.80, "vref": 1.2, "ib_ea": -0.4 * nominal})
 
 
 # Bias start-up
 
-def bias_wave(crossings, final=5e-6):
+def bias_wave(crossings, final=post.NOMINAL_BIAS):
     """A current that sits at zero and steps to final at each rising time, dropping back between."""
     time = np.linspace(0, 30e-6, 30001)
     current = np.zeros_like(time)
@@ -230,7 +231,7 @@ def test_bias_running_before_the_ramp_ends_is_zero():
 
 def test_bias_late_by_a_known_time():
     time = np.linspace(0, 30e-6, 30001)
-    current = np.clip((time - 11e-6) / 1e-6, 0, 1) * 5e-6
+    current = np.clip((time - 11e-6) / 1e-6, 0, 1) * post.NOMINAL_BIAS
     figures = post.bias_startup_figures(time, current, np.zeros_like(time), 10e-6)
     assert figures["late_us"] == pytest.approx(1.25, abs=1e-3)
 
@@ -241,9 +242,9 @@ def test_bias_kick_that_dies_counts_from_the_last_start(starts):
     assert post.bias_startup_figures(time, current, leak, 10e-6)["late_us"] == pytest.approx(2.0, abs=2e-3)
 
 
-@pytest.mark.parametrize("final", [2e-6, 11e-6])
-def test_bias_refuses_a_final_current_out_of_range(final):
-    time, current, leak = bias_wave([(3e-6, 1.0)], final=final)
+@pytest.mark.parametrize("share", [0.4, 2.2])
+def test_bias_refuses_a_final_current_out_of_range(share):
+    time, current, leak = bias_wave([(3e-6, 1.0)], final=share * post.NOMINAL_BIAS)
     with pytest.raises(post.NoFigure):
         post.bias_startup_figures(time, current, leak, 10e-6)
 
@@ -251,7 +252,7 @@ def test_bias_refuses_a_final_current_out_of_range(final):
 def test_bias_refuses_a_startup_branch_left_on():
     time, current, leak = bias_wave([(3e-6, 1.0)])
     with pytest.raises(post.NoFigure):
-        post.bias_startup_figures(time, current, leak + 60e-9, 10e-6)
+        post.bias_startup_figures(time, current, leak + 0.012 * post.NOMINAL_BIAS, 10e-6)
 
 
 # Bad input
