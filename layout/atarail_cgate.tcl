@@ -1,0 +1,117 @@
+# Atarail gate capacitor
+
+proc atarail_cgate_draw {} {
+    set cell atarail_cgate
+
+    # Devices
+    set unit_count 14     ;# 14 x 1.79 pF = 25 pF, the gate's hold capacitor and dominant pole
+    set unit_side 29.7    ;# near the generator's 30 um limit, fewest units for the area
+    set columns 7         ;# two rows of seven, a long strip for one edge of the core
+    set unit_gap 1.2      ;# generator's own space between units
+
+    # Wiring
+    set bar 2.0           ;# gate bar on metal4 along the top edge, carries only the gate charge
+    set stub 10.0         ;# metal4 joins between top plates, well inside the plates
+    set ring 3.0          ;# vss metal4 ring on three sides, lands the vss pin
+    set ring_gap 1.0      ;# ring to top plate space, well above the 0.4 um wide-metal rule
+    set bar_gap 0.55      ;# from a top row's bottom plate edge to the gate bar
+    # The bottom plates are one metal3 sheet on vss. Metal5 stays empty, because
+    # a vss shield there added 0.9 pF to the gate in extraction. The level above
+    # must keep vdd off metal5 over this cell.
+
+    # Generator geometry
+    set plate_in 0.2      ;# bottom plate past the capm edge
+    set top_in 0.195      ;# top plate metal4 inside the capm edge
+
+    set rows [expr {($unit_count + $columns - 1) / $columns}]
+
+    # Drawing helpers
+    set rect {{layer x1 y1 x2 y2} {
+        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        paint $layer
+    }}
+
+    # Fresh cell
+    set saved_units [units]
+    units microns
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    select area *,subcell,labels
+    delete
+    select clear
+
+    # Units, bottom row first
+    set origin [expr {$ring + $ring_gap}]
+    for {set i 0} {$i < $unit_count} {incr i} {
+        set name C[expr {$i + 1}]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unit_side l $unit_side nx 1 ny 1
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        set pitch_x [expr {$bx2 - $bx1 + $unit_gap}]
+        set pitch_y [expr {$by2 - $by1 + $unit_gap}]
+        set column [expr {$i % $columns}]
+        set row [expr {$i / $columns}]
+        set x [expr {$origin + $column * $pitch_x}]
+        set y [expr {$origin + $row * $pitch_y}]
+        move to [format %.3fum $x] [format %.3fum $y]
+        select clear
+        set slot($column,$row) [list $x $y]
+    }
+
+    # Outline
+    set array_x2 [expr {$origin + $columns * $pitch_x - $unit_gap}]
+    set array_y2 [expr {$origin + $rows * $pitch_y - $unit_gap}]
+    set width [expr {$array_x2 + $ring_gap + $ring}]
+    set bar_y1 [expr {$array_y2 + $bar_gap}]
+    set height [expr {$bar_y1 + $bar}]
+
+    # Top plates joined up each column and along the gate bar
+    apply $rect metal4 0 $bar_y1 $width $height
+    foreach key [array names slot] {
+        lassign [split $key ,] column row
+        lassign $slot($key) x y
+        set cx [expr {$x + $plate_in + $unit_side / 2.0}]
+        set plate_top [expr {$y + $plate_in + $unit_side - $top_in}]
+        if {[info exists slot($column,[expr {$row + 1}])]} {
+            set next [expr {$y + $pitch_y + $plate_in + $top_in}]
+        } else {
+            set next $bar_y1
+        }
+        apply $rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
+    }
+
+    # Bottom plate sheet and vss ring
+    apply $rect metal3 0 0 $width $height
+    set ring_top [expr {$bar_y1 - $ring_gap}]
+    foreach side [list \
+            [list 0 0 $width $ring] \
+            [list 0 0 $ring $ring_top] \
+            [list [expr {$width - $ring}] 0 $width $ring_top]] {
+        lassign $side x1 y1 x2 y2
+        apply $rect metal4 $x1 $y1 $x2 $y2
+        apply $rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    }
+
+    # Pins
+    array unset ::pins $cell,*
+    foreach {net px1 py1 px2 py2 layer} [list \
+            gate 0 $bar_y1 $width $height metal4 \
+            vss 0 0 $width $ring metal4] {
+        box values [format %.3fum $px1] [format %.3fum $py1] [format %.3fum $px2] [format %.3fum $py2]
+        label $net c $layer
+        set coords [lmap v [list $px1 $py1 $px2 $py2] {expr {round($v * 1000) / 1000.0}}]
+        set ::pins($cell,$net) [list {*}$coords $layer]
+    }
+    set ::bbox($cell) [lmap v [list 0 0 $width $height] {expr {round($v * 1000) / 1000.0}}]
+
+    # Save with the generated units
+    file mkdir build/mag
+    set children [cellname list children $cell]
+    foreach child $children {
+        cellname filepath $child build/mag
+    }
+    cellname filepath $cell build/mag
+    writeall force $cell {*}$children
+    units {*}[lrange $saved_units 0 0]
+}
