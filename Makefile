@@ -2,17 +2,20 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := atarail_bias atarail_ea atarail_pass atarail_cbias atarail_cgate atarail_fbdiv atarail_bleed
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORE_CELLS := atarail_ea atarail_pass atarail_cgate atarail_cbias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists sim check test clean
+.PHONY: all netlists layout picture sim check test clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/atarail_core.spice
 
 # xschem comments out the top cell's .subckt lines, so we restore them and drop
 # the closing .end, which lets the benches include the cell as a subcircuit.
@@ -23,6 +26,22 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+# The core's schematic for LVS: the hand-written core with its four leaf cells
+build/netlist/atarail_core.spice: netlist/atarail_core.spice $(CORE_CELLS:%=build/netlist/%.spice)
+	cat $^ > $@
+
+# The drawn core
+layout: build/gds/atarail_core.gds
+
+build/gds/atarail_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/gds build/mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/atarail_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the README, made with KLayout
+picture: build/gds/atarail_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/atarail_core.png
+
 # Transient bench at tt, 27 C: start-up, load step and release
 sim: netlists
 	signoff sim signoff/atarail.toml transient --corner tt
@@ -31,7 +50,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; SIGNOFF OPEN passes with open items listed
-check: netlists test
+check: netlists layout test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

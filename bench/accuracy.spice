@@ -1,6 +1,5 @@
 * Atarail output accuracy over a 0.5 to 10 mA load sweep
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

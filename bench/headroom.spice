@@ -1,6 +1,5 @@
 * Atarail headroom at 10 mA: the reference swept up until the output drops out
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

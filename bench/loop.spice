@@ -1,6 +1,5 @@
 * Atarail loop gain by Tian's method, broken at the feedback node
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

@@ -1,6 +1,5 @@
 * Atarail output noise, reference excluded
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

@@ -134,6 +134,10 @@ def check_operating_point(values):
     error = values["vout"] / target - 1
     if abs(error) > REGULATION_BAND:
         raise NoFigure(f"operating point: vout {values['vout']:.4f} V is {100 * error:+.2f}% from {target:.4f} V")
+    check_bias(values)
+
+
+def check_bias(values):
     current = abs(values["ib_ea"])
     if current < 0.5 * NOMINAL_BIAS:
         raise NoFigure(f"operating point: bias current {1e6 * current:.3f} uA is under half of nominal")
@@ -302,6 +306,15 @@ def accuracy_figures(vout, vref):
     return [("error_pct", float(error.max())), ("error_pct", float(error.min()))]
 
 
+def offset_figures(values):
+    """Offset of the core as a unity-gain buffer, output less reference."""
+    check_bias(values)
+    offset = values["vout"] - values["vref"]
+    if abs(offset) > REGULATION_BAND * values["vref"]:
+        raise NoFigure(f"operating point: vout {values['vout']:.4f} V does not follow vref {values['vref']:.4f} V")
+    return {"offset_mv": 1000 * offset}
+
+
 # Benches
 
 def run(bench, folder):
@@ -348,6 +361,8 @@ def run(bench, folder):
         ramp = read_values(path("ramp.txt"), ["ramp_end"])["ramp_end"]
         data = read_columns(path("tran.txt"), ["time", "ib_ea", "i_startup"])
         return list(bias_startup_figures(data["time"], data["ib_ea"], data["i_startup"], ramp).items())
+    if bench == "offset":
+        return list(offset_figures(read_values(path("op.txt"), ["vout", "vref", "ib_ea"])).items())
     raise MeasureError(f"no bench {bench}")
 
 

@@ -1,6 +1,5 @@
 * Atarail supply rejection at 10 mA
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

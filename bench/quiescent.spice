@@ -1,6 +1,5 @@
 * Atarail quiescent current at 0.5 mA
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

@@ -1,6 +1,5 @@
 * Atarail start-up from a 10 us supply ramp into a resistive load
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference
@@ -22,8 +21,8 @@ set wr_vecnames
 tran 10n 30u
 let vref = v(reference)
 let vout = v(vout)
-let vds_cascode = v(xreg.xregulator.vdd_core) - v(xreg.xregulator.xcore.xpass.mid)
-let vds_follower = v(xreg.xregulator.xcore.xpass.mid) - v(xreg.xregulator.vout_core)
+let vds_cascode = v(xreg.xregulator.vdd_core) - v(xreg.xregulator.xcore.xpass_mid)
+let vds_follower = v(xreg.xregulator.xcore.xpass_mid) - v(xreg.xregulator.vout_core)
 wrdata tran.txt vout vref vds_cascode vds_follower
 .endc
 .end

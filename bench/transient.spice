@@ -1,6 +1,5 @@
 * Atarail transient: start-up, 0.5 to 10 mA load step and release
 
-.include $ROOT/netlist/atarail_core.spice
 .include $ROOT/netlist/atarail.spice
 
 * Supply and reference

@@ -166,7 +166,10 @@ proc atarail_pass_draw {} {
     apply $rect metal1 $join_x0 [expr {$yf + $pad_in}] [expr {$xk + 1.1}] [expr {$yf + $pad_in + $bar}]
     apply $rect metal1 $join_x0 [expr {$yf - $pad_in - $bar}] $join_x1 [expr {$yf + $pad_in + $bar}]
     apply $rect metal1 $join_x0 [expr {$yc - $pad_in - $bar}] [expr {$xk - 0.38}] [expr {$yc - $pad_in}]
-    apply $rect metal1 $join_x0 [expr {$yc - $pad_in - $bar}] $join_x1 [expr {$yc + $pin / 2.0}]
+
+    # vcasc leaves at the right, beside the catch-up device, toward the filter
+    set vcasc_y [expr {$yc - $pad_in - $bar / 2.0}]
+    apply $rect via1 [expr {$x1 + 0.4}] [expr {$vcasc_y - 0.3}] [expr {$x1 + 0.7}] [expr {$vcasc_y + 0.3}]
 
     # Catch-up gate round the right of the device down to the follower bar,
     # source down the left to the vcasc bar
@@ -187,13 +190,15 @@ proc atarail_pass_draw {} {
     array unset ::pins $cell,*
     set pin_list [list \
         gate 0 [expr {$yf - $pin / 2.0}] $join_x1 [expr {$yf + $pin / 2.0}] metal2 \
-        vcasc 0 [expr {$yc - $pin / 2.0}] $join_x1 [expr {$yc + $pin / 2.0}] metal2 \
+        vcasc [expr {$x1 + 0.3}] [expr {$vcasc_y - $pin / 2.0}] $width [expr {$vcasc_y + $pin / 2.0}] metal2 \
         vss 0 [expr {$ym - 0.1}] [expr {$ring_x0 + $ring}] [expr {$ym + $ring + 0.1}] metal2 \
         vdd 0 $top $width $height metal4 \
         vout 0 0 $width $bus metal4]
     foreach {net px1 py1 px2 py2 layer} $pin_list {
         if {$layer eq "metal2"} {
             apply $rect metal2 $px1 $py1 $px2 $py2
+        }
+        if {$layer eq "metal2" && $net ne "vcasc"} {
             apply $rect via1 [expr {$px2 - 0.5}] [expr {$py1 + 0.1}] [expr {$px2 - 0.1}] [expr {$py2 - 0.1}]
         }
         box values [format %.3fum $px1] [format %.3fum $py1] [format %.3fum $px2] [format %.3fum $py2]

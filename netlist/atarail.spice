@@ -14,7 +14,7 @@ Xcore vdd_core vss vref fb_amplifier gate vcasc vout_core ib_ea atarail_core
 Xfbdiv vout fb_divider vss atarail_fbdiv
 Xbleed vout vss ib_bleed atarail_bleed
 
-* Estimated wiring
+* Estimated wiring outside the drawn core
 * The 10 mA path gets a strap resistance, and the divider senses at the output pin.
 Rvdd_strap vdd vdd_core 0.15
 Rvdd_bias vdd vdd_bias 2
@@ -24,15 +24,8 @@ Cvdd_route vdd vss 0.5p
 Cfb_route fb_divider vss 20f
 Cib_ea_route ib_ea vss 15f
 Cib_bleed_route ib_bleed vss 15f
-
-* Gate and vcasc nets inside the core, until it is drawn
-* Their coupling to vdd stands at the most that the layout may add.
-Cgate_route gate vss 100f
-Cgate_vdd gate vdd_core 0.2p
+Cvref_route vref vss 15f
 Cvcasc_route vcasc vss 30f
-Cvcasc_vdd vcasc vdd_core 0.25p
-Cfb_core fb_amplifier vss 15f
-Cvref_core vref vss 15f
 
 .ends atarail_split
 

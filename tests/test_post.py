@@ -213,6 +213,26 @@ def test_operating_point_checks():
         post.check_operating_point({"vout": 1.80, "vref": 1.2, "ib_ea": -0.4 * nominal})
 
 
+# Core offset
+
+@pytest.mark.parametrize("vout, offset", [(1.2031, 3.1), (1.1969, -3.1)])
+def test_offset_is_output_less_reference_with_its_sign(vout, offset):
+    values = {"vout": vout, "vref": 1.2, "ib_ea": -post.NOMINAL_BIAS}
+    assert post.offset_figures(values)["offset_mv"] == pytest.approx(offset, abs=1e-6)
+
+
+def test_offset_refuses_a_buffer_that_does_not_follow():
+    with pytest.raises(post.NoFigure):
+        post.offset_figures({"vout": 1.8, "vref": 1.2, "ib_ea": -post.NOMINAL_BIAS})
+    with pytest.raises(post.NoFigure):
+        post.offset_figures({"vout": 1.2, "vref": 1.2, "ib_ea": -0.4 * post.NOMINAL_BIAS})
+
+
+def test_offset_needs_every_value(tmp_path):
+    (tmp_path / "op.txt").write_text("vout = 1.2\nvref = 1.2\n")
+    assert post.main(["post.py", "offset", str(tmp_path)]) == 1
+
+
 # Bias start-up
 
 def bias_wave(crossings, final=post.NOMINAL_BIAS):
