@@ -1,7 +1,8 @@
 # Atarail build and checks
 
 PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PDK_ROOT
+XSCHEMRC := xschem/xschemrc
 CELLS := atarail_bias atarail_ea atarail_pass atarail_cbias atarail_cgate atarail_fbdiv atarail_bleed
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -16,7 +17,7 @@ netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt lines, so we restore them and drop
 # the closing .end, which lets the benches include the cell as a subcircuit.
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }

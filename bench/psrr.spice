@@ -25,12 +25,12 @@ let vref = v(vref)
 let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
 print vout vref ib_ea > op.txt
 
-* follower operating point, one of its 16 identical instances times 16
+* follower operating point, array member Mf[1] (XMf_1_ in the netlist) times 16
 * BSIM4's cgd leaves out the overlap, which is most of it here, so cgdo is added.
-let follower_gm_ms = 16e3 * @m.xreg.xregulator.xcore.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[gm]
-let follower_gmb_ms = 16e3 * @m.xreg.xregulator.xcore.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[gmbs]
-let follower_gds_ms = 16e3 * @m.xreg.xregulator.xcore.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[gds]
-let follower_cgd_pf = 16e12 * (@m.xreg.xregulator.xcore.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[cgdo] - @m.xreg.xregulator.xcore.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[cgd])
+let follower_gm_ms = 16e3 * @m.xreg.xregulator.xcore.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[gm]
+let follower_gmb_ms = 16e3 * @m.xreg.xregulator.xcore.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[gmbs]
+let follower_gds_ms = 16e3 * @m.xreg.xregulator.xcore.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[gds]
+let follower_cgd_pf = 16e12 * (@m.xreg.xregulator.xcore.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[cgdo] - @m.xreg.xregulator.xcore.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[cgd])
 echo "follower_gm_ms = $&follower_gm_ms"
 echo "follower_gmb_ms = $&follower_gmb_ms"
 echo "follower_gds_ms = $&follower_gds_ms"

@@ -5,68 +5,110 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 200 -300 0 0 {name=MN1
-L=2
-W=40
-body=vss
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l1 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {1x of the 8:1 pair, weak inversion
-so I x R tracks kT/q} 240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 500 -300 0 0 {name=MN2
-L=2
-W=320
-body=vss
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -330 0 0 {name=l4 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l5 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 520 -270 0 0 {name=l6 sig_type=std_logic lab=ns}
-T {8x, 16 fingers of 20 um} 540 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 500 -450 0 0 {name=MNcas
-L=1
-W=10
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -480 0 0 {name=l7 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 480 -450 0 0 {name=l8 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 520 -420 0 0 {name=l9 sig_type=std_logic lab=n2}
-T {hides the big drain of MN2 from pb
-so ripple stays off the PMOS gates} 540 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 200 -600 0 0 {name=MP1
-L=4
-W=10
+T {Start-up} -100 -1060 0 0 0.4 0.4 {}
+T {Beta multiplier} 600 -1060 0 0 0.4 0.4 {}
+T {Output copies} 1640 -1060 0 0 0.4 0.4 {}
+T {The 8:1 pair and R1 set 5 uA in each branch at tt. While the core is off, nb is low, the Mpu chain pulls sn up and Msu
+pulls pb down until the mirrors conduct. Once the core runs, Msense holds sn low and Msu is off.} -100 -1010 0 0 0.2 0.2 {}
+T {Mpu1 to Mpu4 give 80 um of channel
+in four 0.42 / 20 um devices, for
+0.1 to 0.3 uA. Their gates on nb
+weaken the chain once the core runs.} 240 -800 0 0 0.2 0.2 {}
+T {Msense sinks 1.7 uA or more,
+five times the pull-up at
+its worst corner} 140 -140 0 0 0.2 0.2 {}
+T {Msu pulls pb down
+while sn is high} 440 -240 0 0 0.2 0.2 {}
+T {C1, 7 pF, holds pb to vdd
+at 1 MHz, so its bottom
+plate is on vdd} 720 -760 0 0 0.2 0.2 {}
+T {MN1 is the 1x of the 8:1 pair, in weak
+inversion so that I x R tracks kT/q.
+MN2 is the 8x, 16 fingers of 20 um.} 720 -160 0 0 0.2 0.2 {}
+T {R1, 16 kohm,
+about 80 mV at 5 uA} 1240 -110 0 0 0.2 0.2 {}
+T {MNcas hides the big drain
+of MN2 from pb, so ripple
+stays off the PMOS gates} 1160 -380 0 0 0.2 0.2 {}
+T {MPcas gives 1 uA
+for the cascode gate} 1440 -720 0 0 0.2 0.2 {}
+T {MNcasd is long and narrow, so ncas
+sits about 0.3 V above the cascode VGS} 1440 -400 0 0 0.2 0.2 {}
+T {Mout_ea and Mout_bleed give 5 uA
+each, the same size as MP2} 1700 -570 0 0 0.2 0.2 {}
+T {Mout_casc is 0.292 of MN1
+and sinks 1.5 uA} 1840 -130 0 0 0.2 0.2 {}
+N -100 -900 2100 -900 {lab=vdd}
+N -100 0 2100 0 {lab=vss}
+N 120 -830 120 -900 {lab=vdd}
+N 120 -770 120 -710 {lab=pu3}
+N 120 -650 120 -590 {lab=pu2}
+N 120 -530 120 -470 {lab=pu1}
+N 120 -410 120 -230 {lab=sn}
+N 120 -170 120 0 {lab=vss}
+N 80 -800 80 -200 {lab=nb}
+N 80 -350 20 -350 {lab=nb}
+N 120 -300 380 -300 {lab=sn}
+N 420 -330 420 -400 {lab=pb}
+N 420 -400 460 -400 {lab=pb}
+N 420 -270 420 0 {lab=vss}
+N 680 -830 680 -900 {lab=vdd}
+N 680 -770 680 -230 {lab=nb}
+N 680 -170 680 0 {lab=vss}
+N 680 -280 800 -280 {lab=nb}
+N 800 -280 800 -200 {lab=nb}
+N 720 -200 1080 -200 {lab=nb}
+N 720 -800 1080 -800 {lab=pb}
+N 860 -840 860 -800 {lab=pb}
+N 1120 -830 1120 -900 {lab=vdd}
+N 1120 -770 1120 -530 {lab=pb}
+N 1120 -700 1000 -700 {lab=pb}
+N 1000 -700 1000 -800 {lab=pb}
+N 1120 -470 1120 -230 {lab=n2}
+N 1120 -170 1120 -130 {lab=ns}
+N 1120 -70 1120 0 {lab=vss}
+N 1100 -100 1100 0 {lab=vss}
+N 1120 -700 1360 -700 {lab=pb}
+N 1360 -700 1360 -800 {lab=pb}
+N 1360 -800 1380 -800 {lab=pb}
+N 1420 -830 1420 -900 {lab=vdd}
+N 1420 -770 1420 -480 {lab=ncas}
+N 1160 -500 1420 -500 {lab=ncas}
+N 1360 -500 1360 -450 {lab=ncas}
+N 1360 -450 1380 -450 {lab=ncas}
+N 1420 -420 1420 0 {lab=vss}
+N 1680 -830 1680 -900 {lab=vdd}
+N 1920 -830 1920 -900 {lab=vdd}
+N 1720 -800 1880 -800 {lab=pb}
+N 1680 -770 1680 -600 {lab=ib_ea}
+N 1680 -600 2100 -600 {lab=ib_ea}
+N 1920 -770 1920 -700 {lab=ib_bleed}
+N 1920 -700 2100 -700 {lab=ib_bleed}
+N 1780 -200 1740 -200 {lab=nb}
+N 1820 -230 1820 -300 {lab=ib_casc}
+N 1820 -300 2100 -300 {lab=ib_casc}
+N 1820 -170 1820 0 {lab=vss}
+C {devices/iopin.sym} -100 -900 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -100 0 0 1 {name=p2 lab=vss}
+C {devices/opin.sym} 2100 -600 0 0 {name=p3 lab=ib_ea}
+C {devices/opin.sym} 2100 -700 0 0 {name=p4 lab=ib_bleed}
+C {devices/opin.sym} 2100 -300 0 0 {name=p5 lab=ib_casc}
+C {devices/lab_pin.sym} 20 -350 0 0 {name=l1 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 460 -400 0 1 {name=l2 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1740 -200 0 0 {name=l3 sig_type=std_logic lab=nb}
+C {devices/lab_wire.sym} 1800 -800 0 0 {name=l4 sig_type=std_logic lab=pb}
+C {devices/lab_wire.sym} 120 -740 0 1 {name=l5 sig_type=std_logic lab=pu3}
+C {devices/lab_wire.sym} 120 -620 0 1 {name=l6 sig_type=std_logic lab=pu2}
+C {devices/lab_wire.sym} 120 -500 0 1 {name=l7 sig_type=std_logic lab=pu1}
+C {devices/lab_wire.sym} 120 -340 3 0 {name=l8 sig_type=std_logic lab=sn}
+C {devices/lab_wire.sym} 680 -500 3 0 {name=l9 sig_type=std_logic lab=nb}
+C {devices/lab_wire.sym} 1120 -600 3 0 {name=l10 sig_type=std_logic lab=pb}
+C {devices/lab_wire.sym} 1120 -300 3 0 {name=l11 sig_type=std_logic lab=n2}
+C {devices/lab_wire.sym} 1120 -150 0 1 {name=l12 sig_type=std_logic lab=ns}
+C {devices/lab_wire.sym} 1420 -600 3 0 {name=l13 sig_type=std_logic lab=ncas}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 -800 0 0 {name=Mpu4
+L=20
+W=0.42
 body=vdd
 nf=1
 mult=1
@@ -79,12 +121,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l10 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l11 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 500 -600 0 0 {name=MP2
-L=4
-W=10
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 -680 0 0 {name=Mpu3
+L=20
+W=0.42
 body=vdd
 nf=1
 mult=1
@@ -97,12 +136,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l13 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l14 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -600 0 0 {name=MPcas
-L=4
-W=2
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 -560 0 0 {name=Mpu2
+L=20
+W=0.42
 body=vdd
 nf=1
 mult=1
@@ -115,33 +151,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l16 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l17 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l18 sig_type=std_logic lab=vdd}
-T {1 uA for the cascode gate} 840 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 800 -300 0 0 {name=MNcasd
-L=8
-W=1
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l19 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l20 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {long and narrow, so ncas sits about
-0.3 V above the cascode VGS} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1100 -600 0 0 {name=Mout_ea
-L=4
-W=10
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 -440 0 0 {name=Mpu1
+L=20
+W=0.42
 body=vdd
 nf=1
 mult=1
@@ -154,49 +166,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l22 sig_type=std_logic lab=ib_ea}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l23 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {5 uA, same size as MP2} 1140 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1400 -600 0 0 {name=Mout_bleed
-L=4
-W=10
-body=vdd
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -570 0 0 {name=l25 sig_type=std_logic lab=ib_bleed}
-C {devices/lab_pin.sym} 1380 -600 0 0 {name=l26 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1420 -630 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {5 uA} 1440 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1100 -300 0 0 {name=Mout_casc
-L=2
-W=11.7
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 -330 0 0 {name=l28 sig_type=std_logic lab=ib_casc}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l29 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1120 -270 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {0.292 of MN1 for 1.5 uA} 1140 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1700 -300 0 0 {name=Msense
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 100 -200 0 0 {name=Msense
 L=2
 W=20
 body=vss
@@ -211,86 +181,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -330 0 0 {name=l31 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l32 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1720 -270 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {sinks 1.7 uA or more, five times
-the pull-up at its worst corner} 1740 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1700 -450 0 0 {name=Mpu1
-L=20
-W=0.42
-body=vdd
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -420 0 0 {name=l34 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1680 -450 0 0 {name=l35 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1720 -480 0 0 {name=l36 sig_type=std_logic lab=pu1}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1700 -550 0 0 {name=Mpu2
-L=20
-W=0.42
-body=vdd
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -520 0 0 {name=l37 sig_type=std_logic lab=pu1}
-C {devices/lab_pin.sym} 1680 -550 0 0 {name=l38 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1720 -580 0 0 {name=l39 sig_type=std_logic lab=pu2}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1700 -650 0 0 {name=Mpu3
-L=20
-W=0.42
-body=vdd
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -620 0 0 {name=l40 sig_type=std_logic lab=pu2}
-C {devices/lab_pin.sym} 1680 -650 0 0 {name=l41 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1720 -680 0 0 {name=l42 sig_type=std_logic lab=pu3}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1700 -750 0 0 {name=Mpu4
-L=20
-W=0.42
-body=vdd
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -720 0 0 {name=l43 sig_type=std_logic lab=pu3}
-C {devices/lab_pin.sym} 1680 -750 0 0 {name=l44 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1720 -780 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {80 um of channel for 0.1 to 0.3 uA.
-Gates on nb weaken it once the core runs} 1740 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2000 -450 0 0 {name=Msu
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 -300 0 0 {name=Msu
 L=1
 W=2
 body=vss
@@ -305,29 +196,161 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -480 0 0 {name=l46 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1980 -450 0 0 {name=l47 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2020 -420 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {pulls pb down while sn is high} 2040 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -150 0 0 {name=R1
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 700 -800 0 1 {name=MP1
+L=4
+W=10
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -870 2 0 {name=C1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1100 -800 0 0 {name=MP2
+L=4
+W=10
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1140 -500 0 1 {name=MNcas
+L=1
+W=10
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 700 -200 0 1 {name=MN1
+L=2
+W=40
+body=vss
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1100 -200 0 0 {name=MN2
+L=2
+W=320
+body=vss
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 1120 -100 0 0 {name=R1
 W=1.41
 L=68.5
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 500 -180 0 0 {name=l49 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 500 -120 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 -150 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {16 kohm, about 80 mV at 5 uA} 540 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -800 0 0 {name=C1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -830 0 0 {name=l52 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 200 -770 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {7 pF holds pb to vdd at 1 MHz
-bottom plate on vdd} 240 -830 0 0 0.2 0.2 {}
-C {devices/iopin.sym} 60 -900 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 60 -870 0 0 {name=p2 lab=vss}
-C {devices/opin.sym} 60 -840 0 0 {name=p3 lab=ib_ea}
-C {devices/opin.sym} 60 -810 0 0 {name=p4 lab=ib_bleed}
-C {devices/opin.sym} 60 -780 0 0 {name=p5 lab=ib_casc}
-T {Typed out by generate_bias.py, edit the script and not this file} 60 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1400 -800 0 0 {name=MPcas
+L=4
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1400 -450 0 0 {name=MNcasd
+L=8
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1700 -800 0 1 {name=Mout_ea
+L=4
+W=10
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1900 -800 0 0 {name=Mout_bleed
+L=4
+W=10
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1800 -200 0 0 {name=Mout_casc
+L=2
+W=11.7
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}

@@ -5,10 +5,26 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -360 -260 0 0 {name=p1 lab=vout}
-C {devices/iopin.sym} -360 -230 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -360 -200 0 0 {name=p3 lab=ib}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 0 0 0 {name=Mi
+T {Bleed sink} -100 -480 0 0 0.4 0.4 {}
+T {1:20 mirror, 5 uA in and 100 uA out of vout, so the follower
+never starves at light load} -100 -430 0 0 0.2 0.2 {}
+T {2 um fingers at L = 4, 2 in Mi
+and 4 x 10 in Mo for 1:20} -100 -100 0 0 0.2 0.2 {}
+T {Long L keeps the sink flat with vout.
+A cascode would need its own bias line.} 460 -130 0 0 0.2 0.2 {}
+N -100 -260 200 -260 {lab=ib}
+N 80 -260 80 -230 {lab=ib}
+N 200 -260 200 -200 {lab=ib}
+N 120 -200 280 -200 {lab=ib}
+N 320 -230 320 -320 {lab=vout}
+N 320 -320 500 -320 {lab=vout}
+N 80 -170 80 0 {lab=vss}
+N 320 -170 320 0 {lab=vss}
+N -100 0 500 0 {lab=vss}
+C {devices/ipin.sym} -100 -260 0 0 {name=p3 lab=ib}
+C {devices/iopin.sym} 500 -320 0 0 {name=p1 lab=vout}
+C {devices/iopin.sym} -100 0 0 1 {name=p2 lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 100 -200 0 1 {name=Mi
 L=4
 W=4
 body=vss
@@ -23,10 +39,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 160 0 0 0 {name=Mo1
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 -200 0 0 {name=Mo[4:1]
 L=4
 W=20
 body=vss
@@ -41,63 +54,3 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -30 0 0 {name=l4 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 140 0 0 0 {name=l5 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 180 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 0 0 0 {name=Mo2
-L=4
-W=20
-body=vss
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 440 0 0 0 {name=Mo3
-L=4
-W=20
-body=vss
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 460 -30 0 0 {name=l10 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 460 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 580 0 0 0 {name=Mo4
-L=4
-W=20
-body=vss
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 560 0 0 0 {name=l14 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {2 um fingers at L = 4, 2 in and 40 out for 5 to 100 uA} -200 60 0 0 0.3 0.3 {}
-T {Long L keeps the sink flat with vout, a cascode would need its own bias line} -200 90 0 0 0.25 0.25 {}
-T {Typed out by generate_pass.py, edit the script and not this file} -360 -400 0 0 0.25 0.25 {}

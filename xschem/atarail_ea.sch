@@ -1,16 +1,122 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -660 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -620 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -400 -580 0 0 {name=p4 lab=inn}
-C {devices/opin.sym} -400 -540 0 0 {name=p5 lab=out}
-C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=ib}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 0 0 0 {name=Mbias
+T {Bias from ib} -100 -1080 0 0 0.4 0.4 {}
+T {Input pair} 1180 -1080 0 0 0.4 0.4 {}
+T {Folded cascode} 1800 -1080 0 0 0.4 0.4 {}
+T {Mbias takes the 5 uA from the bias cell. Mnbp, Mnbc and Mpbn copy it into three diodes, which give the source bias vbp and the cascode gates vcp and vcn.
+The tail is 20 uA and Mpsp and Mpsn source 20 uA each, so 10 uA runs down each cascode at balance. A rising inn lowers out.} -100 -1030 0 0 0.2 0.2 {}
+T {Mbias, the ib diode,
+is a quarter of Mtail} 140 -150 0 0 0.2 0.2 {}
+T {Mnbp and Mnbc make
+5 uA copies of ib} 440 -150 0 0 0.2 0.2 {}
+T {Mpbd is a quarter of Mpsp,
+so Mpsp carries 20 uA} 440 -700 0 0 0.2 0.2 {}
+T {Mpcd is a weak diode
+that leaves about 0.4 V
+across the sources} 740 -700 0 0 0.2 0.2 {}
+T {Mpbn puts 5 uA
+into the vcn diode} 1040 -700 0 0 0.2 0.2 {}
+T {Mncd is a weak diode
+that leaves about 0.65 V
+across the mirror} 1040 -150 0 0 0.2 0.2 {}
+T {Mtail, at W/L of 100, stays
+in weak inversion with VDS
+of 0.22 V at ss, -40 C} 1470 -150 0 0 0.2 0.2 {}
+T {The pair has W x L of
+216 um2 for offset and
+W/L of 67 for gm/Id
+near 19} 1350 -540 0 0 0.2 0.2 {}
+T {Mpsp and Mpsn use a long L
+for offset and flicker noise} 2340 -830 0 0 0.2 0.2 {}
+T {Mpcp and Mpcn use a short L,
+which keeps the folding pole high} 2340 -620 0 0 0.2 0.2 {}
+T {Mncp and Mncn run at low
+overdrive to leave room
+under the output} 2340 -460 0 0 0.2 0.2 {}
+T {Mnmp and Mnmn use an L of 8
+for offset, and their high
+overdrive keeps the mirror
+pole near 20 MHz} 2340 -260 0 0 0.2 0.2 {}
+N -100 -900 2400 -900 {lab=vdd}
+N -100 0 2400 0 {lab=vss}
+N -100 -280 200 -280 {lab=ib}
+N 80 -230 80 -280 {lab=ib}
+N 200 -280 200 -200 {lab=ib}
+N 120 -200 380 -200 {lab=ib}
+N 80 -170 80 0 {lab=vss}
+N 420 -170 420 0 {lab=vss}
+N 420 -830 420 -900 {lab=vdd}
+N 420 -770 420 -230 {lab=vbp}
+N 380 -800 360 -800 {lab=vbp}
+N 360 -800 360 -720 {lab=vbp}
+N 360 -720 420 -720 {lab=vbp}
+N 720 -170 720 0 {lab=vss}
+N 720 -830 720 -900 {lab=vdd}
+N 720 -770 720 -230 {lab=vcp}
+N 680 -800 660 -800 {lab=vcp}
+N 660 -800 660 -720 {lab=vcp}
+N 660 -720 720 -720 {lab=vcp}
+N 1020 -830 1020 -900 {lab=vdd}
+N 1020 -770 1020 -230 {lab=vcn}
+N 1020 -170 1020 0 {lab=vss}
+N 980 -200 960 -200 {lab=vcn}
+N 960 -200 960 -280 {lab=vcn}
+N 960 -280 1020 -280 {lab=vcn}
+N 1180 -330 1280 -330 {lab=inp}
+N 1620 -330 1720 -330 {lab=inn}
+N 1320 -300 1320 -270 {lab=tail}
+N 1580 -300 1580 -270 {lab=tail}
+N 1320 -270 1580 -270 {lab=tail}
+N 1450 -230 1450 -270 {lab=tail}
+N 1450 -170 1450 0 {lab=vss}
+N 1320 -360 1320 -740 {lab=foldp}
+N 1320 -740 1880 -740 {lab=foldp}
+N 1580 -360 1580 -660 {lab=foldn}
+N 1580 -660 2220 -660 {lab=foldn}
+N 1880 -830 1880 -900 {lab=vdd}
+N 1880 -770 1880 -620 {lab=foldp}
+N 1880 -560 1880 -460 {lab=mirror}
+N 1880 -400 1880 -260 {lab=sinkp}
+N 1880 -200 1880 0 {lab=vss}
+N 2220 -830 2220 -900 {lab=vdd}
+N 2220 -770 2220 -620 {lab=foldn}
+N 2220 -560 2220 -460 {lab=out}
+N 2220 -510 2400 -510 {lab=out}
+N 2220 -400 2220 -260 {lab=sinkn}
+N 2220 -200 2220 0 {lab=vss}
+N 1920 -800 2180 -800 {lab=vbp}
+N 1920 -590 2180 -590 {lab=vcp}
+N 1920 -230 2180 -230 {lab=mirror}
+N 1880 -510 2050 -510 {lab=mirror}
+N 2050 -510 2050 -230 {lab=mirror}
+C {devices/iopin.sym} -100 -900 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -100 0 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 1180 -330 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} 1720 -330 0 1 {name=p4 lab=inn}
+C {devices/opin.sym} 2400 -510 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} -100 -280 0 0 {name=p6 lab=ib}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l1 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1410 -200 0 0 {name=l2 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 980 -800 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1920 -430 0 1 {name=l4 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 2180 -430 0 0 {name=l5 sig_type=std_logic lab=vcn}
+C {devices/lab_wire.sym} 420 -500 3 0 {name=l6 sig_type=std_logic lab=vbp}
+C {devices/lab_wire.sym} 720 -500 3 0 {name=l7 sig_type=std_logic lab=vcp}
+C {devices/lab_wire.sym} 1020 -500 3 0 {name=l8 sig_type=std_logic lab=vcn}
+C {devices/lab_wire.sym} 2060 -800 0 0 {name=l9 sig_type=std_logic lab=vbp}
+C {devices/lab_wire.sym} 2060 -590 0 0 {name=l10 sig_type=std_logic lab=vcp}
+C {devices/lab_wire.sym} 1560 -270 0 0 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 1880 -700 0 1 {name=l12 sig_type=std_logic lab=foldp}
+C {devices/lab_wire.sym} 2220 -700 0 1 {name=l13 sig_type=std_logic lab=foldn}
+C {devices/lab_wire.sym} 2040 -510 0 0 {name=l14 sig_type=std_logic lab=mirror}
+C {devices/lab_wire.sym} 1880 -390 3 0 {name=l15 sig_type=std_logic lab=sinkp}
+C {devices/lab_wire.sym} 2220 -390 3 0 {name=l16 sig_type=std_logic lab=sinkn}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 100 -200 0 1 {name=Mbias
 L=2
 W=50
 body=vss
@@ -25,215 +131,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-T {ib diode, tail / 4} 70 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 0 0 0 {name=Mtail
-L=2
-W=200
-body=vss
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l4 lab=tail}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=ib}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
-T {W/L 100 keeps it in weak inversion, VDS 0.22 V at ss, -40 C} 370 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 600 -200 0 0 {name=Minp
-L=1.8
-W=120
-body=vss
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l7 lab=foldp}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l8 lab=inp}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l9 lab=tail}
-T {W*L 216 for offset, W/L 67 for gm/Id near 19} 670 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 900 -200 0 0 {name=Minn
-L=1.8
-W=120
-body=vss
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -230 0 1 {name=l10 lab=foldn}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l11 lab=inn}
-C {devices/lab_pin.sym} 920 -170 0 1 {name=l12 lab=tail}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 600 -700 0 0 {name=Mpsp
-L=6
-W=60
-body=vdd
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -730 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 580 -700 0 0 {name=l14 lab=vbp}
-C {devices/lab_pin.sym} 620 -670 0 1 {name=l15 lab=foldp}
-T {long L for offset and flicker noise} 670 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 -700 0 0 {name=Mpsn
-L=6
-W=60
-body=vdd
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -730 0 1 {name=l16 lab=vdd}
-C {devices/lab_pin.sym} 880 -700 0 0 {name=l17 lab=vbp}
-C {devices/lab_pin.sym} 920 -670 0 1 {name=l18 lab=foldn}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 600 -500 0 0 {name=Mpcp
-L=1
-W=20
-body=vdd
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -530 0 1 {name=l19 lab=foldp}
-C {devices/lab_pin.sym} 580 -500 0 0 {name=l20 lab=vcp}
-C {devices/lab_pin.sym} 620 -470 0 1 {name=l21 lab=mirror}
-T {short L keeps the folding pole high} 670 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 -500 0 0 {name=Mpcn
-L=1
-W=20
-body=vdd
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -530 0 1 {name=l22 lab=foldn}
-C {devices/lab_pin.sym} 880 -500 0 0 {name=l23 lab=vcp}
-C {devices/lab_pin.sym} 920 -470 0 1 {name=l24 lab=out}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1200 -300 0 0 {name=Mncp
-L=1
-W=10
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l25 lab=mirror}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l26 lab=vcn}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l27 lab=sinkp}
-T {low overdrive leaves room under the output} 1270 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1500 -300 0 0 {name=Mncn
-L=1
-W=10
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -330 0 1 {name=l28 lab=out}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l29 lab=vcn}
-C {devices/lab_pin.sym} 1520 -270 0 1 {name=l30 lab=sinkn}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1200 -100 0 0 {name=Mnmp
-L=8
-W=5
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l31 lab=sinkp}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l32 lab=mirror}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l33 lab=vss}
-T {L 8 for offset, high overdrive keeps the mirror pole near 20 MHz} 1270 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1500 -100 0 0 {name=Mnmn
-L=8
-W=5
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l34 lab=sinkn}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l35 lab=mirror}
-C {devices/lab_pin.sym} 1520 -70 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 -300 0 0 {name=Mnbp
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 -200 0 0 {name=Mnbp
 L=2
 W=50
 body=vss
@@ -248,11 +146,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l37 lab=vbp}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l38 lab=ib}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l39 lab=vss}
-T {5 uA copies of ib} 70 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -600 0 0 {name=Mpbd
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 400 -800 0 0 {name=Mpbd
 L=6
 W=15
 body=vdd
@@ -267,11 +161,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l41 lab=vbp}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l42 lab=vbp}
-T {source copy at 1/4} 70 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 -300 0 0 {name=Mnbc
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 700 -200 0 0 {name=Mnbc
 L=2
 W=50
 body=vss
@@ -286,10 +176,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l43 lab=vcp}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l44 lab=ib}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l45 lab=vss}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 300 -600 0 0 {name=Mpcd
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 700 -800 0 0 {name=Mpcd
 L=6
 W=4
 body=vdd
@@ -304,11 +191,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -630 0 1 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l47 lab=vcp}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l48 lab=vcp}
-T {weak diode leaves about 0.4 V across the sources} 370 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1800 -600 0 0 {name=Mpbn
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1000 -800 0 0 {name=Mpbn
 L=6
 W=15
 body=vdd
@@ -323,11 +206,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l50 lab=vbp}
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l51 lab=vcn}
-T {5 uA into the vcn diode} 1870 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1800 -300 0 0 {name=Mncd
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1000 -200 0 0 {name=Mncd
 L=12
 W=1.5
 body=vss
@@ -342,8 +221,168 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l52 lab=vcn}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l53 lab=vcn}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l54 lab=vss}
-T {weak diode leaves about 0.65 V across the mirror} 1870 -280 0 0 0.2 0.2 {}
-T {Typed out by generate_ea.py, edit the script and not this file} -400 -800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1300 -330 0 0 {name=Minp
+L=1.8
+W=120
+body=vss
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1600 -330 0 1 {name=Minn
+L=1.8
+W=120
+body=vss
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1430 -200 0 0 {name=Mtail
+L=2
+W=200
+body=vss
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1900 -800 0 1 {name=Mpsp
+L=6
+W=60
+body=vdd
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1900 -590 0 1 {name=Mpcp
+L=1
+W=20
+body=vdd
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1900 -430 0 1 {name=Mncp
+L=1
+W=10
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1900 -230 0 1 {name=Mnmp
+L=8
+W=5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2200 -800 0 0 {name=Mpsn
+L=6
+W=60
+body=vdd
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2200 -590 0 0 {name=Mpcn
+L=1
+W=20
+body=vdd
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2200 -430 0 0 {name=Mncn
+L=1
+W=10
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2200 -230 0 0 {name=Mnmn
+L=8
+W=5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}

@@ -42,17 +42,17 @@ foreach amps 0.6m 10m
   let vcasc_v = v(vcasc)
   let gate_v = v(gate)
   let vout_v = v(vout)
-  let id_f = count * @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[id]
-  let gm_f = count * @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[gm]
-  let gmb_f = count * @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[gmbs]
-  let gds_f = count * @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[gds]
-  let gds_c = count * @m.xpass.xmc1.msky130_fd_pr__nfet_03v3_nvt[gds]
-  let gm_c = count * @m.xpass.xmc1.msky130_fd_pr__nfet_03v3_nvt[gm]
-  let cgd_f = count * (@m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[cgdo] - @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[cgd])
-  let cgs_f = count * (@m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[cgso] - @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[cgs])
+  let id_f = count * @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[id]
+  let gm_f = count * @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[gm]
+  let gmb_f = count * @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[gmbs]
+  let gds_f = count * @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[gds]
+  let gds_c = count * @m.xpass.xmc_1_.msky130_fd_pr__nfet_03v3_nvt[gds]
+  let gm_c = count * @m.xpass.xmc_1_.msky130_fd_pr__nfet_03v3_nvt[gm]
+  let cgd_f = count * (@m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[cgdo] - @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[cgd])
+  let cgs_f = count * (@m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[cgso] - @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[cgs])
   let gain_f = gm_f / (gm_f + gmb_f)
-  let vdsat_f = @m.xpass.xmf1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
-  let vdsat_c = @m.xpass.xmc1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+  let vdsat_f = @m.xpass.xmf_1_.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+  let vdsat_c = @m.xpass.xmc_1_.msky130_fd_pr__nfet_03v3_nvt[vdsat]
   let id_ma = id_f * 1e3
   let gm_ms = gm_f * 1e3
   let gmb_ms = gmb_f * 1e3

@@ -75,21 +75,26 @@ in signoff/pending, which CI prints after each run.
 
 ## Cells
 
-Leaf cells are xschem schematics under xschem/, netlisted to build/netlist by
-`make netlists`. Every schematic is typed out from a device table by a script
-beside it (generate_bias.py, generate_ea.py, and generate_pass.py for the pass
-cell, both capacitors, the divider and the bleed), and says so, so a change
-goes into the script. The core and the top level are hand-written SPICE under netlist/.
+Leaf cells are xschem schematics under xschem/, drawn and wired by hand with
+the reason for each size written beside its device, and netlisted to
+build/netlist by `make netlists`. Changes are made in xschem itself. The
+netlister reads xschem/xschemrc, which loads the kit's settings and sets one of
+ours: the pass cell, both capacitors and the bleed use instance arrays (such as
+Mf[16:1]), and their members are written as XMf_16_ to XMf_1_ rather than with
+brackets, which ngspice's @device[param] syntax can't read. Benches that probe
+a follower slice name it xmf_1_. doc/schematic_redraw.rst records how the
+drawn schematics were checked against the netlists they replaced. The core and
+the top level are hand-written SPICE under netlist/.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | atarail_bias | vdd vss ib_ea ib_bleed ib_casc | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 5, 5 and 1.5 uA at tt |
 | atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 20 uA |
-| atarail_pass | vdd vcasc gate vout vss | native cascode and follower, 16 x 125 um each at L = 0.5 um, and the start-up catch-up device |
-| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from vdd and 10 pF of MIM, which make vcasc |
-| atarail_cgate | gate vss | 14 MIM units, 25 pF, top plate on gate |
+| atarail_pass | vdd vcasc gate vout vss | native cascode and follower arrays Mc[16:1] and Mf[16:1], 125 um each at L = 0.5 um, and the start-up catch-up device |
+| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from vdd and 10 pF of MIM (C[6:1]), which make vcasc |
+| atarail_cgate | gate vss | 14 MIM units (C[14:1]), 25 pF, top plate on gate |
 | atarail_fbdiv | vout fb vss | three 30 kohm res_high_po units and two dummies |
-| atarail_bleed | vout vss ib | 1:20 NMOS mirror, 100 uA at vout |
+| atarail_bleed | vout vss ib | 1:20 NMOS mirror (Mi and Mo[4:1]), 100 uA at vout |
 | atarail_core | vdd vss vref fb gate vcasc vout ib | atarail_ea and atarail_pass, the part to be drawn |
 | atarail | vdd vss vref vout | every block with estimated wire loads |
 
@@ -126,3 +131,5 @@ reads them.
 
 doc/design_review.rst keeps the review of the plan and the test that covers
 each finding. doc/failures.rst keeps the design failures met on the way.
+doc/schematic_redraw.rst records the check that the wired schematics netlist
+to the same devices as the typed-out ones they replaced.
