@@ -12,7 +12,7 @@ import numpy as np
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
-NOMINAL_BIAS = 5e-6
+NOMINAL_BIAS = 10e-6
 TARGET_GAIN = 1.5
 REGULATION_BAND = 0.02
 

@@ -7,7 +7,7 @@ proc atarail_cbias_draw {} {
     set res_count 5       ;# 5 x 60 kohm = 300 kohm from vdd, sets the vcasc drop with ib_casc
     set res_l 126.3       ;# 60 kohm each on the 0.69 um variant
     set res_dummies 1     ;# one dummy bar at each end, tied to vss
-    set cap_count 6       ;# 6 x 1.66 pF = 10 pF, RC of 3 us with the chain
+    set cap_count 20      ;# 20 x 1.66 pF = 33 pF, RC of 10 us with the chain
     set cap_side 28.7     ;# as in the schematic
     set cap_rows 4        ;# four units span the resistor row, more units add columns
     set cap_gap 1.2       ;# generator's own space between units

@@ -34,8 +34,9 @@ T {MPcas gives 1 uA
 for the cascode gate} 1440 -720 0 0 0.2 0.2 {}
 T {MNcasd is long and narrow, so ncas
 sits about 0.3 V above the cascode VGS} 1440 -400 0 0 0.2 0.2 {}
-T {Mout_ea and Mout_bleed give 5 uA
-each, the same size as MP2} 1700 -570 0 0 0.2 0.2 {}
+T {Mout_ea, twice MP2, gives the
+amplifier 10 uA for its gm at 1 MHz.
+Mout_bleed gives 5 uA, the size of MP2} 1700 -570 0 0 0.2 0.2 {}
 T {Mout_casc is 0.292 of MN1
 and sinks 1.5 uA} 1840 -130 0 0 0.2 0.2 {}
 N -100 -900 2100 -900 {lab=vdd}
@@ -311,7 +312,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1700 -800 0 1 {name=Mout_ea
 L=4
-W=10
+W=20
 body=vdd
 nf=1
 mult=1

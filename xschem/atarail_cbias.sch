@@ -7,11 +7,11 @@ S {}
 E {}
 T {Cascode gate filter} -40 -900 0 0 0.4 0.4 {}
 T {The bias cell's ib_casc sinks 1.5 uA through the resistor,
-so vcasc sits about 0.45 V under vdd. RC near 3 us keeps
+so vcasc sits about 0.45 V under vdd. RC near 10 us keeps
 supply ripple off the cascode gate.} -40 -850 0 0 0.2 0.2 {}
 T {5 x 0.69 / 126.3 um in series,
 60 kohm each, 300 kohm in all} 300 -470 0 0 0.2 0.2 {}
-T {6 units of 28.7 um square, 1.67 pF each, 10 pF in all.
+T {20 units of 28.7 um square, 1.67 pF each, 33 pF in all.
 The count is the array's range, so it is one edit.} 420 -140 0 0 0.2 0.2 {}
 N -40 -700 100 -700 {lab=vdd}
 N 100 -700 100 -670 {lab=vdd}
@@ -67,4 +67,4 @@ L=126.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -120 0 0 {name=C[6:1] model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -120 0 0 {name=C[20:1] model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}

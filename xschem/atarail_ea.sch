@@ -8,18 +8,18 @@ E {}
 T {Bias from ib} -100 -1080 0 0 0.4 0.4 {}
 T {Input pair} 1180 -1080 0 0 0.4 0.4 {}
 T {Folded cascode} 1800 -1080 0 0 0.4 0.4 {}
-T {Mbias takes the 5 uA from the bias cell. Mnbp, Mnbc and Mpbn copy it into three diodes, which give the source bias vbp and the cascode gates vcp and vcn.
-The tail is 20 uA and Mpsp and Mpsn source 20 uA each, so 10 uA runs down each cascode at balance. A rising inn lowers out.} -100 -1030 0 0 0.2 0.2 {}
+T {Mbias takes the 10 uA from the bias cell. Mnbp, Mnbc and Mpbn copy it into three diodes, which give the source bias vbp and the cascode gates vcp and vcn.
+The tail is 40 uA and Mpsp and Mpsn source 40 uA each, so 20 uA runs down each cascode at balance. A rising inn lowers out.} -100 -1030 0 0 0.2 0.2 {}
 T {Mbias, the ib diode,
 is a quarter of Mtail} 140 -150 0 0 0.2 0.2 {}
 T {Mnbp and Mnbc make
-5 uA copies of ib} 440 -150 0 0 0.2 0.2 {}
+10 uA copies of ib} 440 -150 0 0 0.2 0.2 {}
 T {Mpbd is a quarter of Mpsp,
-so Mpsp carries 20 uA} 440 -700 0 0 0.2 0.2 {}
+so Mpsp carries 40 uA} 440 -700 0 0 0.2 0.2 {}
 T {Mpcd is a weak diode
 that leaves about 0.4 V
 across the sources} 740 -700 0 0 0.2 0.2 {}
-T {Mpbn puts 5 uA
+T {Mpbn puts 10 uA
 into the vcn diode} 1040 -700 0 0 0.2 0.2 {}
 T {Mncd is a weak diode
 that leaves about 0.65 V
@@ -30,7 +30,8 @@ of 0.22 V at ss, -40 C} 1470 -150 0 0 0.2 0.2 {}
 T {The pair has W x L of
 216 um2 for offset and
 W/L of 67 for gm/Id
-near 19} 1350 -540 0 0 0.2 0.2 {}
+near 17, in 8 fingers
+for the ABBA layout} 1350 -540 0 0 0.2 0.2 {}
 T {Mpsp and Mpsn use a long L
 for offset and flicker noise} 2340 -830 0 0 0.2 0.2 {}
 T {Mpcp and Mpcn use a short L,
@@ -41,7 +42,8 @@ under the output} 2340 -460 0 0 0.2 0.2 {}
 T {Mnmp and Mnmn use an L of 8
 for offset, and their high
 overdrive keeps the mirror
-pole near 20 MHz} 2340 -260 0 0 0.2 0.2 {}
+pole near 20 MHz, in
+2 fingers for the layout} 2340 -260 0 0 0.2 0.2 {}
 N -100 -900 2400 -900 {lab=vdd}
 N -100 0 2400 0 {lab=vss}
 N -100 -280 200 -280 {lab=ib}
@@ -225,7 +227,7 @@ C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1300 -330 0 0 {name=Minp
 L=1.8
 W=120
 body=vss
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,7 +242,7 @@ C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1600 -330 0 1 {name=Minn
 L=1.8
 W=120
 body=vss
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -315,7 +317,7 @@ C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1900 -230 0 1 {name=Mnmp
 L=8
 W=5
 body=vss
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -375,7 +377,7 @@ C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2200 -230 0 0 {name=Mnmn
 L=8
 W=5
 body=vss
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
