@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists sim check test clean
+.PHONY: all netlists sim check test crossings clean
 
 all: netlists
 
@@ -24,6 +24,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+# The bias cell with its beta-multiplier loop opened at MP1's gate, for the
+# bias_loop bench: MP1's gate becomes the port pb_gate and pb is brought out.
+build/netlist/atarail_bias_open.spice: build/netlist/atarail_bias.spice
+	sed -e 's/^\.subckt atarail_bias \(.*\)$$/.subckt atarail_bias_open \1 pb pb_gate/' \
+	    -e 's/^\(XMP1 [^ ]*\) pb /\1 pb_gate /' -e 's/^\.ends$$/.ends atarail_bias_open/' $< > $@
+	@test $$(grep -c ' pb_gate' $@) -eq 2 || { echo "MP1's gate was not opened in $@"; rm -f $@; exit 1; }
+
 # Transient bench at tt, 27 C: start-up, load step and release
 sim: netlists
 	signoff sim signoff/atarail.toml transient --corner tt
@@ -36,6 +43,11 @@ check: netlists test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Block benches at the corner crossings, run by hand and recorded in
+# doc/crossings.rst; CI does not run this target
+crossings: netlists build/netlist/atarail_bias_open.spice
+	signoff run -j 2 bench/crossings.toml
 
 clean:
 	rm -rf build

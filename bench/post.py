@@ -30,6 +30,9 @@ IDLE_WINDOW = (40e-6, 50e-6)
 RUNNING_FRACTION = 0.25
 STARTUP_LEAK_FRACTION = 0.01
 
+# bias_loop: a positive loop's phase at the first frequency may sit this far from 180 degrees
+DC_PHASE_TOLERANCE = 1.0
+
 HEADROOM_START = 1.2
 DROPOUT_FRACTION = 0.005
 
@@ -235,6 +238,53 @@ def stability_figures(frequency, gain):
     return figures
 
 
+def self_bias_loop_figures(frequency, gain):
+    """Margins of a loop that may be positive at DC, such as a beta multiplier's.
+
+    The gain margin is taken wherever the loop gain lies on the negative real
+    axis (at the lowest frequency for a positive loop), and the phase margin is
+    the angle between T and -1 wherever |T| crosses 1, on whichever side it
+    passes. The smallest of each is kept, and a loop whose gain stays under 1
+    has no phase margin.
+    """
+    magnitude = np.abs(gain)
+    if np.real(gain[0]) < 0 and magnitude[0] >= 1:
+        raise NoFigure(f"positive loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz, "
+                       "so the operating point is not a stable one")
+    log_m = np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # crossings of the negative real axis
+    gain_margins = []
+    turns = (phase - 180) / 360
+    if abs(turns[0] - round(turns[0])) * 360 <= DC_PHASE_TOLERANCE:
+        gain_margins.append(-20 * float(log_m[0]))
+    for index in range(1, len(gain)):
+        start, stop = turns[index - 1], turns[index]
+        for level in range(math.floor(min(start, stop)) + 1, math.floor(max(start, stop)) + 1):
+            fraction = (level - start) / (stop - start)
+            gain_margins.append(-20 * float(log_m[index - 1] + fraction * (log_m[index] - log_m[index - 1])))
+
+    # crossings of |T| = 1
+    phase_margins = []
+    for index in range(1, len(gain)):
+        if (log_m[index - 1] < 0) != (log_m[index] < 0):
+            fraction = -log_m[index - 1] / (log_m[index] - log_m[index - 1])
+            angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+            wrapped = (angle + 180) % 360 - 180
+            phase_margins.append(180 - abs(float(wrapped)))
+
+    figures = {"peak_db": 20 * float(log_m.max())}
+    if gain_margins:
+        figures["gm_db"] = min(gain_margins)
+    note = ""
+    if phase_margins:
+        figures["pm_deg"] = min(phase_margins)
+    else:
+        note = "the loop gain stays under 1 over the whole sweep, so there is no phase margin"
+    return figures, note
+
+
 def psrr_figures(frequency, vout, vdd):
     rejection = -20 * np.log10(np.abs(vout / vdd))
     return {
@@ -321,6 +371,19 @@ def run(bench, folder):
             raise MeasureError("the two injection runs have different frequencies")
         gain = loop_gain((voltage["fb_return"], voltage["fb_forward"]), current["i_break"])
         return list(stability_figures(voltage["frequency"], gain).items())
+    if bench == "bias_loop":
+        current = abs(read_values(path("op.txt"), ["ib_ea"])["ib_ea"])
+        if not 0.5 * NOMINAL_BIAS <= current <= 2 * NOMINAL_BIAS:
+            raise NoFigure(f"operating point: ib_ea {1e6 * current:.4g} uA is outside half to twice nominal")
+        voltage = read_complex(path("ac_voltage.txt"), ["pb_return", "pb_forward"])
+        current = read_complex(path("ac_current.txt"), ["i_break"])
+        if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
+            raise MeasureError("the two injection runs have different frequencies")
+        gain = loop_gain((voltage["pb_return"], voltage["pb_forward"]), current["i_break"])
+        figures, note = self_bias_loop_figures(voltage["frequency"], gain)
+        if note:
+            print(f"note: {note}")
+        return list(figures.items())
     if bench == "psrr":
         check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
         data = read_complex(path("ac.txt"), ["vout", "vdd"])

@@ -104,8 +104,21 @@ in build/. Their values.csv files are identical. At tt the psrr bench gives
 35.2 to 44.8 dB at 1 MHz, and the follower's gm (one slice times 16) is 121.7
 to 237.3 mS.
 
+A whole ``signoff run -j 2 signoff/atarail.toml``, made after the corner
+crossings were added, ended ``SIGNOFF OPEN`` with only model_droop open, as
+before, and gave the same worst figures as the README's results for every row
+but accuracy. The accuracy row samples mismatch, and its draws depend on the
+order of the devices in the netlist, which the redraw changed (sorted, the
+netlists are the same). With the same three seeds at ss, -40 C, 3.6 V
+(``signoff sim -j 2 signoff/atarail.toml accuracy --corner ss --samples 3
+--at vdd=3.6 --at temp=-40``), the old netlists gave -0.135 to +0.186 % and
+the new ones -0.055 to +0.204 %, so every sample is a new draw. Over the whole
+row the worst error moved from +0.252 % at ss,
+-40 C, 3.6 V to +0.304 % at ss, 85 C, 3.6 V (sample 18 of 20), still far
+inside 1.5 %.
+
 The planted fault open_startup now renames the label on Msu's drain wire in
 the drawn bias schematic. With it applied in a copy, ``signoff sim
 signoff/atarail.toml bias_startup --corner tt`` gave no figure in 8 of 8 runs
-(final ib_ea near 0 uA), and without it late_us is 0 in all 8. The fault's
-other corners were not run here.
+(final ib_ea near 0 uA), and without it late_us is 0 in all 8. In the whole
+run above, signoff's own fault check caught it as well.

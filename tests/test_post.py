@@ -136,6 +136,55 @@ def test_stability_refuses_positive_feedback():
         post.stability_figures(frequency, two_pole(frequency, sign=-1.0))
 
 
+def positive_loop(frequency, dc_gain=0.35, first=3e5, second=3e6):
+    s = 1j * frequency
+    return -dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_self_bias_loop_margin_is_the_dc_gain():
+    frequency = np.logspace(0, 9, 361)
+    figures, note = post.self_bias_loop_figures(frequency, positive_loop(frequency))
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(0.35), abs=1e-3)
+    assert figures["peak_db"] == pytest.approx(20 * math.log10(0.35), abs=1e-3)
+    assert "pm_deg" not in figures
+    assert "no phase margin" in note
+
+
+def test_self_bias_loop_refuses_a_positive_gain_above_one():
+    frequency = np.logspace(0, 9, 361)
+    with pytest.raises(post.NoFigure):
+        post.self_bias_loop_figures(frequency, positive_loop(frequency, dc_gain=1.5))
+
+
+@pytest.mark.parametrize("dc_gain, later, expected", [(0.5, 0.8, 0.8), (0.9, 0.5, 0.9)])
+def test_self_bias_loop_keeps_the_smallest_gain_margin(dc_gain, later, expected):
+    # the phase turns a full circle, and the second crossing of the negative
+    # real axis lies midway between the last two points
+    frequency = np.array([1.0, 10.0, 100.0, 1e3, 1e4, 1e5])
+    gain = np.array([-dc_gain, 0.3j, 0.3, -0.3j, -later - 0.1j, -later + 0.1j])
+    figures, _ = post.self_bias_loop_figures(frequency, gain)
+    expected_gain = math.hypot(expected, 0.1) if expected == later else expected
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(expected_gain), abs=1e-6)
+
+
+def test_self_bias_loop_phase_margin_of_a_negative_loop():
+    frequency = np.logspace(1, 9, 801)
+    figures, note = post.self_bias_loop_figures(frequency, two_pole(frequency))
+    assert figures["pm_deg"] == pytest.approx(post.stability_figures(frequency, two_pole(frequency))["pm_deg"], abs=1e-6)
+    assert note == ""
+
+
+def test_bias_loop_refuses_a_dead_reference(tmp_path, capsys):
+    (tmp_path / "op.txt").write_text("ib_ea = 1.0e-09\n")
+    assert post.main(["post.py", "bias_loop", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.startswith("no figure")
+
+
+def test_bias_loop_fails_without_its_ac_runs(tmp_path):
+    (tmp_path / "op.txt").write_text("ib_ea = 5.0e-06\n")
+    assert post.main(["post.py", "bias_loop", str(tmp_path)]) == 1
+
+
 def test_tian_on_a_known_loop(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")

@@ -61,6 +61,9 @@ foreach amps 0.6m 10m
   let gds_c_ms = gds_c * 1e3
   let cgd_pf = cgd_f * 1e12
   let cgs_pf = cgs_f * 1e12
+  let sat_f_mv = 1000 * (vds_f - vdsat_f)
+  let sat_c_mv = 1000 * (vds_c - vdsat_c)
+  let pole_mhz = 1e-6 * (gm_f + gmb_f) / (2 * pi * 200p)
   echo "vout_$tag = $&vout_v"
   echo "id_f_ma_$tag = $&id_ma"
   echo "gate_$tag = $&gate_v"
@@ -79,6 +82,9 @@ foreach amps 0.6m 10m
   echo "cgd_f_pf_$tag = $&cgd_pf"
   echo "cgs_f_pf_$tag = $&cgs_pf"
   echo "gain_f_$tag = $&gain_f"
+  echo "sat_f_mv_$tag = $&sat_f_mv"
+  echo "sat_c_mv_$tag = $&sat_c_mv"
+  echo "out_pole_mhz_$tag = $&pole_mhz"
 end
 
 * held-gate step

@@ -34,9 +34,14 @@ startup_windup (ff, 3.6 V). The worst value is given with the place where it
 fell. No figure here comes from an extracted layout or from
 the model, neither of which exists yet.
 
+After the schematics were redrawn, `signoff run -j 2 signoff/atarail.toml`
+gave the same worst figures for every row but accuracy. Mismatch draws follow
+the order of the devices in the netlists, which the redraw changed, so the
+accuracy row below is from that later run.
+
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| accuracy | -1.5 to 1.5 % | +0.252 % (range -0.202 to +0.252) | ss, -40 C, 3.6 V, mismatch sample 9 of 20 | met on the schematic, pending on the extracted core |
+| accuracy | -1.5 to 1.5 % | +0.304 % (range -0.125 to +0.304) | ss, 85 C, 3.6 V, mismatch sample 18 of 20 | met on the schematic, pending on the extracted core |
 | droop | at most 250 mV | 164 mV | ss, 85 C, 3.0 V | met on the schematic, pending on the extracted core |
 | phase_margin | at least 50 deg | 81.1 deg | ff, 85 C, 3.6 V, 0.5 mA | met on the schematic |
 | psrr (1 MHz) | at least 30 dB | 34.7 dB | ff, 85 C, 3.0 V | met on the schematic, pending on the extracted core |
@@ -64,6 +69,7 @@ is listed in signoff/pending.
 |---|---|
 | `make sim` | Netlists the cells and runs the transient bench at tt, 27 C (start-up, 0.5 to 10 mA step and release), printing its figures |
 | `make check` | The test command: netlists, the post script's tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | The block benches, bias start-up, loop and supply rejection at ten corner crossings (bench/crossings.toml); run by hand, never by CI |
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice, xschem, the sky130A PDK under `$PDK_ROOT`,
@@ -112,8 +118,11 @@ into figures. It prints no figure, and says why, when the circuit is not doing
 its job (output more than 2% off target, bias under half of nominal, or for
 bias_startup a final current outside half to twice nominal or a start-up
 branch still on). Block benches for each cell are under bench/blocks. They
-are design aids that print their figures from the deck itself, and no row
-reads them.
+are design aids that print their figures from the deck itself, and no row in
+signoff/ reads them. The one exception is bias_loop, which measures the bias
+cell's own loop by Tian's method and leaves its margins to the post script.
+bench/crossings.toml holds rows on the block benches at the corner crossings,
+and doc/crossings.rst records its run.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -132,4 +141,5 @@ reads them.
 doc/design_review.rst keeps the review of the plan and the test that covers
 each finding. doc/failures.rst keeps the design failures met on the way.
 doc/schematic_redraw.rst records the check that the wired schematics netlist
-to the same devices as the typed-out ones they replaced.
+to the same devices as the typed-out ones they replaced. doc/crossings.rst
+records the run at the corner crossings and the rows it missed.
