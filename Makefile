@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture sim check test clean
+.PHONY: all netlists layout picture sim check test crossings clean
 
 all: netlists layout
 
@@ -43,6 +43,13 @@ build/gds/atarail_core.gds: $(wildcard layout/*.tcl)
 picture: build/gds/atarail_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/atarail_core.png
 
+# The bias cell with its beta-multiplier loop opened at MP1's gate, for the
+# bias_loop bench: MP1's gate becomes the port pb_gate and pb is brought out.
+build/netlist/atarail_bias_open.spice: build/netlist/atarail_bias.spice
+	sed -e 's/^\.subckt atarail_bias \(.*\)$$/.subckt atarail_bias_open \1 pb pb_gate/' \
+	    -e 's/^\(XMP1 [^ ]*\) pb /\1 pb_gate /' -e 's/^\.ends$$/.ends atarail_bias_open/' $< > $@
+	@test $$(grep -c ' pb_gate' $@) -eq 2 || { echo "MP1's gate was not opened in $@"; rm -f $@; exit 1; }
+
 # Transient bench at tt, 27 C: start-up, load step and release
 sim: netlists
 	signoff sim signoff/atarail.toml transient --corner tt
@@ -55,6 +62,11 @@ check: netlists layout test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Block benches at the corner crossings, run by hand and recorded in
+# doc/crossings.rst; CI does not run this target
+crossings: netlists build/netlist/atarail_bias_open.spice
+	signoff run -j 2 bench/crossings.toml
 
 clean:
 	rm -rf build
