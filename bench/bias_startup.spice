@@ -1,5 +1,11 @@
 * atarail_bias start-up from a supply ramp, with its real loads
 
+* The loads are the schematics of the core's blocks, since the drawn core
+* comes as one flat cell.
+.include $ROOT/build/netlist/atarail_ea.spice
+.include $ROOT/build/netlist/atarail_cgate.spice
+.include $ROOT/build/netlist/atarail_cbias.spice
+
 * supply ramp through 1 ohm
 vsup supply 0 pwl(0 0 {ramp} {vdd})
 rsup supply vdd 1

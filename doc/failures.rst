@@ -81,6 +81,64 @@ Start-up overshoot of 5 to 16%
    `signoff run` overshoot is now under 0.6% and settling under 10.2 us at tt,
    ss and ff.
 
+Supply rejection with 4.7 dB of margin
+   The psrr bench gave 34.7 dB at 1 MHz at ff, 85 C, 3.0 V, with the drain
+   path through the cascode's gds setting it, and 0.2 pF from vdd to the gate
+   would have cost 3.7 dB more. The amplifier's bias went from 5 to 10 uA and
+   the vcasc filter from 10 to 33 pF, which gave 41.7 dB on the schematic
+   (doc/supply_rejection.rst has every step).
+
+Drawn core
+----------
+
+Dummy with its gate on vss kept by LVS
+   A dummy finger with source and drain on one net but its gate on vss was
+   kept by signoff's LVS as a device, and the match failed. LVS drops a dummy
+   only when gate, source and drain share one net, so every dummy in the
+   amplifier is tied whole to its neighbour's net.
+
+Via on a narrow source stripe
+   A via1 straight on a 0.23 um source stripe of the amplifier broke the
+   one-direction metal1 overlap rule. Every via now gets its own metal1 pad.
+
+Latch-up rule in the amplifier
+   The rings alone left parts of the amplifier too far from a tap. Two tap
+   rows, under the pair and above the NMOS cascodes, are joined to the ring in
+   local interconnect.
+
+vcasc beside the vdd plate
+   With the cascode gates contacted at both ends, vcasc metal ran under the
+   vdd plate and the extraction gave 122 fF from vcasc to vdd. The gates are
+   now contacted at the bottom only (89 fF, nearly all of it the cascode's own
+   drain stripes beside its gate fingers).
+
+Shield over the gate capacitor
+   A metal5 vss shield over the gate capacitor added 0.9 pF from the gate to
+   vss in the extraction. Metal5 is left empty instead, and nothing on vdd runs
+   over either MIM array.
+
+vcasc pin on the wrong side
+   The pass cell first brought vcasc out at its left end, beside the gate pin,
+   while the filter stands at its right. The pin now leaves at the right, next
+   to the catch-up device, so vcasc and the gate never share a channel.
+
+Wide metal2 too close
+   The new vcasc pin started 0.2 um from the 143 um wide mid plate, and the
+   wide-metal spacing rule asks 0.28 um (KLayout's m2.3ab, Magic's met2.3b).
+   It starts 0.3 um away now.
+
+Device probes on the extracted core
+   The extraction renumbers devices and flattens x1/n into x1_n, so the psrr
+   deck's @m probes of the follower, the headroom deck's tail probes and the
+   startup deck's v(xpass.mid) failed with "no such vector". The follower's
+   and the tail's operating points are read by the block benches on the
+   schematic, and the startup deck reads xpass_mid.
+
+Array names in ngspice
+   ngspice's @device[param] ends a device name at the first bracket, so the
+   members of an xschem instance array (XMf[1]) could not be probed. The
+   project's xschemrc writes them as XMf_1_.
+
 Pass cell and passives
 ----------------------
 

@@ -35,7 +35,7 @@ echo "startup_na = $&startup"
 echo "iq_ua = $&iq"
 echo "core_ua = $&core"
 echo "casc_drop_v = $&drop"
-if ea < 2.5
+if ea < 5
   echo "bias_op: ib_ea is $&ea uA, below half of nominal, so the reference did not start"
 end
 

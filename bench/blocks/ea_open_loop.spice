@@ -5,7 +5,7 @@ atarail_ea open-loop gain, swing, margins and noise
 * supply and bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-ibias 0 ib {5u * ibscale}
+ibias 0 ib {10u * ibscale}
 
 * reference, its source resistor kept silent so the noise is the amplifier's own
 vref ref 0 {vref}
