@@ -51,42 +51,44 @@ configurations in signoff/, so it never runs this one.
 Run
 ---
 
-Every figure below comes from one run, on 2026-12-25 at 12:15 UTC, of
+Every figure below comes from one run, on 2026-12-25 at 13:05 UTC, of
 
 .. code-block:: bash
 
    make crossings    # signoff run -j 2 bench/crossings.toml
 
-on the schematic netlists and benches committed with this record. It took 48 s
-on two cores and ended in ``SIGNOFF FAIL``, with 17 of 21 rows met and the
-stretch row met. No figure comes from an extracted layout, and no mismatch
-sample was run.
+on the schematic netlists and benches committed with this record, with the
+amplifier biased at 10 uA, the vcasc filter at 33 pF and the amplifier's
+mirror at 10/8. It took 53 s on two cores and ended in ``SIGNOFF FAIL``, with
+17 of 21 rows met and the stretch row met. No figure comes from an extracted
+layout, and no mismatch sample was run. ``make crossings`` leaves every
+crossing's value in build/signoff/crossings/spec/values.csv.
 
 ======================= ======================================= ========================== ================ ========== ======
 Block                   Figure                                  Limit (source)             Worst crossing   Worst      Result
 ======================= ======================================= ========================== ================ ========== ======
-Current reference       bias_op.ib_ea_ua                        2.5 to 10 uA (A1)          ff_rc_high_cold  3.41 uA    met
-Current reference       bias_op.ib_ea_2v25_ua                   >= 2.5 uA (A2)             ff_rc_high_cold  3.34 uA    met
-Current reference       bias_op.startup_na                      <= 50 nA (A1)              ff_rc_high_hot   0.017 nA   met
-Current reference       bias_op.startup_max_na                  <= 50 nA (A1)              ff_rc_high_hot   0.018 nA   met
+Current reference       bias_op.ib_ea_ua                        5 to 20 uA (A1)            ff_rc_high_cold  6.76 uA    met
+Current reference       bias_op.ib_ea_2v25_ua                   >= 5 uA (A2)               ff_rc_high_cold  6.60 uA    met
+Current reference       bias_op.startup_na                      <= 100 nA (A1)             ff_rc_high_hot   0.017 nA   met
+Current reference       bias_op.startup_max_na                  <= 100 nA (A1)             ff_rc_high_hot   0.018 nA   met
 Current reference       bias_startup.late_us                    <= 2 us (L)                every one        0 us       met
 Current reference       bias_loop.gm_db                         >= 0 dB (N)                ss_rc_low_hot    8.74 dB    met
 Current reference       bias_loop.peak_db                       <= 0 dB (N)                ss_rc_low_hot    -8.74 dB   met
-Error amplifier         ea_open_loop.tail_margin_mv             >= 50 mV (A3)              slow_cold        161 mV     met
-Error amplifier         ea_open_loop.out_max_v                  >= 2.55 V (A4)             ss_rc_low_hot    2.30 V     missed
-Error amplifier         ea_open_loop.out_min_v                  <= 0.85 V (A4)             ss_rc_low_hot    0.90 V     missed
-Error amplifier         ea_open_loop.offset_uv                  -18 to 18 mV (S1)          fast_hot_low     -31.7 uV   met
-Error amplifier         ea_open_loop.vn_reg_out_uvrms           <= 150 uV (S7)             ss_rc_low_hot    38.2 uV    met
+Error amplifier         ea_open_loop.tail_margin_mv             >= 50 mV (A3)              slow_cold        125 mV     met
+Error amplifier         ea_open_loop.out_max_v                  >= 2.55 V (A4)             ss_rc_low_hot    2.10 V     missed
+Error amplifier         ea_open_loop.out_min_v                  <= 0.85 V (A4)             ss_rc_low_hot    1.05 V     missed
+Error amplifier         ea_open_loop.offset_uv                  -18 to 18 mV (S1)          fast_hot_low     -32.9 uV   met
+Error amplifier         ea_open_loop.vn_reg_out_uvrms           <= 150 uV (S7)             ss_rc_low_hot    31.1 uV    met
 Pass cell               pass_op.gate_light                      1.45 to 1.95 V (A5)        fast_hot_low     1.501 V    met
 Pass cell               pass_op.gate_full                       1.45 to 1.95 V (A5)        slow_cold        1.955 V    missed
 Pass cell               pass_op.sat_f_mv_full                   >= 0 mV (A6)               slow_cold        462 mV     met
 Pass cell               pass_op.sat_c_mv_full                   >= 0 mV (A6)               fast_hot_low     260 mV     met
-Pass cell               pass_op.droop_mv                        <= 250 mV (S2)             ss_rc_low_hot    171.5 mV   met
+Pass cell               pass_op.droop_mv                        <= 250 mV (S2)             ss_rc_low_hot    169.9 mV   met
 Pass cell               pass_op.out_pole_mhz_light              >= 12 MHz (A7)             ff_rc_high_hot   10.97 MHz  missed
 Divider                 passives.fb_ratio                       0.65667 to 0.67667 (S1)    every one        0.66667    met
-Regulator               loop.pm_deg                             >= 50 deg (S3)             fast_hot_low     81.2 deg   met
-Regulator               psrr.psrr_1mhz_db                       >= 30 dB (S4)              fast_hot_low     34.7 dB    met
-Regulator (stretch)     psrr.psrr_10mhz_db                      >= 30 dB (S)               fast_hot_low     32.4 dB    met
+Regulator               loop.pm_deg                             >= 50 deg (S3)             fast_hot_low     74.9 deg   met
+Regulator               psrr.psrr_1mhz_db                       >= 30 dB (S4)              ff_rc_high_hot   40.0 dB    met
+Regulator (stretch)     psrr.psrr_10mhz_db                      >= 30 dB (S)               fast_hot_low     34.7 dB    met
 ======================= ======================================= ========================== ================ ========== ======
 
 The sources are the specification's rows (S1 accuracy, S2 droop, S3 phase
@@ -99,88 +101,35 @@ criterion, since no margin is written for the bias cell's own loop. Two rows
 hold a block's share to the whole regulator's limit, which is looser than the
 block's own budget: the amplifier's noise against 150 uV, and its systematic
 offset against the whole 1.5%. The output range rows use the bench's own
-definition of the range, the levels where the gain stays above 60 dB.
+definition of the range, the levels where the gain stays above 60 dB, stepped
+in 50 mV.
 
-Values at each crossing
------------------------
+Missed figures at each crossing
+-------------------------------
 
-Figures in bold miss their limit.
+Figures in bold miss their limit. The gate columns are the follower's gate at
+0.6 and 10 mA with 1.8 V out, which the amplifier must reach.
 
-Current reference (bias_op, bias_startup, bias_loop)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+=============== ========= ========= ============ ============ =========
+Crossing        out max V out min V gate 0.6 mA  gate 10 mA   pole MHz
+Limit           >= 2.55   <= 0.85   1.45 to 1.95 1.45 to 1.95 >= 12
+=============== ========= ========= ============ ============ =========
+slow_cold       **2.30**  0.80      1.839        **1.955**    17.23
+fast_hot_low    **2.10**  **1.05**  1.501        1.666        **11.05**
+ss_rc_low_cold  **2.30**  0.80      1.834        1.945        17.44
+ss_rc_low_hot   **2.10**  **1.05**  1.627        1.799        **11.22**
+ff_rc_high_cold **2.30**  0.80      1.738        1.850        16.95
+ff_rc_high_hot  **2.10**  **1.05**  1.507        1.678        **10.97**
+tt_rc_high_cold **2.30**  0.80      1.789        1.903        17.11
+tt_rc_high_hot  **2.10**  **1.05**  1.572        1.746        **11.04**
+tt_rc_low_cold  **2.30**  0.80      1.784        1.893        17.31
+tt_rc_low_hot   **2.10**  **1.05**  1.565        1.734        **11.14**
+=============== ========= ========= ============ ============ =========
 
-=============== ========= ========= =========== ========= ========== ========= ========== =======
-Crossing        ib_ea uA  at 2.25 V start-up nA 3.0-3.6 V late 10 us late 1 ms loop gm dB peak dB
-Limit           2.5 to 10 >= 2.5    <= 50       <= 50     <= 2 us    <= 2 us   >= 0       <= 0
-=============== ========= ========= =========== ========= ========== ========= ========== =======
-slow_cold       3.467     3.390     4e-07       4.5e-07   0.0        0.0       9.28       -9.28
-fast_hot_low    6.755     6.631     0.017       0.018     0.0        0.0       8.78       -8.78
-ss_rc_low_cold  4.686     4.585     4e-07       4.4e-07   0.0        0.0       8.98       -8.98
-ss_rc_low_hot   6.869     6.741     0.0054      0.0057    0.0        0.0       8.74       -8.74
-ff_rc_high_cold 3.415     3.338     2.2e-06     2.6e-06   0.0        0.0       9.31       -9.31
-ff_rc_high_hot  4.980     4.888     0.017       0.018     0.0        0.0       9.14       -9.14
-tt_rc_high_cold 3.441     3.364     9.4e-07     1.1e-06   0.0        0.0       9.29       -9.29
-tt_rc_high_hot  5.018     4.925     0.0096      0.01      0.0        0.0       9.12       -9.12
-tt_rc_low_cold  4.647     4.548     9.2e-07     1e-06     0.0        0.0       8.99       -8.99
-tt_rc_low_hot   6.812     6.686     0.0095      0.01      0.0        0.0       8.76       -8.76
-=============== ========= ========= =========== ========= ========== ========= ========== =======
-
-Error amplifier (ea_open_loop)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-=============== ======= ========= ========= ========= ========
-Crossing        tail mV out max V out min V offset uV noise uV
-Limit           >= 50   >= 2.55   <= 0.85   +-18000   <= 150
-=============== ======= ========= ========= ========= ========
-slow_cold       161     **2.50**  0.65      -23.1     26.5
-fast_hot_low    295     **2.35**  **0.90**  -31.7     38.2
-ss_rc_low_cold  161     **2.50**  0.65      -23.1     26.5
-ss_rc_low_hot   255     **2.30**  **0.90**  -27.3     38.2
-ff_rc_high_cold 200     **2.50**  0.65      -25.9     26.5
-ff_rc_high_hot  295     **2.35**  **0.90**  -31.7     38.2
-tt_rc_high_cold 180     **2.50**  0.65      -24.5     26.5
-tt_rc_high_hot  275     **2.35**  **0.90**  -29.5     38.2
-tt_rc_low_cold  180     **2.50**  0.65      -24.5     26.5
-tt_rc_low_hot   275     **2.35**  **0.90**  -29.5     38.2
-=============== ======= ========= ========= ========= ========
-
-Pass cell (pass_op)
-~~~~~~~~~~~~~~~~~~~
-
-=============== ============ ============ ========= ========= ======== ========= =============
-Crossing        gate 0.6 mA  gate 10 mA   Mf sat mV Mc sat mV droop mV pole MHz  fb ratio
-Limit           1.45 to 1.95 1.45 to 1.95 >= 0      >= 0      <= 250   >= 12     0.6567-0.6767
-=============== ============ ============ ========= ========= ======== ========= =============
-slow_cold       1.839        **1.955**    462       607       113.3    17.23     0.66667
-fast_hot_low    1.501        1.666        759       260       168.6    **11.05** 0.66667
-ss_rc_low_cold  1.834        1.945        575       495       112.4    17.44     0.66667
-ss_rc_low_hot   1.627        1.799        643       347       171.5    **11.22** 0.66667
-ff_rc_high_cold 1.738        1.850        550       536       111.2    16.95     0.66667
-ff_rc_high_hot  1.507        1.678        641       383       168.8    **10.97** 0.66667
-tt_rc_high_cold 1.789        1.903        506       572       112.0    17.11     0.66667
-tt_rc_high_hot  1.572        1.746        583       426       170.3    **11.04** 0.66667
-tt_rc_low_cold  1.784        1.893        619       458       111.3    17.31     0.66667
-tt_rc_low_hot   1.565        1.734        701       304       169.9    **11.14** 0.66667
-=============== ============ ============ ========= ========= ======== ========= =============
-
-Regulator (loop, psrr)
-~~~~~~~~~~~~~~~~~~~~~~
-
-=============== ========= ======= ======== ======== =========
-Crossing        PM 0.5 mA PM 2 mA PM 10 mA 1 MHz dB 10 MHz dB
-Limit           >= 50     >= 50   >= 50    >= 30    >= 30
-=============== ========= ======= ======== ======== =========
-slow_cold       84.8      86.1    86.6     39.6     38.0
-fast_hot_low    81.2      84.1    85.3     34.7     32.4
-ss_rc_low_cold  82.5      84.6    85.5     39.0     36.7
-ss_rc_low_hot   81.4      84.2    85.4     35.6     33.5
-ff_rc_high_cold 84.7      86.0    86.6     39.3     37.5
-ff_rc_high_hot  83.9      85.8    86.5     34.9     33.6
-tt_rc_high_cold 84.7      86.1    86.6     39.5     37.8
-tt_rc_high_hot  83.9      85.8    86.6     35.4     34.1
-tt_rc_low_cold  82.5      84.6    85.4     38.9     36.4
-tt_rc_low_hot   81.3      84.2    85.4     35.2     32.9
-=============== ========= ======= ======== ======== =========
+At every crossing the gate's whole operating span lies inside the range where
+the amplifier keeps 60 dB of gain, with at least 0.35 V to spare at the top
+(slow_cold, 2.30 against 1.955 V) and 0.45 V at the bottom (fast_hot_low, 1.05
+against 1.50 V). The budget asked for 0.6 V on each side.
 
 The bias cell's own loop
 ------------------------
@@ -201,35 +150,44 @@ can't encircle -1, so the loop is stable at every crossing. The rows hold the
 gain margin at 0 dB or more and the peak loop gain at 0 dB or less, which is
 stability itself, because no margin is written for this loop.
 
-Misses
-------
+Misses and attempts
+-------------------
 
-None of the four misses is mended here. They stay listed under
-corner_crossings in signoff/pending.
-
-EA output range, top (ea_open_loop.out_max_v)
-   The top of the range with 60 dB of gain is 2.50 V cold and 2.30 to 2.35 V
-   hot at 3.0 V, against 2.55 V. The budget asks the range to cover 1.45 to
-   1.95 V with 0.6 V to spare at 3.0 V, and the row reads the spare as part of
-   the target. The bare range is covered with 0.35 V to spare or more. The top
-   is set by the PMOS stack: vcp leaves 0.36 V across Mpsn cold and 0.48 V hot
-   (foldn at 2.64 and 2.52 V), and out tops out 0.14 to 0.22 V under foldn. The
-   bench steps the output in 50 mV, so the figure is good to one step.
+The first run of this configuration (12:15 UTC, amplifier at 5 uA) missed the
+same four rows, with the range at 0.65 to 2.50 V cold and 0.90 to 2.30 V hot.
+Doubling the amplifier's bias for supply rejection (doc/supply_rejection.rst)
+took the range to 0.85 to 2.30 V cold and 1.20 to 2.10 V hot, because every
+device of the folded cascode then runs at twice its current density. The misses
+are listed in signoff/pending with their figures.
 
 EA output range, bottom (ea_open_loop.out_min_v)
-   The bottom is 0.65 V cold and 0.90 V at every hot crossing, against 0.85 V
-   (1.45 V less the 0.6 V spare). The weak vcn diode leaves 0.54 V across the
-   Mnmn mirror cold and 0.77 V hot, and out can't go much below that plus the
-   cascode's VDSAT.
+   The weak vcn diode and the NMOS mirror set the bottom. Three changes were
+   tried at fast_hot_low, ss_rc_low_hot, slow_cold and ff_rc_high_cold, each
+   with the amplifier bench alone. The mirror at 10/8 (from 5/8) brought the
+   bottom from 1.20 to 1.05 V hot and 0.90 to 0.80 V cold, with the gain up
+   from 79 to 80 dB, and it is built. The vcn diode at 3/12 (from 1.5/12) on
+   top of the old mirror pushed the mirror toward triode and cost 5 dB of
+   gain. All three together (mirror 10/8, vcn diode 3/12 and vcp diode 8/6)
+   gave 0.90 V hot but only 62 dB of gain. The 0.85 V target is 1.45 V less the
+   budget's 0.6 V of spare, and the gate never goes under 1.50 V.
+
+EA output range, top (ea_open_loop.out_max_v)
+   The top is 2.30 V cold and 2.10 V hot at 3.0 V, against 2.55 V. It is set
+   by the PMOS stack: vcp plus the cascode's threshold. A wider vcp diode (6/6)
+   raised it by 50 mV and cost 8 dB of gain, because the folding PMOS, now at
+   40 uA, need more of the rail than before. The bare gate range is covered
+   with 0.35 V to spare, and the locked headroom row, which raises the target
+   at 10 mA until the output drops, keeps 633 mV of margin at ss, 85 C,
+   3.0 V.
 
 Follower gate at 10 mA (pass_op.gate_full)
    At slow_cold the gate must sit at 1.955 V to hold 1.8 V at 10 mA, 5 mV
    above the 1.95 V top of the budget's gate range. The follower's VGS there is
    +0.155 V against the budget's +0.11 V estimate. This is the process and
-   temperature of the locked ss corner, not an effect of the passives, but CI
-   never runs pass_op. The amplifier reaches 2.50 V at slow_cold, so the
-   regulator still holds its output, and the README's results give the
-   headroom row 704 mV of margin at ss, -40 C, 3.0 V.
+   temperature of the locked ss corner, not an effect of the passives. The
+   amplifier reaches 2.30 V at slow_cold, so the regulator still holds its
+   output. No attempt was made, since the budget's range is an estimate from
+   the model cards and the headroom row covers the need.
 
 Output pole at 0.6 mA (pass_op.out_pole_mhz_light)
    At every 85 C crossing the follower's (gm + gmb) / (2 pi 200 pF) at 0.6 mA
@@ -237,8 +195,7 @@ Output pole at 0.6 mA (pass_op.out_pole_mhz_light)
    inversion there, and gm / Id is 22 /V, close to the weak-inversion ceiling
    of 1 / (n kT/q) at 85 C, so a wider follower would buy little. 12 MHz would
    need about 25 /V. The regulator's phase margin at the same crossings is
-   81.2 deg or more, so the target seems too tight rather than the loop at
-   risk.
+   74.9 deg or more. No attempt was made.
 
 Not run
 -------

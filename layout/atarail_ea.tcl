@@ -5,7 +5,7 @@ namespace eval atarail_ea {
     variable sizes [dict create]
     dict set sizes bias   {nfet 25  2   16}   ;# Mtail 8, Mnbp 2, Mbias 2, Mnbc 2 fingers: tail W/L 100 for weak inversion at ss, -40 C, copies of ib at 1/4
     dict set sizes pair   {nfet 15  1.8 18}   ;# Minp, Minn 8 fingers each: W*L 216 for offset, W/L 67 for gm/Id near 19
-    dict set sizes mirror {nfet 2.5 8   6}    ;# Mnmp, Mnmn 2 fingers each: L 8 for offset, mirror pole near 20 MHz
+    dict set sizes mirror {nfet 5   8   6}    ;# Mnmp, Mnmn 2 fingers each: L 8 for offset, W 10 keeps triode margin at 20 uA
     dict set sizes ncp    {nfet 10  1   1}    ;# low overdrive leaves room under the output
     dict set sizes ncn    {nfet 10  1   1}    ;# as ncp
     dict set sizes ncd    {nfet 1.5 12  1}    ;# weak diode leaves about 0.65 V across the mirror
@@ -38,8 +38,8 @@ namespace eval atarail_ea {
     # the same centre line, the ib copies under the pair.
     variable places {
         bias   {21.465 14.7  1 0}
-        mirror {68.015 3.45  1 0}
-        ncd    {47.6   7.75  1 0}
+        mirror {68.015 4.7   1 0}
+        ncd    {47.6   10.25 1 0}
         ncp    {76     17    1 0}
         ncn    {80     17    1 0}
         pair   {34.595 36.7  1 1}
@@ -327,8 +327,8 @@ proc atarail_ea_draw {} {
         # vcn: Mpbn drain to the Mncd diode and the NMOS cascode gates
         strap pbias vcn 56.0 [stripe pbias 2] 82.0
         riser 82.0 56.0 22.5 56.0
-        strap ncd vcn 7.75 [stripe ncd 1] 74.0
-        riser 74.0 7.75 22.5 7.75
+        strap ncd vcn 10.25 [stripe ncd 1] 74.0
+        riser 74.0 10.25 22.5 10.25
         lassign [pad_row ncp 1] inner outer
         rect metal1 73.85 $inner 82.15 [expr {$outer + 0.31}]
 
@@ -336,8 +336,8 @@ proc atarail_ea_draw {} {
         bar mirror 1 1 4
         strap mirror sinkp 2.9 [stripe mirror 3] 94.0
         strap mirror sinkn 3.9 [stripe mirror 0] 95.0
-        via 84.0 5.18
-        wire 5.18 84.0 100.0
+        via 84.0 7.68
+        wire 7.68 84.0 100.0
 
         # NMOS cascodes
         strap ncp mirror 13.0 [stripe ncp 0] 100.0
@@ -350,7 +350,7 @@ proc atarail_ea_draw {} {
         # PMOS cascode drains down to the NMOS cascodes
         strap pcp mirror 53.5 [stripe pcp 1] 100.0
         strap pcn out 54.4 [stripe pcn 1] 101.0
-        riser 100.0 5.18 53.5 5.18 13.0 53.5
+        riser 100.0 7.68 53.5 7.68 13.0 53.5
         riser 101.0 17.0 54.4 17.0 54.4
 
         # Ports at the cell's edges

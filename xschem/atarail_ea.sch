@@ -40,10 +40,9 @@ T {Mncp and Mncn run at low
 overdrive to leave room
 under the output} 2340 -460 0 0 0.2 0.2 {}
 T {Mnmp and Mnmn use an L of 8
-for offset, and their high
-overdrive keeps the mirror
-pole near 20 MHz, in
-2 fingers for the layout} 2340 -260 0 0 0.2 0.2 {}
+for offset. W of 10 keeps them
+out of triode at 20 uA with the
+output low, in 2 fingers} 2340 -260 0 0 0.2 0.2 {}
 N -100 -900 2400 -900 {lab=vdd}
 N -100 0 2400 0 {lab=vss}
 N -100 -280 200 -280 {lab=ib}
@@ -315,7 +314,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1900 -230 0 1 {name=Mnmp
 L=8
-W=5
+W=10
 body=vss
 nf=2
 mult=1
@@ -375,7 +374,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2200 -230 0 0 {name=Mnmn
 L=8
-W=5
+W=10
 body=vss
 nf=2
 mult=1
