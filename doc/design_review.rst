@@ -5,7 +5,7 @@ The plan was read before any design work by reviewers who had no part in it
 and who got only the requirements and the plan. They worked concrete cases by
 hand from the kit's model cards. A second reading of the plan later added two
 cases. Every case below held for the plan as it stood, and the plan was changed
-for each, except the one on the extracted core, which waits for the layout.
+for each.
 The figures in the failing cases are the reviewers' hand estimates from the
 model cards, unless the fix says that a simulation confirmed them. No limit of the specification was eased.
 
@@ -25,8 +25,10 @@ model cards, unless the fix says that a simulation confirmed them. No limit of t
      - A second native device in series above the follower, as a drain
        cascode on vcasc, an RC-filtered node 0.45 V under the rail. PMOS bias
        filters return to vdd.
-     - psrr bench at every corner, which also prints the follower's gm, gmb,
-       gds and Cgd
+     - psrr row at every corner on the extracted core; the follower's gm,
+       gmb, gds and Cgd are printed by the pass cell's block bench
+       (bench/blocks/pass_op.spice), since the extracted core has no device
+       names to probe
    * - The budget took the native follower's threshold as 0.45 V. The card
        gives +0.10 V at ss, -40 C and -0.22 V at ff, 85 C with 1.8 V of
        source-body voltage, so the gate must span 1.45 to 1.95 V.
@@ -42,7 +44,9 @@ model cards, unless the fix says that a simulation confirmed them. No limit of t
      - Pair at gm/Id of 18 or more (W/L of 25 or more), tail in weak
        inversion (W/L of 100 or more) with 50 mV above VDSAT. The headroom
        sweep starts at 1.2 V.
-     - tail_margin_mv of the headroom bench
+     - tail_margin_mv of the amplifier's block bench at the corner crossings
+       (doc/crossings.rst); the headroom bench printed it until the core was
+       extracted
    * - A dead reference leaves vout near 0.1 V, yet settle time measured
        against the run's own final value is short and the overshoot is zero,
        so both start-up rows pass. A reference that kicks and dies, or whose
@@ -84,9 +88,10 @@ model cards, unless the fix says that a simulation confirmed them. No limit of t
        gate (about -26 dB), which the schematic can't show.
      - high
      - An analog configuration for the drawn core, with DRC, LVS and
-       extraction, and the accuracy, transient and psrr benches rerun on its
-       extracted netlist. The rows stay open until then.
-     - pending item core_extracted
+       extraction, and every bench of the regulator run on its extracted
+       netlist.
+     - signoff/atarail_core.toml, and the accuracy, droop and psrr rows of
+       signoff/atarail.toml, whose runs hold the extracted core
    * - On a 10 us ramp to 3.6 V at ff and 0.5 mA, vcasc lags the rail by its
        RC, so the follower stays drain-limited while the amplifier drives the
        gate to the rail. When the cascode catches up the wound-up gate lets
@@ -101,6 +106,66 @@ model cards, unless the fix says that a simulation confirmed them. No limit of t
        together.
      - startup_overshoot at every corner, and the row startup_windup at ff,
        3.6 V, 0.5 mA
+
+Review of the first circuit
+---------------------------
+
+A reviewer read the landed schematic design and its benches before the core
+was drawn, and ran the psrr bench with the supply split between the blocks. The
+findings below held for that circuit. Each was fixed in the circuit, the layout
+or the documents, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The amplifier and bias schematics were typed out by scripts as devices
+       joined only by net labels, with no wires, so the amplifier could not
+       be read from its schematic.
+     - medium
+     - Every leaf cell is now a wired xschem schematic with the reason for
+       each size beside its device. The scripts are deleted, and regular
+       arrays use xschem instance arrays.
+     - netlists compared line by line and the transient bench at tt before
+       and after (doc/schematic_redraw.rst)
+   * - The core netlist held estimated wire loads as ideal R and C, which LVS
+       refuses, and the extraction gives no resistance for the 10 mA straps.
+     - medium
+     - The core holds no ideal element. The straps of the 10 mA path get
+       their widths from a hand figure in layout/atarail_pass.tcl (0.22 ohm
+       from the vdd pin to the cascode drains, fed at one end, and the same
+       from the follower sources to vout).
+     - lvs of signoff/atarail_core.toml
+   * - Supply rejection at ff, 85 C, 3.0 V, 10 mA was 34.7 dB at 1 MHz, 4.7 dB
+       from the row, with the drain path through the cascode's gds setting
+       it. 0.2 pF from vdd to the gate would have cost 3.7 dB more.
+     - high
+     - The amplifier's bias doubled to 10 uA and the vcasc filter grew to
+       33 pF, which gave 41.7 dB on the schematic (doc/supply_rejection.rst
+       has each step). Quiescent current rose to 258 uA at tt.
+     - psrr row at every corner on the extracted core
+   * - The gate capacitor and the vcasc filter were top-level cells, so an
+       extraction of the amplifier and arrays alone would miss their coupling
+       to vdd, and the wire estimates tied gate and vcasc only to vss.
+     - high
+     - The core takes in both capacitor cells, so the gate and vcasc nets are
+       extracted whole. Metal5 is empty, the bottom plates are on vss, and
+       the gate rises between the amplifier and the arrays, away from every
+       vdd strap. The extraction gives 1.3 fF from vdd to the gate and 89 fF
+       from vdd to vcasc, nearly all of it the cascode's own drain stripes
+       beside its gate fingers.
+     - psrr row on the extracted core, and the extracted netlist of
+       signoff/atarail_core.toml
+   * - The README said that the cascode keeps supply ripple from reaching the
+       output through the follower's drain, which is not true as built.
+     - low
+     - The README now says how much of the ripple passes the cascode and what
+       removes the rest.
+     - doc/supply_rejection.rst
 
 Review of the start-up catch-up
 -------------------------------

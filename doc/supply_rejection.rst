@@ -67,9 +67,13 @@ level were not in these runs.
      - 40.5
      - 34.0
      - 75.1
-   * - ib_ea 10 uA, vcasc 30 pF (built)
+   * - ib_ea 10 uA, vcasc 30 pF
      - 41.4
      - 34.7
+     - 75.1
+   * - ib_ea 10 uA, vcasc 33 pF, a full array of 20 units (built)
+     - 41.7
+     - 34.9
      - 75.1
 
 Moving the rail's split toward the cascode (a larger vcasc drop) made things
@@ -78,9 +82,12 @@ Doubling the amplifier's bias doubles its transconductance, so the loop
 crosses unity at 1.5 MHz instead of 0.86 MHz and divides the ripple by about
 twice as much at 1 MHz. It costs 60 uA of quiescent current (258 uA at tt,
 against 300 uA allowed). The bleed stays at 100 uA, because it also sets the
-release overshoot. The extra 20 pF on vcasc is twelve more MIM units, and it
+release overshoot. The extra 23 pF on vcasc is fourteen more MIM units, and it
 mostly helps at 10 MHz, where the loop no longer does.
 
-With the built sizes and the top level's estimates of the most coupling that
+With 30 pF on vcasc and the top level's estimates of the most coupling that
 the drawn core may add (0.2 pF from vdd to the gate and 0.25 pF to vcasc),
-the same bench gave 37.4 dB, and 37.7 dB with the gate estimate alone.
+the same bench gave 37.4 dB, and 37.7 dB with the gate estimate alone. The
+drawn core adds far less (1.3 fF to the gate and 89 fF to vcasc, most of it
+the cascode's own), and those estimates left the top level once the core was
+extracted. The row's figures on the extracted core are in the README.

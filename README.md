@@ -8,9 +8,13 @@ capacitor. The output is the source of a native NMOS follower
 gate is held by a 25 pF cap_mim_m3_1 capacitor. A folded-cascode error
 amplifier compares two thirds of the output with the 1.2 V reference and moves
 that gate, and the gate capacitor sets the loop's dominant pole. A second
-native device above the follower is a drain cascode on an RC-filtered copy of
-the rail, so supply ripple does not reach the output through the follower's
-drain.
+native device above the follower is a drain cascode whose gate sits on vcasc,
+an RC-filtered copy of the rail about 0.45 V below it. It splits the rail
+between two 3.3 V devices during start-up and cuts the ripple that reaches the
+follower's drain, though not all of it: at 3.0 V its VDS is only about 0.45 V,
+and about -18 dB of the rail still reaches the middle node. The follower passes
+a tenth of that to vout, and the loop, which crosses unity near 1.5 MHz, takes
+off the rest (doc/supply_rejection.rst).
 
 ```
 vdd ──► bias ──ib_ea───► ea ──gate──┬──► follower (native) ──► vout ──► load
@@ -87,22 +91,22 @@ build/netlist by `make netlists`. Changes are made in xschem itself. The
 netlister reads xschem/xschemrc, which loads the kit's settings and sets one of
 ours: the pass cell, both capacitors and the bleed use instance arrays (such as
 Mf[16:1]), and their members are written as XMf_16_ to XMf_1_ rather than with
-brackets, which ngspice's @device[param] syntax can't read. Benches that probe
-a follower slice name it xmf_1_. doc/schematic_redraw.rst records how the
-drawn schematics were checked against the netlists they replaced. The core and
-the top level are hand-written SPICE under netlist/.
+brackets, which ngspice's @device[param] syntax can't read.
+doc/schematic_redraw.rst records how the drawn schematics were checked against
+the netlists they replaced. The core and the top level are hand-written SPICE
+under netlist/.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| atarail_bias | vdd vss ib_ea ib_bleed ib_casc | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 5, 5 and 1.5 uA at tt |
-| atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 20 uA |
+| atarail_bias | vdd vss ib_ea ib_bleed ib_casc | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt |
+| atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 40 uA |
 | atarail_pass | vdd vcasc gate vout vss | native cascode and follower arrays Mc[16:1] and Mf[16:1], 125 um each at L = 0.5 um, and the start-up catch-up device |
-| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from vdd and 10 pF of MIM (C[6:1]), which make vcasc |
+| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from vdd and 33 pF of MIM (C[20:1]), which make vcasc |
 | atarail_cgate | gate vss | 14 MIM units (C[14:1]), 25 pF, top plate on gate |
 | atarail_fbdiv | vout fb vss | three 30 kohm res_high_po units and two dummies |
 | atarail_bleed | vout vss ib | 1:20 NMOS mirror (Mi and Mo[4:1]), 100 uA at vout |
-| atarail_core | vdd vss vref fb gate vcasc vout ib | atarail_ea and atarail_pass, the part to be drawn |
-| atarail | vdd vss vref vout | every block with estimated wire loads |
+| atarail_core | vdd vss vref fb gate vcasc vout ib | atarail_ea, atarail_pass, atarail_cgate and atarail_cbias, drawn as one cell |
+| atarail | vdd vss vref vout | every block, with estimated wire loads outside the core |
 
 The top level is written as atarail_split, whose feedback node is brought out
 on two ports, and atarail, which joins them. The loop bench opens the loop
@@ -119,7 +123,9 @@ its job (output more than 2% off target, bias under half of nominal, or for
 bias_startup a final current outside half to twice nominal or a start-up
 branch still on). Block benches for each cell are under bench/blocks. They
 are design aids that print their figures from the deck itself, and no row in
-signoff/ reads them. The one exception is bias_loop, which measures the bias
+signoff/ reads them. They run on the schematics, so the follower's gm, gmb,
+gds and Cgd (pass_op) and the tail's margin (ea_open_loop) are read there,
+since the extracted core has no device names to probe. The one exception is bias_loop, which measures the bias
 cell's own loop by Tian's method and leaves its margins to the post script.
 bench/crossings.toml holds rows on the block benches at the corner crossings,
 and doc/crossings.rst records its run.
@@ -129,12 +135,13 @@ and doc/crossings.rst records its run.
 | transient | start-up at 0.5 mA, step to 10 mA at 30 us in 10 ns, back at 40 us | error_pct, droop_mv, release_mv, peak_v |
 | startup | 10 us supply ramp into a resistive load | settle_us, overshoot_pct, max_vds_v |
 | loop | AC loop gain by Tian's method at fb | pm_deg, ugf_hz, gm_db |
-| psrr | AC on the supply at 10 mA | psrr_1mhz_db, psrr_10mhz_db and the follower's gm, gmb, gds, Cgd |
+| psrr | AC on the supply at 10 mA | psrr_1mhz_db, psrr_10mhz_db |
 | noise | .noise at vout, reference resistor noiseless | vn_uvrms (10 Hz to 1 MHz) |
 | quiescent | transient at 0.5 mA, idle | iq_ua |
-| headroom | 10 mA, vref swept 1.2 to 1.8 V at 3.0 V | margin_mv, tail_margin_mv |
+| headroom | 10 mA, vref swept 1.2 to 1.8 V at 3.0 V | margin_mv |
 | accuracy | DC load sweep 0.5 to 10 mA, 20 mismatch samples | error_pct (worst high, worst low) |
 | bias_startup | bias cell with its real loads, 10 us and 1 ms ramps | late_us |
+| offset (atarail_core.toml) | the extracted core as a unity-gain buffer at 10 mA, 20 mismatch samples | offset_mv |
 
 ## Documents
 
