@@ -213,3 +213,77 @@ says otherwise).
 
 Not run in that review: accuracy with mismatch samples, bias_startup, ramps
 faster than 10 us and overload current. The drawn core must contain Mcatch.
+
+Review of the drawn core
+------------------------
+
+A reviewer who had no part in the layout read the layout scripts, the layout
+picture, the extracted netlist's gate, vcasc and vdd nets, and the waveforms of
+the transient, startup and psrr benches on the extracted core, and ran trial
+extractions of changed copies. One finding was serious and is fixed. The minor
+ones are listed with what was done about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Nothing kept the level above from running vdd on metal5 over the two
+       MIM arrays. In trial extractions a vdd sheet over the gate capacitor
+       gave 0.92 pF from vdd to the gate and 30.9 dB at 1 MHz (ff, 85 C,
+       3.0 V), and over both arrays 29.8 dB at tt, 85 C, 3.0 V.
+     - high
+     - A vss shield on metal5 over both arrays, landed on their metal4 vss
+       rings. It adds about 0.9 pF from the gate to vss. The psrr bench on
+       the extracted core gave 41.0 to 41.3 dB at 85 C, 3.0 V afterwards.
+     - drc and lvs of signoff/atarail_core.toml, psrr row on the extracted
+       core
+   * - The 10 mA vout port is the pass cell's bus inside the cell, and fb
+       enters at the opposite edge, so the divider's route is long.
+     - low
+     - vdd and vout are meant to be reached from metal5 over the pass cell,
+       which the shields leave free. The README says so. The divider sits
+       outside the core and senses vout at the regulator's pin.
+     - README, Layout
+   * - The ring sides between the NMOS and the n-well, and the two tap rows
+       of the amplifier, are strapped in local interconnect only, with about
+       2 to 4 kohm to their free ends.
+     - low
+     - Not changed. DRC's latch-up spacing is met, and metal1 risers cross
+       those sides. Strapping them in metal1 is the first change for the
+       next layout pass.
+     - none beyond DRC
+   * - The hand figure for the follower sources to the vout pin matched the
+       vdd side's 0.22 ohm, while a trial extraction with wire resistance gave
+       0.31 ohm on average and 7.3 mV at the worst finger (ff, 85 C, 3.0 V,
+       10 mA).
+     - low
+     - Still under the 0.5 ohm aim. Droop moved from 165.3 to 168.0 mV in
+       that trial. The signed-off runs extract capacitance only.
+     - droop row on the extracted core
+   * - The gate is a labelled metal2 port on the most coupling-sensitive net.
+     - low
+     - It is a port of the core for probing, and the README says it must stay
+       unconnected.
+     - README, Layout
+   * - With the vcasc filter at 10 us, vcasc is still 130 mV short of its
+       final value at the 30 us load step at ss, 85 C, 3.0 V, so droop reads
+       164.3 mV against 160.9 mV with the step at 90 us.
+     - low
+     - The figure is conservative, and the transient's timing is fixed by the
+       locked rows.
+     - droop row
+   * - The offset row's 20 samples are nearly the same draws at every corner.
+       40 samples at tt gave a sigma of 0.94 mV and a worst of +3.47 mV.
+     - low
+     - Still inside 5 mV. The row's seeds are signoff's own.
+     - offset row of signoff/atarail_core.toml
+
+Not checked in that review: antenna rules, electromigration against the kit's
+tables, latch-up beyond geometry and DRC, density and fill, thermal coupling
+from the pass arrays, and ESD. The loop, noise, headroom, quiescent, accuracy
+and bias start-up benches were read from a full sign-off run, not rerun by the
+reviewer.

@@ -141,6 +141,22 @@ lassign [pin atarail_cbias vcasc] fx1 fy1 fx2 fy2
 rect metal4 [expr {$xv1 - 0.2}] $yv1 [expr {$fx1 + 2.2}] $yv2
 rect metal4 [expr {$fx1 + 0.2}] $yv1 [expr {$fx1 + 2.2}] [expr {$fy1 + 1.5}]
 
+# vss shields on metal5 over both MIM arrays
+# Without them the level above could run vdd over the capacitors: a vdd sheet
+# over both gave 29.8 dB at 1 MHz. The shields land on the arrays' metal4 vss
+# rings and add about 0.9 pF from the gate to vss, which is harmless.
+proc shield_via {x1 y1 x2 y2} {
+    rect via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+}
+set ring_top [expr {$y_cgate + $cgate_h - 3.0}]
+rect metal5 0 $y_cgate $cgate_w [expr {$y_cgate + $cgate_h}]
+shield_via 0 [expr {$y_cgate + 3.0}] $bus $ring_top
+shield_via [expr {$cgate_w - $bus}] [expr {$y_cgate + 3.0}] $cgate_w $ring_top
+shield_via 0 $y_cgate $cgate_w [expr {$y_cgate + $bus}]
+rect metal5 $bx1 $y_cbias $width $top
+shield_via [expr {$bx1 + $bus}] $by1 $width $by2
+shield_via $x_right $y_cbias $width [expr {$top - $bus}]
+
 # Ports
 lassign [pin atarail_pass vdd] x1 y1 x2 y2
 port vdd metal4 $x1 $y1 $x2 $y2

@@ -72,11 +72,13 @@ is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the cells and runs the transient bench at tt, 27 C (start-up, 0.5 to 10 mA step and release), printing its figures |
-| `make check` | The test command: netlists, the post script's tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | Draws the core with Magic into build/gds/atarail_core.gds |
+| `make picture` | Redraws doc/atarail_core.png from the drawn core with KLayout |
+| `make check` | The test command: netlists, the layout, the post script's tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | The block benches, bias start-up, loop and supply rejection at ten corner crossings (bench/crossings.toml); run by hand, never by CI |
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice, xschem, the sky130A PDK under `$PDK_ROOT`,
+machines, together with ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`,
 GNU make, patch, and Python 3 with the packages in requirements.txt. `.ci/run`
 installs what a registry serves and stops with a plain message when one of the
 others is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is
@@ -111,6 +113,51 @@ under netlist/.
 The top level is written as atarail_split, whose feedback node is brought out
 on two ports, and atarail, which joins them. The loop bench opens the loop
 between the two ports, so the product itself carries no probe.
+
+## Layout
+
+The core (amplifier, both native arrays, the gate capacitor and the vcasc
+filter) is drawn as one cell, atarail_core, by short Magic Tcl scripts under
+layout/. Each block has its own script, which places the kit's devices
+through Magic's generators and draws its straps by coordinates, and
+layout/atarail_core.tcl places the four blocks and draws the straps between
+them. `make layout` writes build/gds/atarail_core.gds, and `make picture`
+redraws doc/atarail_core.png from it with KLayout.
+
+![atarail_core](doc/atarail_core.png)
+
+The amplifier, the pass arrays and the vcasc filter stand in one row under a
+vdd rail, with the gate capacitor under the amplifier and the arrays. The gate
+rises between the amplifier and the arrays, and vcasc between the arrays and
+the filter, so neither runs beside a vdd strap. The amplifier's input pair is
+an ABBA array of eight fingers a side with a dummy at each end, the folding
+PMOS and the NMOS mirror are interdigitated between dummies, and a p-tap ring
+and an n-well ring enclose the NMOS and PMOS. The 16 cascode and 16 follower
+units stand in two rows inside their own p-tap ring, with the middle node
+between them and the catch-up device at the right. Both MIM arrays have their
+bottom plates on vss and a vss shield on metal5.
+
+| Figure | Value | From |
+|---|---|---|
+| size | 447.3 x 147.1 um, 65,784 um2 | `make layout`, signoff's area figure |
+| wiring capacitance, whole cell | 4.83 pF | signoff's atarail_core.wiring_fF |
+| gate net wiring, in all | 2.47 pF, of which 2.21 pF to vss, 122 fF to vout and 118 fF to the middle node | extracted netlist |
+| gate to vdd | 1.3 fF (limit 0.2 pF) | extracted netlist |
+| vcasc to vdd | 89 fF (limit 0.25 pF beyond the cascode's own), nearly all the cascode's drain stripes beside its gate fingers | extracted netlist |
+| vdd pin to cascode drains | 0.22 ohm fed at one end, 0.03 ohm landed along the bus | hand figure in layout/atarail_pass.tcl |
+
+Every figure of the table comes from `signoff run signoff/atarail_core.toml`
+of 2026-12-25 on the drawn core, the net capacitances by summing the
+extracted netlist's capacitors on each net. That run also gives DRC clean in
+KLayout's deck and Magic's full rules, an LVS match, and the offset row.
+
+For the integrator, vdd and vout are the pass cell's own buses (metal2 to
+metal4, 151.5 x 8 um each, at the top and bottom of the arrays) and are
+reached from metal5 over the pass cell, where 10 mA needs no extra strap. vss is
+the metal4 bus along the bottom and up the right side. vref, fb and ib enter at
+the amplifier's left edge on metal2. The gate and vcasc ports are for probing
+only and must stay unconnected, because every femtofarad from vdd to the gate
+costs supply rejection.
 
 ## Benches
 
