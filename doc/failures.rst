@@ -112,10 +112,13 @@ vcasc beside the vdd plate
    now contacted at the bottom only (89 fF, nearly all of it the cascode's own
    drain stripes beside its gate fingers).
 
-Shield over the gate capacitor
-   A metal5 vss shield over the gate capacitor added 0.9 pF from the gate to
-   vss in the extraction. Metal5 is left empty instead, and nothing on vdd runs
-   over either MIM array.
+Capacitors open to vdd on metal5
+   A metal5 vss shield over the gate capacitor was first left out, because it
+   added 0.9 pF from the gate to vss in the extraction. That left nothing to
+   stop the level above from running vdd over the arrays, and in trial
+   extractions a vdd sheet over both dropped supply rejection to 29.8 dB at
+   1 MHz (tt, 85 C, 3.0 V). Capacitance to vss is harmless, so both arrays now
+   carry a vss shield on metal5.
 
 vcasc pin on the wrong side
    The pass cell first brought vcasc out at its left end, beside the gate pin,
@@ -126,6 +129,20 @@ Wide metal2 too close
    The new vcasc pin started 0.2 um from the 143 um wide mid plate, and the
    wide-metal spacing rule asks 0.28 um (KLayout's m2.3ab, Magic's met2.3b).
    It starts 0.3 um away now.
+
+Amplifier range at twice the bias
+   Doubling the amplifier's bias for supply rejection ran every device of the
+   folded cascode at twice its current density, and the range with 60 dB of
+   gain shrank from 0.90 to 2.30 V to 1.20 to 2.10 V at the hot crossings
+   (make crossings). The mirror went from 5/8 to 10/8, which brought the
+   bottom back to 1.05 V. doc/crossings.rst has the attempts.
+
+Bias bench without its loads
+   Once the core was one drawn cell, the amplifier and capacitor cells were no
+   longer listed on their own, and the bias_startup deck, which loads the
+   reference with them, failed with "unknown subckt". The deck now includes
+   their schematic netlists, and the crossings configuration lists the leaf
+   cells with the core as hand-written SPICE.
 
 Device probes on the extracted core
    The extraction renumbers devices and flattens x1/n into x1_n, so the psrr
