@@ -1,5 +1,7 @@
 # Atarail vcasc filter
 
+source [file join [file dirname [info script]] block.tcl]
+
 proc atarail_cbias_draw {} {
     set cell atarail_cbias
 
@@ -34,29 +36,6 @@ proc atarail_cbias_draw {} {
 
     set bars [expr {$res_count + 2 * $res_dummies}]
 
-    # Drawing helpers
-    set rect {{layer x1 y1 x2 y2} {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint $layer
-    }}
-    set tap {{x1 y1 x2 y2} {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint psubdiff
-        paint locali
-        paint metal1
-        if {$x2 - $x1 > $y2 - $y1} {
-            set c [expr {($y1 + $y2) / 2.0}]
-            box values [format %.3fum [expr {$x1 + 0.9}]] [format %.3fum [expr {$c - 0.085}]] \
-                [format %.3fum [expr {$x2 - 0.9}]] [format %.3fum [expr {$c + 0.085}]]
-        } else {
-            set c [expr {($x1 + $x2) / 2.0}]
-            box values [format %.3fum [expr {$c - 0.085}]] [format %.3fum [expr {$y1 + 0.9}]] \
-                [format %.3fum [expr {$c + 0.085}]] [format %.3fum [expr {$y2 - 0.9}]]
-        }
-        paint psubdiffcont
-        paint viali
-    }}
-
     # Fresh cell
     set saved_units [units]
     units microns
@@ -90,29 +69,29 @@ proc atarail_cbias_draw {} {
     set last [expr {$res_dummies + $res_count - 1}]
     for {set i $first} {$i < $last} {incr i} {
         if {($i - $first) % 2 == 0} {set pads $pad_top} else {set pads $pad_bottom}
-        apply $rect metal1 [expr {$xb($i) - $pad_half}] [lindex $pads 0] [expr {$xb([expr {$i + 1}]) + $pad_half}] [lindex $pads 1]
+        block::rect metal1 [expr {$xb($i) - $pad_half}] [lindex $pads 0] [expr {$xb([expr {$i + 1}]) + $pad_half}] [lindex $pads 1]
     }
     if {($last - $first) % 2 == 0} {set vcasc_pads $pad_top} else {set vcasc_pads $pad_bottom}
 
     # Dummies to the ring
     for {set i 0} {$i < $res_dummies} {incr i} {
         foreach pads [list $pad_bottom $pad_top] {
-            apply $rect metal1 0 [lindex $pads 0] [expr {$xb($i) + $pad_half}] [lindex $pads 1]
+            block::rect metal1 0 [lindex $pads 0] [expr {$xb($i) + $pad_half}] [lindex $pads 1]
             set j [expr {$bars - 1 - $i}]
-            apply $rect metal1 [expr {$xb($j) - $pad_half}] [lindex $pads 0] $ring_x1 [lindex $pads 1]
+            block::rect metal1 [expr {$xb($j) - $pad_half}] [lindex $pads 0] $ring_x1 [lindex $pads 1]
         }
     }
 
     # Guard ring
-    apply $tap 0 $edge $ring_x1 [expr {$edge + $ring}]
-    apply $tap 0 [expr {$ring_y1 - $ring}] $ring_x1 $ring_y1
-    apply $tap 0 $edge $ring $ring_y1
-    apply $tap [expr {$ring_x1 - $ring}] $edge $ring_x1 $ring_y1
+    block::tap psubdiff 0 $edge $ring_x1 [expr {$edge + $ring}]
+    block::tap psubdiff 0 [expr {$ring_y1 - $ring}] $ring_x1 $ring_y1
+    block::tap psubdiff 0 $edge $ring $ring_y1
+    block::tap psubdiff [expr {$ring_x1 - $ring}] $edge $ring_x1 $ring_y1
 
     # vdd down to the bottom edge
     set x $xb($first)
-    apply $rect via1 [expr {$x - 0.13}] [expr {$ry + 0.3}] [expr {$x + 0.13}] [expr {$ry + 1.8}]
-    apply $rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$ry + 2.0}]
+    block::rect via1 [expr {$x - 0.13}] [expr {$ry + 0.3}] [expr {$x + 0.13}] [expr {$ry + 1.8}]
+    block::rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$ry + 2.0}]
 
     # MIM array, filled a column at a time
     set sheet_x0 [expr {$ring_x1 - $ring}]
@@ -144,7 +123,7 @@ proc atarail_cbias_draw {} {
 
     # Top plates joined up each column and along the vcasc bar
     set x $xb($last)
-    apply $rect metal4 [expr {$x - 1.0}] $bar_y1 $width $height
+    block::rect metal4 [expr {$x - 1.0}] $bar_y1 $width $height
     foreach key [array names slot] {
         lassign [split $key ,] column row
         lassign $slot($key) x y
@@ -155,31 +134,31 @@ proc atarail_cbias_draw {} {
         } else {
             set next $bar_y1
         }
-        apply $rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
+        block::rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
     }
 
     # vcasc from the last bar up to the bar
     set x $xb($last)
-    apply $rect via1 [expr {$x - 0.13}] [expr {$res_top - 1.8}] [expr {$x + 0.13}] [expr {$res_top - 0.3}]
-    apply $rect metal2 [expr {$x - 1.0}] [expr {$res_top - 2.0}] [expr {$x + 1.0}] $height
-    apply $rect metal3 [expr {$x - 1.0}] $bar_y1 [expr {$x + 1.0}] $height
-    apply $rect via2 [expr {$x - 0.9}] [expr {$bar_y1 + 0.2}] [expr {$x - 0.2}] [expr {$height - 0.2}]
-    apply $rect via3 [expr {$x + 0.2}] [expr {$bar_y1 + 0.2}] [expr {$x + 0.9}] [expr {$height - 0.2}]
+    block::rect via1 [expr {$x - 0.13}] [expr {$res_top - 1.8}] [expr {$x + 0.13}] [expr {$res_top - 0.3}]
+    block::rect metal2 [expr {$x - 1.0}] [expr {$res_top - 2.0}] [expr {$x + 1.0}] $height
+    block::rect metal3 [expr {$x - 1.0}] $bar_y1 [expr {$x + 1.0}] $height
+    block::rect via2 [expr {$x - 0.9}] [expr {$bar_y1 + 0.2}] [expr {$x - 0.2}] [expr {$height - 0.2}]
+    block::rect via3 [expr {$x + 0.2}] [expr {$bar_y1 + 0.2}] [expr {$x + 0.9}] [expr {$height - 0.2}]
 
     # Bottom plate sheet, vss ring, and the tie to the resistor guard ring
-    apply $rect metal3 $sheet_x0 0 $width $height
+    block::rect metal3 $sheet_x0 0 $width $height
     set ring_top [expr {$bar_y1 - $cage_space}]
     foreach side [list \
             [list $cage_x0 0 $width $cage] \
             [list $cage_x0 0 [expr {$cage_x0 + $cage}] $ring_top] \
             [list [expr {$width - $cage}] 0 $width $ring_top]] {
         lassign $side x1 y1 x2 y2
-        apply $rect metal4 $x1 $y1 $x2 $y2
-        apply $rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        block::rect metal4 $x1 $y1 $x2 $y2
+        block::rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
-    apply $rect metal2 $sheet_x0 [expr {$edge + 1.0}] [expr {$cage_x0 - 0.2}] [expr {$ring_y1 - 1.0}]
-    apply $rect via1 [expr {$sheet_x0 + 0.1}] [expr {$edge + 1.1}] [expr {$sheet_x0 + 0.5}] [expr {$ring_y1 - 1.1}]
-    apply $rect via2 [expr {$sheet_x0 + 1.0}] [expr {$edge + 1.1}] [expr {$cage_x0 - 0.3}] [expr {$ring_y1 - 1.1}]
+    block::rect metal2 $sheet_x0 [expr {$edge + 1.0}] [expr {$cage_x0 - 0.2}] [expr {$ring_y1 - 1.0}]
+    block::rect via1 [expr {$sheet_x0 + 0.1}] [expr {$edge + 1.1}] [expr {$sheet_x0 + 0.5}] [expr {$ring_y1 - 1.1}]
+    block::rect via2 [expr {$sheet_x0 + 1.0}] [expr {$edge + 1.1}] [expr {$cage_x0 - 0.3}] [expr {$ring_y1 - 1.1}]
 
     # Pins
     array unset ::pins $cell,*
@@ -188,20 +167,9 @@ proc atarail_cbias_draw {} {
             vdd [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $edge metal2 \
             vcasc [expr {$xb($last) - 1.0}] $bar_y1 $width $height metal4 \
             vss $cage_x0 0 $width $cage metal4] {
-        box values [format %.3fum $px1] [format %.3fum $py1] [format %.3fum $px2] [format %.3fum $py2]
-        label $net c $layer
-        set coords [lmap v [list $px1 $py1 $px2 $py2] {expr {round($v * 1000) / 1000.0}}]
-        set ::pins($cell,$net) [list {*}$coords $layer]
+        block::pin $cell $net $layer $px1 $py1 $px2 $py2
     }
-    set ::bbox($cell) [lmap v [list 0 0 $width $height] {expr {round($v * 1000) / 1000.0}}]
 
-    # Save with the generated devices
-    file mkdir build/mag
-    set children [cellname list children $cell]
-    foreach child $children {
-        cellname filepath $child build/mag
-    }
-    cellname filepath $cell build/mag
-    writeall force $cell {*}$children
+    block::save $cell $width $height
     units {*}[lrange $saved_units 0 0]
 }

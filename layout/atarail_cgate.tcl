@@ -1,5 +1,7 @@
 # Atarail gate capacitor
 
+source [file join [file dirname [info script]] block.tcl]
+
 proc atarail_cgate_draw {} {
     set cell atarail_cgate
 
@@ -24,12 +26,6 @@ proc atarail_cgate_draw {} {
     set top_in 0.195      ;# top plate metal4 inside the capm edge
 
     set rows [expr {($unit_count + $columns - 1) / $columns}]
-
-    # Drawing helpers
-    set rect {{layer x1 y1 x2 y2} {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint $layer
-    }}
 
     # Fresh cell
     set saved_units [units]
@@ -67,7 +63,7 @@ proc atarail_cgate_draw {} {
     set height [expr {$bar_y1 + $bar}]
 
     # Top plates joined up each column and along the gate bar
-    apply $rect metal4 0 $bar_y1 $width $height
+    block::rect metal4 0 $bar_y1 $width $height
     foreach key [array names slot] {
         lassign [split $key ,] column row
         lassign $slot($key) x y
@@ -78,19 +74,19 @@ proc atarail_cgate_draw {} {
         } else {
             set next $bar_y1
         }
-        apply $rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
+        block::rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
     }
 
     # Bottom plate sheet and vss ring
-    apply $rect metal3 0 0 $width $height
+    block::rect metal3 0 0 $width $height
     set ring_top [expr {$bar_y1 - $ring_gap}]
     foreach side [list \
             [list 0 0 $width $ring] \
             [list 0 0 $ring $ring_top] \
             [list [expr {$width - $ring}] 0 $width $ring_top]] {
         lassign $side x1 y1 x2 y2
-        apply $rect metal4 $x1 $y1 $x2 $y2
-        apply $rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        block::rect metal4 $x1 $y1 $x2 $y2
+        block::rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
 
     # Pins
@@ -98,20 +94,9 @@ proc atarail_cgate_draw {} {
     foreach {net px1 py1 px2 py2 layer} [list \
             gate 0 $bar_y1 $width $height metal4 \
             vss 0 0 $width $ring metal4] {
-        box values [format %.3fum $px1] [format %.3fum $py1] [format %.3fum $px2] [format %.3fum $py2]
-        label $net c $layer
-        set coords [lmap v [list $px1 $py1 $px2 $py2] {expr {round($v * 1000) / 1000.0}}]
-        set ::pins($cell,$net) [list {*}$coords $layer]
+        block::pin $cell $net $layer $px1 $py1 $px2 $py2
     }
-    set ::bbox($cell) [lmap v [list 0 0 $width $height] {expr {round($v * 1000) / 1000.0}}]
 
-    # Save with the generated units
-    file mkdir build/mag
-    set children [cellname list children $cell]
-    foreach child $children {
-        cellname filepath $child build/mag
-    }
-    cellname filepath $cell build/mag
-    writeall force $cell {*}$children
+    block::save $cell $width $height
     units {*}[lrange $saved_units 0 0]
 }

@@ -43,10 +43,7 @@ proc size {cell} {
     return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+interp alias {} rect {} block::rect
 
 # metal2 up to metal4 on one square, cuts 0.2 um inside
 proc stack {x1 y1 x2 y2} {

@@ -1,5 +1,7 @@
 # Atarail native pass arrays
 
+source [file join [file dirname [info script]] block.tcl]
+
 proc atarail_pass_draw {} {
     set cell atarail_pass
 
@@ -66,27 +68,6 @@ proc atarail_pass_draw {} {
     set height [expr {$yc + $top_reach + $ring / 2.0 + $bus / 2.0}]
 
     # Drawing helpers
-    set rect {{layer x1 y1 x2 y2} {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint $layer
-    }}
-    set tap {{x1 y1 x2 y2} {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint mvpsubdiff
-        paint locali
-        paint metal1
-        if {$x2 - $x1 > $y2 - $y1} {
-            set c [expr {($y1 + $y2) / 2.0}]
-            box values [format %.3fum [expr {$x1 + 0.9}]] [format %.3fum [expr {$c - 0.085}]] \
-                [format %.3fum [expr {$x2 - 0.9}]] [format %.3fum [expr {$c + 0.085}]]
-        } else {
-            set c [expr {($x1 + $x2) / 2.0}]
-            box values [format %.3fum [expr {$c - 0.085}]] [format %.3fum [expr {$y1 + 0.9}]] \
-                [format %.3fum [expr {$c + 0.085}]] [format %.3fum [expr {$y2 - 0.9}]]
-        }
-        paint mvpsubdiffcont
-        paint viali
-    }}
     # Every device's bounding box starts 0.44 um below its channel, at the
     # bottom gate contact, also with topc 0, where the box is not centred.
     set place {{name xc yc args} {
@@ -130,61 +111,61 @@ proc atarail_pass_draw {} {
         set xs0 [expr {$x0 + $i * $unit_step + 0.145}]
         for {set k 0} {$k <= $unit_nf} {incr k} {
             set xs [expr {$xs0 + $k * $pitch}]
-            apply $rect metal1 [expr {$xs - 0.16}] [expr {$yf + $via_lo}] [expr {$xs + 0.16}] [expr {$yf + $via_hi}]
-            apply $rect metal1 [expr {$xs - 0.16}] [expr {$yc + $via_lo}] [expr {$xs + 0.16}] [expr {$yc + $via_hi}]
+            block::rect metal1 [expr {$xs - 0.16}] [expr {$yf + $via_lo}] [expr {$xs + 0.16}] [expr {$yf + $via_hi}]
+            block::rect metal1 [expr {$xs - 0.16}] [expr {$yc + $via_lo}] [expr {$xs + 0.16}] [expr {$yc + $via_hi}]
             if {$k % 2 == 0} {
-                apply $rect via1 [expr {$xs - 0.13}] [expr {$yf + $via_lo}] [expr {$xs + 0.13}] [expr {$yf - $via_end}]
-                apply $rect via1 [expr {$xs - 0.13}] [expr {$yc + $via_lo}] [expr {$xs + 0.13}] [expr {$yc - $via_end}]
+                block::rect via1 [expr {$xs - 0.13}] [expr {$yf + $via_lo}] [expr {$xs + 0.13}] [expr {$yf - $via_end}]
+                block::rect via1 [expr {$xs - 0.13}] [expr {$yc + $via_lo}] [expr {$xs + 0.13}] [expr {$yc - $via_end}]
             } else {
-                apply $rect via1 [expr {$xs - 0.13}] [expr {$yf + $via_end}] [expr {$xs + 0.13}] [expr {$yf + $via_hi}]
-                apply $rect via1 [expr {$xs - 0.13}] [expr {$yc + $via_end}] [expr {$xs + 0.13}] [expr {$yc + $via_hi}]
+                block::rect via1 [expr {$xs - 0.13}] [expr {$yf + $via_end}] [expr {$xs + 0.13}] [expr {$yf + $via_hi}]
+                block::rect via1 [expr {$xs - 0.13}] [expr {$yc + $via_end}] [expr {$xs + 0.13}] [expr {$yc + $via_hi}]
             }
         }
     }
     set xd [expr {$xk + $pitch / 2.0}]
-    apply $rect metal1 [expr {$xd - 0.16}] [expr {$yk - $catch_w / 2.0 + 0.1}] [expr {$xd + 0.16}] [expr {$yk + $catch_w / 2.0 - 0.1}]
-    apply $rect via1 [expr {$xd - 0.13}] [expr {$yk - $catch_w / 2.0 + 0.1}] [expr {$xd + 0.13}] [expr {$yk + $catch_w / 2.0 - 0.1}]
+    block::rect metal1 [expr {$xd - 0.16}] [expr {$yk - $catch_w / 2.0 + 0.1}] [expr {$xd + 0.16}] [expr {$yk + $catch_w / 2.0 - 0.1}]
+    block::rect via1 [expr {$xd - 0.13}] [expr {$yk - $catch_w / 2.0 + 0.1}] [expr {$xd + 0.13}] [expr {$yk + $catch_w / 2.0 - 0.1}]
 
     # Plates on metal2
     set top [expr {$height - $bus}]
-    apply $rect metal2 $x0 0 $x1 [expr {$yf - $plate_gap / 2.0}]
-    apply $rect metal2 $x0 [expr {$yf + $plate_gap / 2.0}] $x1 [expr {$yc - $plate_gap / 2.0}]
-    apply $rect metal2 $x0 [expr {$yc + $plate_gap / 2.0}] $width $height
+    block::rect metal2 $x0 0 $x1 [expr {$yf - $plate_gap / 2.0}]
+    block::rect metal2 $x0 [expr {$yf + $plate_gap / 2.0}] $x1 [expr {$yc - $plate_gap / 2.0}]
+    block::rect metal2 $x0 [expr {$yc + $plate_gap / 2.0}] $width $height
 
     # vdd and vout buses
     foreach y1 [list 0 $top] {
         set y2 [expr {$y1 + $bus}]
-        apply $rect metal2 0 $y1 $width $y2
-        apply $rect metal3 0 $y1 $width $y2
-        apply $rect metal4 0 $y1 $width $y2
-        apply $rect via2 0.2 [expr {$y1 + 0.2}] [expr {$width - 0.2}] [expr {$y2 - 0.2}]
-        apply $rect via3 0.2 [expr {$y1 + 0.2}] [expr {$width - 0.2}] [expr {$y2 - 0.2}]
+        block::rect metal2 0 $y1 $width $y2
+        block::rect metal3 0 $y1 $width $y2
+        block::rect metal4 0 $y1 $width $y2
+        block::rect via2 0.2 [expr {$y1 + 0.2}] [expr {$width - 0.2}] [expr {$y2 - 0.2}]
+        block::rect via3 0.2 [expr {$y1 + 0.2}] [expr {$width - 0.2}] [expr {$y2 - 0.2}]
     }
 
     # Gate bars, joined at the left end
-    apply $rect metal1 $join_x0 [expr {$yf - $pad_in - $bar}] $x1 [expr {$yf - $pad_in}]
-    apply $rect metal1 $join_x0 [expr {$yf + $pad_in}] [expr {$xk + 1.1}] [expr {$yf + $pad_in + $bar}]
-    apply $rect metal1 $join_x0 [expr {$yf - $pad_in - $bar}] $join_x1 [expr {$yf + $pad_in + $bar}]
-    apply $rect metal1 $join_x0 [expr {$yc - $pad_in - $bar}] [expr {$xk - 0.38}] [expr {$yc - $pad_in}]
+    block::rect metal1 $join_x0 [expr {$yf - $pad_in - $bar}] $x1 [expr {$yf - $pad_in}]
+    block::rect metal1 $join_x0 [expr {$yf + $pad_in}] [expr {$xk + 1.1}] [expr {$yf + $pad_in + $bar}]
+    block::rect metal1 $join_x0 [expr {$yf - $pad_in - $bar}] $join_x1 [expr {$yf + $pad_in + $bar}]
+    block::rect metal1 $join_x0 [expr {$yc - $pad_in - $bar}] [expr {$xk - 0.38}] [expr {$yc - $pad_in}]
 
     # vcasc leaves at the right, beside the catch-up device, toward the filter
     set vcasc_y [expr {$yc - $pad_in - $bar / 2.0}]
-    apply $rect via1 [expr {$x1 + 0.4}] [expr {$vcasc_y - 0.3}] [expr {$x1 + 0.7}] [expr {$vcasc_y + 0.3}]
+    block::rect via1 [expr {$x1 + 0.4}] [expr {$vcasc_y - 0.3}] [expr {$x1 + 0.7}] [expr {$vcasc_y + 0.3}]
 
     # Catch-up gate round the right of the device down to the follower bar,
     # source down the left to the vcasc bar
-    apply $rect metal1 [expr {$xk - 0.23}] [expr {$yk - $catch_pad_lo}] [expr {$xk + 1.1}] [expr {$yk - $catch_pad_hi}]
-    apply $rect metal1 [expr {$xk + 0.7}] [expr {$yf + $pad_in}] [expr {$xk + 1.1}] [expr {$yk - $catch_pad_hi}]
-    apply $rect metal1 [expr {$xk - 0.68}] [expr {$yc - $pad_in - $bar}] [expr {$xk - 0.38}] [expr {$yk - $catch_w / 2.0 + 0.5}]
+    block::rect metal1 [expr {$xk - 0.23}] [expr {$yk - $catch_pad_lo}] [expr {$xk + 1.1}] [expr {$yk - $catch_pad_hi}]
+    block::rect metal1 [expr {$xk + 0.7}] [expr {$yf + $pad_in}] [expr {$xk + 1.1}] [expr {$yk - $catch_pad_hi}]
+    block::rect metal1 [expr {$xk - 0.68}] [expr {$yc - $pad_in - $bar}] [expr {$xk - 0.38}] [expr {$yk - $catch_w / 2.0 + 0.5}]
 
     # Guard ring and tap strip between the rows
     set ring_y0 [expr {$bus / 2.0}]
     set ring_y1 [expr {$yc + $top_reach + $ring}]
-    apply $tap $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $ring}]
-    apply $tap $ring_x0 [expr {$ring_y1 - $ring}] $ring_x1 $ring_y1
-    apply $tap $ring_x0 $ring_y0 [expr {$ring_x0 + $ring}] $ring_y1
-    apply $tap [expr {$ring_x1 - $ring}] $ring_y0 $ring_x1 $ring_y1
-    apply $tap $ring_x0 $ym [expr {$x1 + 0.5}] [expr {$ym + $ring}]
+    block::tap mvpsubdiff $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $ring}]
+    block::tap mvpsubdiff $ring_x0 [expr {$ring_y1 - $ring}] $ring_x1 $ring_y1
+    block::tap mvpsubdiff $ring_x0 $ring_y0 [expr {$ring_x0 + $ring}] $ring_y1
+    block::tap mvpsubdiff [expr {$ring_x1 - $ring}] $ring_y0 $ring_x1 $ring_y1
+    block::tap mvpsubdiff $ring_x0 $ym [expr {$x1 + 0.5}] [expr {$ym + $ring}]
 
     # Pins
     array unset ::pins $cell,*
@@ -196,25 +177,14 @@ proc atarail_pass_draw {} {
         vout 0 0 $width $bus metal4]
     foreach {net px1 py1 px2 py2 layer} $pin_list {
         if {$layer eq "metal2"} {
-            apply $rect metal2 $px1 $py1 $px2 $py2
+            block::rect metal2 $px1 $py1 $px2 $py2
         }
         if {$layer eq "metal2" && $net ne "vcasc"} {
-            apply $rect via1 [expr {$px2 - 0.5}] [expr {$py1 + 0.1}] [expr {$px2 - 0.1}] [expr {$py2 - 0.1}]
+            block::rect via1 [expr {$px2 - 0.5}] [expr {$py1 + 0.1}] [expr {$px2 - 0.1}] [expr {$py2 - 0.1}]
         }
-        box values [format %.3fum $px1] [format %.3fum $py1] [format %.3fum $px2] [format %.3fum $py2]
-        label $net c $layer
-        set coords [lmap v [list $px1 $py1 $px2 $py2] {expr {round($v * 1000) / 1000.0}}]
-        set ::pins($cell,$net) [list {*}$coords $layer]
+        block::pin $cell $net $layer $px1 $py1 $px2 $py2
     }
-    set ::bbox($cell) [lmap v [list 0 0 $width $height] {expr {round($v * 1000) / 1000.0}}]
 
-    # Save with the generated devices
-    file mkdir build/mag
-    set children [cellname list children $cell]
-    foreach child $children {
-        cellname filepath $child build/mag
-    }
-    cellname filepath $cell build/mag
-    writeall force $cell {*}$children
+    block::save $cell $width $height
     units {*}[lrange $saved_units 0 0]
 }
