@@ -37,13 +37,7 @@ proc atarail_cbias_draw {} {
     set bars [expr {$res_count + 2 * $res_dummies}]
 
     # Fresh cell
-    set saved_units [units]
-    units microns
-    load $cell
-    box values -1000um -1000um 1000um 1000um
-    select area *,subcell,labels
-    delete
-    select clear
+    set saved_units [block::fresh $cell]
 
     # Resistor row
     set rx [expr {$ring + $ring_space}]
@@ -124,18 +118,7 @@ proc atarail_cbias_draw {} {
     # Top plates joined up each column and along the vcasc bar
     set x $xb($last)
     block::rect metal4 [expr {$x - 1.0}] $bar_y1 $width $height
-    foreach key [array names slot] {
-        lassign [split $key ,] column row
-        lassign $slot($key) x y
-        set cx [expr {$x + $plate_in + $cap_side / 2.0}]
-        set plate_top [expr {$y + $plate_in + $cap_side - $top_in}]
-        if {[info exists slot($column,[expr {$row + 1}])]} {
-            set next [expr {$y + $pitch_y + $plate_in + $top_in}]
-        } else {
-            set next $bar_y1
-        }
-        block::rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
-    }
+    block::join_plates slot $cap_side $pitch_y $plate_in $top_in $stub $bar_y1
 
     # vcasc from the last bar up to the bar
     set x $xb($last)

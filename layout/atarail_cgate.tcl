@@ -28,13 +28,7 @@ proc atarail_cgate_draw {} {
     set rows [expr {($unit_count + $columns - 1) / $columns}]
 
     # Fresh cell
-    set saved_units [units]
-    units microns
-    load $cell
-    box values -1000um -1000um 1000um 1000um
-    select area *,subcell,labels
-    delete
-    select clear
+    set saved_units [block::fresh $cell]
 
     # Units, bottom row first
     set origin [expr {$ring + $ring_gap}]
@@ -64,18 +58,7 @@ proc atarail_cgate_draw {} {
 
     # Top plates joined up each column and along the gate bar
     block::rect metal4 0 $bar_y1 $width $height
-    foreach key [array names slot] {
-        lassign [split $key ,] column row
-        lassign $slot($key) x y
-        set cx [expr {$x + $plate_in + $unit_side / 2.0}]
-        set plate_top [expr {$y + $plate_in + $unit_side - $top_in}]
-        if {[info exists slot($column,[expr {$row + 1}])]} {
-            set next [expr {$y + $pitch_y + $plate_in + $top_in}]
-        } else {
-            set next $bar_y1
-        }
-        block::rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
-    }
+    block::join_plates slot $unit_side $pitch_y $plate_in $top_in $stub $bar_y1
 
     # Bottom plate sheet and vss ring
     block::rect metal3 0 0 $width $height

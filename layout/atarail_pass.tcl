@@ -80,13 +80,7 @@ proc atarail_pass_draw {} {
     }}
 
     # Fresh cell
-    set saved_units [units]
-    units microns
-    load $cell
-    box values -1000um -1000um 1000um 1000um
-    select area *,subcell,labels
-    delete
-    select clear
+    set saved_units [block::fresh $cell]
 
     # Cascode row (top) and follower row (bottom)
     # The cascode gates are contacted at the bottom only, so that no vcasc metal

@@ -20,6 +20,36 @@ proc block::tap {diffusion x1 y1 x2 y2} {
     foreach layer [list ${diffusion}cont viali] {rect $layer {*}$contact}
 }
 
+# Empty cell to draw in, in um; gives back the units to restore
+proc block::fresh {cell} {
+    set saved [units]
+    units microns
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    select area *,subcell,labels
+    delete
+    select clear
+    return $saved
+}
+
+# MIM top plates joined up each column of slots and on to the bar at bar_y1.
+# slots names an array of unit corners keyed column,row.
+proc block::join_plates {slots side pitch_y plate_in top_in stub bar_y1} {
+    upvar 1 $slots slot
+    foreach key [array names slot] {
+        lassign [split $key ,] column row
+        lassign $slot($key) x y
+        set cx [expr {$x + $plate_in + $side / 2.0}]
+        set plate_top [expr {$y + $plate_in + $side - $top_in}]
+        if {[info exists slot($column,[expr {$row + 1}])]} {
+            set next [expr {$y + $pitch_y + $plate_in + $top_in}]
+        } else {
+            set next $bar_y1
+        }
+        rect metal4 [expr {$cx - $stub / 2.0}] [expr {$plate_top - 1.0}] [expr {$cx + $stub / 2.0}] [expr {$next + 1.0}]
+    }
+}
+
 # Port label, with its shape kept for the level above
 proc block::pin {cell net layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
