@@ -28,44 +28,47 @@ vdd ──► bias ──ib_ea───► ea ──gate──┬──► follo
 
 ## Results
 
-The figures below come from `signoff run signoff/atarail.toml` on the
-schematic netlists (every leaf cell from its xschem schematic, the core and
-top level as hand-written SPICE with estimated wire loads), in the `.ci/run`
-of the commit that added this table, on 2026-12-25. Each row runs at tt, ss
-and ff, over 3.0 and 3.6 V and -40 and 85 C, except quiescent (tt only),
-function_typical (tt at -40, 27 and 85 C), headroom (3.0 V) and
-startup_windup (ff, 3.6 V). The worst value is given with the place where it
-fell. No figure here comes from an extracted layout or from
-the model, neither of which exists yet.
-
-After the schematics were redrawn, `signoff run -j 2 signoff/atarail.toml`
-gave the same worst figures for every row but accuracy. Mismatch draws follow
-the order of the devices in the netlists, which the redraw changed, so the
-accuracy row below is from that later run.
+The figures below come from `bash .ci/run` in a fresh clone of commit 96f0c3d
+with an empty HOME, on 2026-12-25, which ran `signoff run` on
+signoff/atarail.toml and signoff/atarail_core.toml and took 12 min 41 s on
+8 cores. In every regulator run the core (amplifier, pass arrays, gate
+capacitor and vcasc filter) is the netlist extracted from its layout, with
+capacitance only, and the bias cell, divider and bleed are their xschem
+schematics. signoff labels these rows "met on the schematic" because those
+three cells have no layout. Each row runs at tt, ss and ff, over 3.0 and 3.6 V
+and -40 and 85 C, except quiescent (tt only), function_typical (tt at -40, 27
+and 85 C), headroom (3.0 V) and startup_windup (ff, 3.6 V). The worst value is
+given with the place where it fell. No figure here comes from the model, which
+is not written yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| accuracy | -1.5 to 1.5 % | +0.304 % (range -0.125 to +0.304) | ss, 85 C, 3.6 V, mismatch sample 18 of 20 | met on the schematic, pending on the extracted core |
-| droop | at most 250 mV | 164 mV | ss, 85 C, 3.0 V | met on the schematic, pending on the extracted core |
-| phase_margin | at least 50 deg | 81.1 deg | ff, 85 C, 3.6 V, 0.5 mA | met on the schematic |
-| psrr (1 MHz) | at least 30 dB | 34.7 dB | ff, 85 C, 3.0 V | met on the schematic, pending on the extracted core |
-| psrr_10mhz (stretch) | at least 30 dB | 32.4 dB | ff, 85 C, 3.0 V | met on the schematic |
-| quiescent | at most 300 uA | 198 uA | tt | met on the schematic |
-| startup_time | at most 20 us | 10.1 us | ss, -40 C, 3.0 V, 10 mA | met on the schematic |
-| startup_overshoot | at most 5 % | 0.52 % | ss, -40 C, 3.6 V, 10 mA | met on the schematic |
-| noise | at most 150 uVrms | 39.6 uVrms | tt, 85 C, 3.6 V, 0.5 mA | met on the schematic |
-| function_typical | at most 1.5 % | 0.0025 % | tt, -40 C | met on the schematic |
-| function | at most 1.5 % | 0.0035 % | ss, -40 C, 3.0 V | met on the schematic |
-| headroom | at least 0 mV | 704 mV | ss, -40 C, 3.0 V | met on the schematic |
-| bias_startup | at most 2 us | 0 us | every corner and ramp | met on the schematic |
+| accuracy | -1.5 to 1.5 % | -0.170 % (range -0.170 to +0.114) | tt, 85 C, 3.0 V, mismatch sample 4 of 20 | met, extracted core |
+| droop | at most 250 mV | 165.2 mV | ss, 85 C, 3.0 V | met, extracted core |
+| phase_margin | at least 50 deg | 75.4 deg | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| psrr (1 MHz) | at least 30 dB | 41.0 dB | tt, 85 C, 3.0 V | met, extracted core |
+| psrr_10mhz (stretch) | at least 30 dB | 34.9 dB | ff, 85 C, 3.0 V | met, extracted core |
+| quiescent | at most 300 uA | 257.9 uA | tt | met, extracted core |
+| startup_time | at most 20 us | 8.14 us | ss, -40 C, 3.0 V, 10 mA | met, extracted core |
+| startup_overshoot | at most 5 % | 1.36 % | ss, -40 C, 3.0 V, 0.5 mA | met, extracted core |
+| noise | at most 150 uVrms | 40.1 uVrms | ss, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| function_typical | at most 1.5 % | 0.0075 % | tt, 85 C | met, extracted core |
+| function | at most 1.5 % | 0.0122 % | ss, 85 C, 3.6 V | met, extracted core |
+| headroom | at least 0 mV | 633 mV | ss, 85 C, 3.0 V | met, extracted core |
+| bias_startup | at most 2 us | 0 us | every corner and ramp | met, schematic bias cell with schematic loads |
 | model_droop | at most 15 % | none | | pending: the model is not written |
-| release (stretch) | at most 250 mV | 158 mV | ss, 85 C, 3.0 V | met on the schematic |
-| peak (stretch) | at most 1.95 V | 1.958 V | ss, 85 C, 3.0 V | missed on the schematic, listed as open |
-| startup_windup | at most 5 % | 0.31 % | ff, -40 C, 3.6 V, 0.5 mA | met on the schematic |
+| release (stretch) | at most 250 mV | 155.8 mV | ss, 85 C, 3.0 V | met, extracted core |
+| peak (stretch) | at most 1.95 V | 1.956 V | ss, 85 C, 3.0 V | missed, listed as open |
+| startup_windup | at most 5 % | 0.43 % | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
+| offset (atarail_core.toml) | -5 to 5 mV | +1.67 mV (range -1.55 to +1.67) | ff, mismatch sample 16 of 20 | met, extracted core |
 
-The planted fault open_startup, which disconnects the reference's start-up
-device, is caught by bias_startup in all 24 of its runs. Everything still open
-is listed in signoff/pending.
+The drawn core passes DRC in KLayout's deck and Magic's full rules and matches
+its schematic in LVS in the same run. The planted fault open_startup, which
+disconnects the reference's start-up device, is caught by bias_startup, and
+the planted layout fault swapped_pair, which cross-connects one finger pair of
+the input pair's drains, is caught by LVS. Everything still open is listed in
+signoff/pending, including four budget targets missed at the corner crossings
+(doc/crossings.rst), which CI does not run.
 
 ## Using it
 
@@ -140,16 +143,15 @@ bottom plates on vss and a vss shield on metal5.
 | Figure | Value | From |
 |---|---|---|
 | size | 447.3 x 147.1 um, 65,784 um2 | `make layout`, signoff's area figure |
-| wiring capacitance, whole cell | 4.83 pF | signoff's atarail_core.wiring_fF |
+| wiring capacitance, whole cell | 7.01 pF, the metal5 shields included | signoff's atarail_core.wiring_fF |
 | gate net wiring, in all | 2.47 pF, of which 2.21 pF to vss, 122 fF to vout and 118 fF to the middle node | extracted netlist |
 | gate to vdd | 1.3 fF (limit 0.2 pF) | extracted netlist |
 | vcasc to vdd | 89 fF (limit 0.25 pF beyond the cascode's own), nearly all the cascode's drain stripes beside its gate fingers | extracted netlist |
 | vdd pin to cascode drains | 0.22 ohm fed at one end, 0.03 ohm landed along the bus | hand figure in layout/atarail_pass.tcl |
 
-Every figure of the table comes from `signoff run signoff/atarail_core.toml`
-of 2026-12-25 on the drawn core, the net capacitances by summing the
-extracted netlist's capacitors on each net. That run also gives DRC clean in
-KLayout's deck and Magic's full rules, an LVS match, and the offset row.
+Every figure of the table but the hand figure comes from the run of
+signoff/atarail_core.toml in the CI run behind the results above, the net
+capacitances by summing the extracted netlist's capacitors on each net.
 
 For the integrator, vdd and vout are the pass cell's own buses (metal2 to
 metal4, 151.5 x 8 um each, at the top and bottom of the arrays) and are
@@ -197,3 +199,5 @@ each finding. doc/failures.rst keeps the design failures met on the way.
 doc/schematic_redraw.rst records the check that the wired schematics netlist
 to the same devices as the typed-out ones they replaced. doc/crossings.rst
 records the run at the corner crossings and the rows it missed.
+doc/supply_rejection.rst records how the 1 MHz figure was raised before the
+core was drawn.
