@@ -3,9 +3,12 @@ Design failures
 
 Each entry is a failure met while building the regulator, with its cause and
 the fix that went in. Tool traps that cost a run are kept too, because they
-will catch the next person. Every figure here comes from a schematic
-simulation: the cell's own block bench under bench/blocks, run with
-`signoff sim`, or under Regulator the named bench of the whole regulator.
+will catch the next person. The figures under Drawn core come from the
+extracted core (signoff's DRC, LVS and extraction, and trial extractions of
+changed copies where an entry says so). Every other figure comes from a
+schematic simulation: the cell's own block bench under bench/blocks, run with
+`signoff sim`, `make crossings`, or under Regulator the named bench of the
+whole regulator.
 
 Current reference
 -----------------
