@@ -10,6 +10,9 @@ and the bleed use instance arrays (Mc[16:1], Mf[16:1], C[14:1], C[6:1] and
 Mo[4:1]), so a count is one edit. The scripts are gone.
 
 This record shows that the redraw changed no device and no simulated figure.
+Sizes changed afterwards for supply rejection and the amplifier's range
+(C[20:1] in the filter, the bias and the mirror), and doc/supply_rejection.rst
+and doc/crossings.rst record those.
 Everything below was run on the schematic netlists on 2026-12-25.
 
 Netlists

@@ -34,6 +34,8 @@ proc atarail_pass_draw {} {
     #     0.125 x 12.5/0.32 / 3 = 1.6 ohm each, 80 in parallel 0.02 ohm
     #   mcon, 80 stripes x 34 cuts at 9.3 ohm: 0.003 ohm
     #   total 0.22 ohm, or 0.03 ohm where the level above lands along the bus.
+    # A trial extraction with wire resistance gave 0.31 ohm on average from the
+    # vout pin to the follower sources, more than this figure, still under 0.5.
     # Current density at 10 mA against the kit's limits at 90 C: bus metal2
     # alone 1.25 mA/um (2.8), an inner stripe 0.125 mA in 0.23 um at its narrowest, 0.54 mA/um
     # (2.8), 7 uA a via1 cut (290), 4 uA an mcon (360), 1.4 uA for each of the
