@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture sim check test crossings clean
+.PHONY: all netlists layout picture sim check test crossings datasheet clean
 
 all: netlists layout
 
@@ -67,6 +67,11 @@ check: netlists layout test
 # doc/crossings.rst; CI does not run this target
 crossings: netlists build/netlist/atarail_bias_open.spice
 	signoff run -j 2 bench/crossings.toml
+
+# Datasheet plots and characteristics table from the last run of
+# signoff/atarail.toml; CI does not run this target
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/atarail
 
 clean:
 	rm -rf build

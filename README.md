@@ -79,6 +79,7 @@ signoff/pending, including four budget targets missed at the corner crossings
 | `make picture` | Redraws doc/atarail_core.png from the drawn core with KLayout |
 | `make check` | The test command: netlists, the layout, the post script's tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | The block benches, bias start-up, loop and supply rejection at ten corner crossings (bench/crossings.toml); run by hand, never by CI |
+| `make datasheet` | Redraws the datasheet's plots and doc/characteristics.rst from the last `signoff run signoff/atarail.toml` in build/signoff/atarail; never run by CI |
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`,
@@ -201,3 +202,6 @@ to the same devices as the typed-out ones they replaced. doc/crossings.rst
 records the run at the corner crossings and the rows it missed.
 doc/supply_rejection.rst records how the 1 MHz figure was raised before the
 core was drawn.
+doc/datasheet.rst is the datasheet for integrators. Its characteristics table
+and plots are made by doc/datasheet.py from a run folder of
+signoff/atarail.toml.
