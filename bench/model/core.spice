@@ -1,0 +1,93 @@
+* Loop model: the blocks held at one operating point of the regulator
+
+* Supply
+* The core's and the bias cell's rails each take their own ripple source, so
+* the drain, gate and bias paths to the output can be told apart.
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vripple_core vdd vdd_core_feed dc 0 ac 0
+Rvdd_strap vdd_core_feed vdd_core 0.15
+Vripple_bias vdd vdd_bias_feed dc 0 ac 0
+Rvdd_bias vdd_bias_feed vdd_bias 2
+
+* Bias, with the amplifier's current sensed on its way to the core
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc atarail_bias
+Vib_sense ib_ea ib_core 0
+Cvcasc_route vcasc 0 30f
+
+* Core with its gate, output and feedback input held
+Xcore vdd_core 0 vref fb gate vcasc vout_core ib_core atarail_core
+Vreference vref 0 {vref}
+* The feedback input is held for the AC runs, and swept up and back for the
+* amplifier's table. The sweep is slow next to the amplifier's own poles, and
+* the two directions are averaged, since the DC sweep needs gmin stepping at
+* every point in this simulator mode.
+Vfb fb 0 dc {fb_v} ac 0 pwl(0 {fb_v - 0.2} 20u {fb_v + 0.2} 40u {fb_v - 0.2})
+Vgate gate 0 dc {gate_v} ac 0
+Vout vout_core 0 dc {core_v} ac 0
+
+* Divider and bleed, each on its own copy of the held output
+Xfbdiv vout_divider fb_divider 0 atarail_fbdiv
+Vout_divider vout_divider 0 {out_v}
+Xbleed vout_bleed 0 ib_bleed atarail_bleed
+Vout_bleed vout_bleed 0 {out_v}
+
+* Current the core gives its held gate, read by a noiseless sense
+Hsense sense 0 Vgate 1
+
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let ib_ea_a = i(Vib_sense)
+let beta = v(fb_divider) / v(vout_divider)
+let divider_a = -i(Vout_divider)
+let bleed_a = -i(Vout_bleed)
+print ib_ea_a beta divider_a bleed_a > loads.txt
+
+* amplifier output current against its feedback input
+tran 100n 40u
+let fb = v(fb)
+let gate_a = i(Vgate)
+wrdata amplifier.txt fb gate_a
+
+* admittances: each held node driven in turn
+alter Vfb acmag = 1
+ac dec 20 10 1g
+let gate_a = i(Vgate)
+let out_a = i(Vout)
+wrdata ac_fb.txt gate_a out_a
+alter Vfb acmag = 0
+alter Vgate acmag = 1
+ac dec 20 10 1g
+let gate_a = i(Vgate)
+let out_a = i(Vout)
+wrdata ac_gate.txt gate_a out_a
+alter Vgate acmag = 0
+alter Vout acmag = 1
+ac dec 20 10 1g
+let gate_a = i(Vgate)
+let out_a = i(Vout)
+wrdata ac_out.txt gate_a out_a
+alter Vout acmag = 0
+alter Vripple_core acmag = 1
+ac dec 20 10 1g
+let gate_a = i(Vgate)
+let out_a = i(Vout)
+wrdata ac_core_supply.txt gate_a out_a
+alter Vripple_core acmag = 0
+alter Vripple_bias acmag = 1
+ac dec 20 10 1g
+let gate_a = i(Vgate)
+let out_a = i(Vout)
+wrdata ac_bias_supply.txt gate_a out_a
+alter Vripple_bias acmag = 0
+
+* amplifier noise referred to its feedback input
+alter Vfb acmag = 1
+noise v(sense) Vfb dec 20 10 1g
+setplot previous
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,36 @@
+* Loop model: the regulator's operating point at the light and full loads
+
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+Xreg vdd 0 vref vout atarail
+
+* Load block
+Iload vout 0 0.5m
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+foreach amps 0.5m 10m
+  alter Iload dc = $amps
+  if $amps < 5m
+    set file = op_light.txt
+  else
+    set file = op_full.txt
+  end
+  op
+  let gate_v = v(xreg.xregulator.gate)
+  let core_v = v(xreg.xregulator.vout_core)
+  let out_v = v(vout)
+  let fb_v = v(xreg.fb)
+  let vcasc_v = v(xreg.xregulator.vcasc)
+  let vref_v = v(vref)
+  print gate_v core_v out_v fb_v vcasc_v vref_v > $file
+end
+.endc
+.end

@@ -1,0 +1,138 @@
+"""Model bench: block simulations at the corner feed the model, whose droop is held to the transistors'."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from model import errors, loop, noise, psrr, spice, step
+from model.blocks import read_blocks
+from post import transient_figures
+
+DECKS = os.path.join(spice.ROOT, "bench", "model")
+LOADS = (0.5e-3, 2e-3, 10e-3)
+SAMPLES = 12
+
+
+def deck(name, params=None, header_text=None):
+    return spice.compose(os.path.join(DECKS, f"{name}.spice"), os.environ["SIGNOFF_HEADER"],
+                         os.environ["SIGNOFF_NETLIST"], params, header_text)
+
+
+def simulate_blocks(folder):
+    """Operating points, then every block held at the light and full operating points."""
+    spice.run(deck("op"), folder, "op", ["op_light.txt", "op_full.txt"])
+    points = {}
+    for load, amps in (("light", 0.5e-3), ("full", 10e-3)):
+        values = spice.read_values(os.path.join(folder, f"op_{load}.txt"),
+                                   ["gate_v", "core_v", "out_v", "fb_v", "vref_v"])
+        where = os.path.join(folder, load)
+        params = {name: values[name] for name in ("gate_v", "core_v", "out_v", "fb_v")}
+        spice.run(deck("core", params), where, "core",
+                  ["loads.txt", "amplifier.txt", "ac_fb.txt", "ac_gate.txt", "ac_out.txt",
+                   "ac_core_supply.txt", "ac_bias_supply.txt", "noise.txt"])
+        points[load] = dict(values, folder=where, load=amps)
+
+    light = points["light"]
+    params = {name: light[name] for name in ("gate_v", "core_v", "fb_v")}
+    params["gate_full"] = points["full"]["gate_v"]
+    spice.run(deck("follower", params), light["folder"], "follower", ["follower.txt"])
+    return points
+
+
+def simulate_mismatch(folder, light):
+    """Amplifier offset and divider ratio over fixed-seed mismatch samples of the blocks."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    if ".param MC_MM_SWITCH=0" not in header or ".option seed=" not in header:
+        raise spice.SimulationError("the corner's header has no mismatch switch or seed to set")
+    params = {name: light[name] for name in ("gate_v", "core_v", "out_v")}
+    offsets, betas = [], []
+    for seed in range(1, SAMPLES + 1):
+        lines = [".param MC_MM_SWITCH=1" if line.startswith(".param MC_MM_SWITCH=") else
+                 f".option seed={seed}" if line.startswith(".option seed=") else line
+                 for line in header.splitlines()]
+        where = os.path.join(folder, "mismatch", str(seed))
+        spice.run(deck("mismatch", params, "\n".join(lines)), where, "mismatch",
+                  ["divider.txt", "amplifier.txt"])
+        header_row, rows = spice.read_table(os.path.join(where, "amplifier.txt"))
+        if header_row[-2:] != ["fb", "gate_a"]:
+            raise spice.SimulationError(f"{where}/amplifier.txt: no fb and gate_a columns")
+        rising = slice(0, int(np.argmax(rows[:, -2])) + 1)
+        offsets.append(errors.offset(rows[rising, -2], rows[rising, -1], light["vref_v"]))
+        betas.append(spice.read_values(os.path.join(where, "divider.txt"), ["beta"])["beta"])
+    return offsets, betas
+
+
+def transistor_droop(folder):
+    """The regulator's own transient bench at this corner."""
+    where = os.path.join(folder, "transient")
+    spice.run(deck_path(os.path.join(spice.ROOT, "bench", "transient.spice")), where, "transient",
+              ["tran.txt"])
+    columns = spice.read_table(os.path.join(where, "tran.txt"))
+    header, rows = columns
+    if header[-2:] != ["vout", "vref"]:
+        raise spice.SimulationError(f"{where}/tran.txt: no vout and vref columns")
+    return transient_figures(rows[:, 0], rows[:, -2], rows[:, -1])
+
+
+def deck_path(path):
+    return spice.compose(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def model_figures(blocks, temperature):
+    figures = {}
+    time, pin = step.load_step(blocks)
+    figures.update({f"model_{name}": value for name, value in
+                    transient_figures(time, pin, np.full_like(time, blocks.vref)).items()
+                    if name in ("droop_mv", "release_mv", "peak_v")})
+
+    worst = None
+    for load in LOADS:
+        margin = loop.margins(loop.loop_gain(blocks, load))
+        if worst is None or margin["pm_deg"] < worst["pm_deg"]:
+            worst = margin
+    figures["model_pm_deg"] = worst["pm_deg"]
+    figures["model_ugf_hz"] = worst["ugf_hz"]
+
+    frequency = blocks.full.frequency
+    rejection = psrr.rejection_db(blocks, blocks.full.load, frequency)
+    figures["model_psrr_1mhz_db"] = float(np.interp(6.0, np.log10(frequency), rejection))
+    frequency, density = noise.output_density(blocks, blocks.light.load, temperature)
+    mask = (frequency >= 10) & (frequency <= 1e6)
+    figures["model_noise_uv"] = 1e6 * math.sqrt(np.trapezoid(density[mask] ** 2, frequency[mask]))
+
+    load_v, line = errors.regulation(blocks)
+    figures["model_load_regulation_mv"] = 1000 * load_v
+    figures["model_line_regulation_mv_per_v"] = 1000 * line
+    return figures
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    points = simulate_blocks(folder)
+    blocks = read_blocks(points["light"], points["full"])
+    offsets, betas = simulate_mismatch(folder, points["light"])
+    transistors = transistor_droop(folder)
+
+    figures = model_figures(blocks, temperature)
+    figures.update({f"model_{name}": value for name, value in
+                    errors.sigma_error_pct(offsets, betas, blocks.beta, blocks.vref).items()})
+    figures["transistor_droop_mv"] = transistors["droop_mv"]
+    figures["droop_error_pct"] = (abs(figures["model_droop_mv"] - transistors["droop_mv"])
+                                  / transistors["droop_mv"] * 100)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise spice.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.MeasureError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
