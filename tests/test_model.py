@@ -1,0 +1,563 @@
+import math
+import os
+import sys
+import types
+
+import numpy as np
+import pytest
+from scipy.interpolate import RectBivariateSpline
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import bench, errors, loop, noise, psrr, spice, steady, step  # noqa: E402
+from model.blocks import Blocks, Point, read_amplifier, read_blocks, read_follower, read_point  # noqa: E402
+from post import transient_figures  # noqa: E402
+
+# Synthetic core
+SLOPE = 1.3
+THERMAL = 0.02585        # V, kT/q near 27 C
+VREF = 1.2
+BETA = 2 / 3
+LIGHT = 0.5e-3
+FULL = 10e-3
+OVERDRIVE = 0.3          # V, gate above output where the follower carries LIGHT
+FREQUENCY = np.logspace(1, 9, 161)
+
+
+def follower_law(gate, out, slope=SLOPE):
+    return LIGHT * np.exp((gate - out - OVERDRIVE) / (slope * THERMAL))
+
+
+def follower_surface(slope=SLOPE):
+    gates = np.arange(1.9, 2.4001, 0.005)
+    outs = np.arange(1.4, 1.9501, 0.005)
+    grid_gate, grid_out = np.meshgrid(gates, outs, indexing="ij")
+    surface = RectBivariateSpline(gates, outs, follower_law(grid_gate, grid_out, slope))
+    return surface, (gates[0], gates[-1]), (outs[0], outs[-1])
+
+
+def lumped_point(load, slope, figures):
+    out = 1.8 + loop.R_STRAP * load
+    gate = out + OVERDRIVE + slope * THERMAL * math.log(load / LIGHT)
+    gm = load / (slope * THERMAL)
+    zero = np.zeros(len(FREQUENCY), dtype=complex)
+    return Point(load=load, gate=gate, out=out, gm=gm, g_out=gm, frequency=FREQUENCY,
+                 supply_gate={"core": zero.copy(), "bias": zero.copy()},
+                 supply_out={"core": zero.copy(), "bias": zero.copy()},
+                 noise_ea=np.zeros(len(FREQUENCY)), **figures)
+
+
+def synthetic_blocks(slope=SLOPE, table_sign=1.0, table_peak=20e-9, g_divider=1e-6, **overrides):
+    """Exponential follower, tanh amplifier and the same lumped figures at both loads."""
+    figures = dict(gm_ea=100e-6, pole_ea=100e6, g_ea=10e-9, c_gate=20e-12, c_gs=5e-12)
+    figures.update(overrides)
+    surface, gate_range, out_range = follower_surface(slope)
+    fb = np.arange(1.0, 1.4001, 1e-3)
+    light = lumped_point(LIGHT, slope, figures)
+    return Blocks(vref=VREF, beta=BETA, g_divider=g_divider, bleed=0.0, ib_ea=10e-6,
+                  gate_hold=light.gate, fb_table=fb,
+                  ea_table=-table_sign * table_peak * np.tanh((fb - VREF) / 10e-3),
+                  follower=surface, gate_range=gate_range, out_range=out_range,
+                  light=light, full=lumped_point(FULL, slope, figures))
+
+
+def node_parts(blocks, load):
+    """Small-signal figures, then s, the pin admittance and the strap division written from the load block."""
+    figures = loop.small_signal(blocks, load)
+    s = 2j * math.pi * FREQUENCY
+    y_pin = loop.C_LOAD * s / (1 + loop.R_ESR * loop.C_LOAD * s) + loop.C_ROUTE * s + blocks.g_divider
+    strap = 1 / (1 + loop.R_STRAP * y_pin)
+    return figures, s, y_pin, strap
+
+
+# Loop margins
+
+def test_one_pole_margin_in_closed_form():
+    gain, pole = 10.0, 2 * math.pi * 10e3
+    unity = pole * math.sqrt(gain ** 2 - 1)
+    figures = loop.margins(gain / (1 + loop.s / pole))
+    assert figures["ugf_hz"] == pytest.approx(unity / (2 * math.pi), rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(unity / pole)), abs=0.1)
+    assert "gm_db" not in figures
+
+
+@pytest.mark.parametrize("second_hz", [1e6, 2e6])
+def test_two_pole_margin_in_closed_form(second_hz):
+    gain, first, second = 1000.0, 2 * math.pi * 1e3, 2 * math.pi * second_hz
+    # |T| = 1 is a quadratic in w^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    figures = loop.margins(gain / ((1 + loop.s / first) * (1 + loop.s / second)))
+    assert figures["ugf_hz"] == pytest.approx(unity / (2 * math.pi), rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.1)
+
+
+def test_three_pole_gain_margin_in_closed_form():
+    # the phase reaches -180 at w = p tan(60), where |T| = A0 / 8
+    gain, pole = 4.0, 2 * math.pi * 1e5
+    unity = pole * math.sqrt(gain ** (2 / 3) - 1)
+    figures = loop.margins(gain / (1 + loop.s / pole) ** 3)
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(8 / gain), abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(unity / pole)), abs=0.1)
+
+
+def test_margins_refuse_positive_feedback():
+    with pytest.raises(spice.MeasureError):
+        loop.margins(-1000 / (1 + loop.s / 1e3))
+
+
+# Loop of the synthetic core
+
+def test_half_the_gate_capacitance_doubles_the_unity_gain_frequency():
+    # above the gate pole T = beta gm_ea A_f / (s (C_gate - Cgs)), with A_f near 1
+    c_gate, c_gs, gm_ea = 50e-12, 0.5e-12, 100e-6
+    nominal = loop.margins(loop.loop_gain(synthetic_blocks(c_gate=c_gate, c_gs=c_gs), 2e-3))
+    halved = loop.margins(loop.loop_gain(synthetic_blocks(c_gate=c_gate / 2, c_gs=c_gs), 2e-3))
+    assert nominal["ugf_hz"] == pytest.approx(BETA * gm_ea / (2 * math.pi * (c_gate - c_gs)), rel=0.02)
+    assert halved["ugf_hz"] / nominal["ugf_hz"] == pytest.approx(2, rel=0.02)
+
+
+def test_amplifier_of_the_wrong_sign_gives_no_margin():
+    blocks = synthetic_blocks(gm_ea=-100e-6)
+    with pytest.raises(spice.MeasureError):
+        loop.margins(loop.loop_gain(blocks, 2e-3))
+
+
+@pytest.mark.xfail(strict=True, reason="steady.operating_point checks only the residual, so it balances "
+                                       "on an amplifier table that rises with fb (positive feedback)")
+def test_amplifier_table_of_the_wrong_sign_gives_no_operating_point():
+    with pytest.raises(spice.MeasureError):
+        steady.operating_point(synthetic_blocks(table_sign=-1.0), LIGHT)
+
+
+@pytest.mark.xfail(strict=True, raises=TypeError,
+                   reason="steady.operating_point formats load with :g in its error message, "
+                          "which raises TypeError when a resistance is given and load is None")
+def test_load_resistance_with_no_balance_gives_measure_error():
+    blocks = synthetic_blocks()
+    blocks.ea_table = np.abs(blocks.ea_table) + 1e-9
+    with pytest.raises(spice.MeasureError):
+        steady.operating_point(blocks, None, resistance=step.R_BASE)
+
+
+def test_follower_slopes_of_the_exponential_law():
+    blocks = synthetic_blocks()
+    gm, g_out = loop.follower_slopes(blocks, 2.1, 1.8)
+    assert gm == pytest.approx(LIGHT / (SLOPE * THERMAL), rel=1e-3)
+    assert g_out == pytest.approx(gm, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="loop.loop_gain leaves out the strap division 1/(1 + R_STRAP Y_pin) between "
+                          "the core output and the pin, where fb is taken")
+def test_loop_gain_from_the_node_equations():
+    blocks = synthetic_blocks()
+    figures, s, y_pin, strap = node_parts(blocks, FULL)
+    follower = (figures["gm"] + s * figures["c_gs"]) / (figures["g_out"] + s * figures["c_gs"] + y_pin * strap)
+    gate = 1 / (figures["g_ea"] + s * figures["c_gate"] - s * figures["c_gs"] * follower)
+    amplifier = figures["gm_ea"] / (1 + s / (2 * math.pi * figures["pole_ea"]))
+    expected = BETA * amplifier * gate * follower * strap
+    gain = loop.response(loop.loop_gain(blocks, FULL), FREQUENCY)
+    np.testing.assert_allclose(gain, expected, rtol=1e-6)
+
+
+# Load step
+
+@pytest.mark.parametrize("c_gs", [2e-12, 8e-12])
+def test_droop_of_an_exponential_follower_with_its_gate_held(c_gs):
+    """A slow amplifier leaves the gate held by C_gate against Cgs through the edge.
+
+    The follower then needs n UT ln(10 mA / 0.5 mA) more Vgs, the gate follows the
+    output by Cgs / C_gate, and the strap adds its drop.
+    """
+    c_gate = 20e-12
+    blocks = synthetic_blocks(c_gate=c_gate, c_gs=c_gs)
+    expected = (SLOPE * THERMAL * math.log(FULL / LIGHT) / (1 - c_gs / c_gate)
+                + loop.R_STRAP * step.STEP)
+    time, pin = step.load_step(blocks)
+    figures = transient_figures(time, pin, np.full_like(time, VREF))
+    before = pin[(time > step.STEP_ON - 0.5e-6) & (time < step.STEP_ON)].mean()
+    held = pin[(time > step.STEP_ON + 0.1e-6) & (time < step.STEP_ON + 0.3e-6)].mean()
+    assert figures["droop_mv"] == pytest.approx(1000 * expected, rel=0.03)
+    assert before - held == pytest.approx(expected, rel=0.03)
+
+
+def test_droop_check_fails_with_twice_the_slope_factor():
+    c_gate, c_gs = 20e-12, 5e-12
+    expected = (SLOPE * THERMAL * math.log(FULL / LIGHT) / (1 - c_gs / c_gate)
+                + loop.R_STRAP * step.STEP)
+    time, pin = step.load_step(synthetic_blocks(slope=2 * SLOPE, c_gate=c_gate, c_gs=c_gs))
+    droop = transient_figures(time, pin, np.full_like(time, VREF))["droop_mv"]
+    assert droop != pytest.approx(1000 * expected, rel=0.03)
+    assert droop / (1000 * expected) == pytest.approx(2, rel=0.05)
+
+
+# Supply rejection
+
+def test_output_injection_without_loop_gain():
+    blocks = synthetic_blocks(gm_ea=0.0, c_gs=0.0)
+    injected = 2e-3
+    blocks.full.supply_out["core"][:] = injected
+    y_pin = node_parts(blocks, FULL)[2]
+    gate, out = steady.operating_point(blocks, FULL)
+    g_out = blocks.follower_current(gate, out) / (SLOPE * THERMAL)
+    # i = g_out vo + Y_pin vp with vo = vp (1 + R_strap Y_pin)
+    expected = injected / (y_pin + g_out * (1 + loop.R_STRAP * y_pin))
+    np.testing.assert_allclose(psrr.open_loop(blocks, FULL, FREQUENCY), expected, rtol=1e-3)
+    np.testing.assert_allclose(psrr.closed_loop(blocks, FULL, FREQUENCY), expected, rtol=1e-3)
+
+
+def injected_blocks():
+    blocks = synthetic_blocks()
+    blocks.full.supply_out["core"][:] = 2e-3 * (1 + 1j * FREQUENCY / 1e6)
+    blocks.full.supply_gate["core"][:] = 1e-6 * (1j * FREQUENCY / 1e5)
+    blocks.full.supply_gate["bias"][:] = 3e-7
+    return blocks
+
+
+def node_solution(blocks, load):
+    """Pin voltage from the gate and output equations with the amplifier driven by beta v_pin.
+
+    Gate:   -(g_ea + s C_gate) vg + (s Cgs - Gm beta H) vo + i_gate = 0
+    Output: (gm + s Cgs) vg - (g_out + s Cgs + Y_ext) vo + i_out = 0
+    with H = 1 / (1 + R_strap Y_pin) from the core output to the pin.
+    """
+    figures, s, y_pin, strap = node_parts(blocks, load)
+    point = blocks.full
+    i_gate = point.supply_gate["core"] + point.supply_gate["bias"]
+    i_out = point.supply_out["core"] + point.supply_out["bias"]
+    amplifier = figures["gm_ea"] / (1 + s / (2 * math.pi * figures["pole_ea"]))
+    pins = []
+    for index in range(len(FREQUENCY)):
+        matrix = np.array([
+            [-(figures["g_ea"] + s[index] * figures["c_gate"]),
+             s[index] * figures["c_gs"] - amplifier[index] * BETA * strap[index]],
+            [figures["gm"] + s[index] * figures["c_gs"],
+             -(figures["g_out"] + s[index] * figures["c_gs"] + y_pin[index] * strap[index])],
+        ])
+        out = np.linalg.solve(matrix, [-i_gate[index], -i_out[index]])[1]
+        pins.append(strap[index] * out)
+    return np.array(pins)
+
+
+def test_closed_loop_divides_by_one_plus_loop_gain():
+    blocks = injected_blocks()
+    gain = loop.response(loop.loop_gain(blocks, FULL), FREQUENCY)
+    np.testing.assert_allclose(psrr.closed_loop(blocks, FULL, FREQUENCY),
+                               psrr.open_loop(blocks, FULL, FREQUENCY) / (1 + gain), rtol=1e-9)
+
+
+def test_closed_loop_solves_the_node_equations_without_a_strap(monkeypatch):
+    monkeypatch.setattr(loop, "R_STRAP", 0.0)
+    blocks = injected_blocks()
+    np.testing.assert_allclose(psrr.closed_loop(blocks, FULL, FREQUENCY), node_solution(blocks, FULL),
+                               rtol=1e-6)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="loop.loop_gain leaves out the strap division 1/(1 + R_STRAP Y_pin), "
+                          "so closed_loop feeds back the core output instead of the pin")
+def test_closed_loop_solves_the_node_equations():
+    blocks = injected_blocks()
+    np.testing.assert_allclose(psrr.closed_loop(blocks, FULL, FREQUENCY), node_solution(blocks, FULL),
+                               rtol=1e-6)
+
+
+# Noise
+
+def test_divider_density_of_a_known_resistor():
+    # 90 kohm with beta = 2/3 is 30 kohm over 60 kohm, 20 kohm at fb
+    blocks = synthetic_blocks(g_divider=1 / 90e3)
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 20e3)
+    assert noise.divider_density(blocks, 27.0) == pytest.approx(expected, rel=1e-9)
+
+
+# Output error
+
+def linear_sweep(crossing, sign=1.0):
+    fb = np.linspace(1.1, 1.3, 201)
+    return fb, -sign * 1e-4 * (fb - crossing)
+
+
+@pytest.mark.parametrize("shift", [1.5e-3, -1.5e-3])
+def test_offset_of_a_linear_sweep(shift):
+    fb, current = linear_sweep(VREF + shift)
+    assert errors.offset(fb, current, VREF) == pytest.approx(shift, abs=1e-9)
+
+
+def test_offset_refuses_a_sweep_of_the_wrong_sign():
+    fb, current = linear_sweep(VREF + 1.5e-3, sign=-1.0)
+    with pytest.raises(spice.MeasureError):
+        errors.offset(fb, current, VREF)
+
+
+def test_offset_refuses_a_sweep_that_does_not_cross():
+    fb, current = linear_sweep(1.35)
+    with pytest.raises(spice.MeasureError):
+        errors.offset(fb, current, VREF)
+
+
+@pytest.mark.parametrize("offset_v, ratio, expected", [
+    (1.2e-3, 1.0, 0.1),
+    (0.0, 1.002, 100 * (1 / 1.002 - 1)),
+    (-1.2e-3, 0.998, 100 * (0.999 / 0.998 - 1)),
+])
+def test_output_error_of_known_offset_and_ratio(offset_v, ratio, expected):
+    assert errors.output_error_pct(BETA, offset_v, BETA * ratio, VREF) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sigma_of_two_offsets():
+    figures = errors.sigma_error_pct([-1e-3, 1e-3], [BETA, BETA], BETA, VREF)
+    assert figures["offset_sigma_mv"] == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert figures["error_sigma_pct"] == pytest.approx(100 * math.sqrt(2) * 1e-3 / VREF, rel=1e-9)
+    assert figures["ratio_sigma_pct"] == pytest.approx(0, abs=1e-12)
+
+
+# Bench figures
+
+NOISE_FREQUENCY = np.linspace(10, 1e6, 1001)
+
+@pytest.fixture
+def bench_parts(monkeypatch):
+    """model_figures with every part it calls replaced by a known answer."""
+    margins = {}
+    monkeypatch.setattr(step, "load_step", lambda blocks: (np.zeros(2), np.zeros(2)))
+    monkeypatch.setattr(bench, "transient_figures",
+                        lambda *args: {"droop_mv": 100.0, "release_mv": 90.0, "peak_v": 1.9, "error_pct": 0.1})
+    monkeypatch.setattr(loop, "loop_gain", lambda blocks, load: load)
+    monkeypatch.setattr(loop, "margins", lambda load: margins[load])
+    monkeypatch.setattr(psrr, "rejection_db", lambda blocks, load, frequency: 60 - 10 * np.log10(frequency))
+    monkeypatch.setattr(noise, "output_density",
+                        lambda blocks, load, temperature: (NOISE_FREQUENCY, np.full(len(NOISE_FREQUENCY), 100e-9)))
+    monkeypatch.setattr(errors, "regulation", lambda blocks: (-2e-5, 1e-4))
+    blocks = types.SimpleNamespace(vref=VREF, light=types.SimpleNamespace(load=LIGHT),
+                                   full=types.SimpleNamespace(load=FULL, frequency=FREQUENCY))
+    return blocks, margins
+
+
+@pytest.mark.parametrize("phase_margins", [(60.0, 70.0, 80.0), (80.0, 70.0, 60.0), (70.0, 55.0, 80.0)])
+def test_bench_keeps_the_least_phase_margin_with_its_own_frequency(bench_parts, phase_margins):
+    blocks, margins = bench_parts
+    for index, (load, margin) in enumerate(zip(bench.LOADS, phase_margins)):
+        margins[load] = {"pm_deg": margin, "ugf_hz": 1e6 * (index + 1)}
+    figures = bench.model_figures(blocks, 27.0)
+    worst = int(np.argmin(phase_margins))
+    assert figures["model_pm_deg"] == min(phase_margins)
+    assert figures["model_ugf_hz"] == 1e6 * (worst + 1)
+
+
+def test_bench_noise_and_rejection_of_known_curves(bench_parts):
+    blocks, margins = bench_parts
+    for load in bench.LOADS:
+        margins[load] = {"pm_deg": 70.0, "ugf_hz": 1e6}
+    figures = bench.model_figures(blocks, 27.0)
+    # 100 nV/rtHz from 10 Hz to 1 MHz, and 60 dB less 10 dB a decade read at 1 MHz
+    assert figures["model_noise_uv"] == pytest.approx(100e-3 * math.sqrt(1e6 - 10), rel=1e-9)
+    assert figures["model_psrr_1mhz_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["model_load_regulation_mv"] == pytest.approx(-0.02, rel=1e-9)
+    assert figures["model_line_regulation_mv_per_v"] == pytest.approx(0.1, rel=1e-9)
+
+
+# Block files
+
+def write_rows(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_ac(path, gate_a, out_a):
+    gate_a = np.broadcast_to(gate_a, FREQUENCY.shape)
+    out_a = np.broadcast_to(out_a, FREQUENCY.shape)
+    write_rows(path, ["frequency", "gate_a", "gate_a", "out_a", "out_a"],
+               [FREQUENCY, gate_a.real, gate_a.imag, out_a.real, out_a.imag])
+
+
+POINT_FIGURES = dict(gm_ea=3e-4, pole_ea=2e6, g_ea=5e-8, c_gate=40e-12, c_gs=6e-12, gm=1.5e-2, g_out=1.6e-2)
+
+
+def write_point(folder, figures=POINT_FIGURES):
+    os.makedirs(folder, exist_ok=True)
+    s = 2j * math.pi * FREQUENCY
+    write_ac(os.path.join(folder, "ac_fb.txt"), -figures["gm_ea"] / (1 + s / (2 * math.pi * figures["pole_ea"])), 0)
+    write_ac(os.path.join(folder, "ac_gate.txt"), -(figures["g_ea"] + s * figures["c_gate"]),
+             figures["gm"] + s * figures["c_gs"])
+    write_ac(os.path.join(folder, "ac_out.txt"), s * figures["c_gs"], -(figures["g_out"] + s * figures["c_gs"]))
+    write_ac(os.path.join(folder, "ac_core_supply.txt"), 1e-10, -5e-4)
+    write_ac(os.path.join(folder, "ac_bias_supply.txt"), -5e-10, 5e-6)
+    write_rows(os.path.join(folder, "noise.txt"), ["frequency", "inoise_spectrum"],
+               [FREQUENCY, 1e-7 * np.ones(len(FREQUENCY))])
+
+
+FOLLOWER_OUTS = np.arange(1.7, 1.9001, 0.01)
+
+
+def write_follower(path, current=follower_law):
+    up = np.arange(2.0, 2.3001, 0.002)
+    gate = np.concatenate([up, up[-2::-1]])
+    time = 1e-9 * np.arange(len(gate))
+    rows = [[], [], [], []]
+    for out in FOLLOWER_OUTS:
+        for column, values in zip(rows, (time, gate, np.full(len(gate), out), current(gate, out))):
+            column.extend(values)
+    write_rows(path, ["time", "gate", "out", "out_a"], rows)
+
+
+def write_amplifier(path, slope=-1e-4, lag=0.0):
+    up = np.arange(1.1, 1.3001, 1e-3)
+    fb = np.concatenate([up, up[-2::-1]])
+    # the current lags the sweep by the same amount both ways
+    delay = np.concatenate([np.full(len(up), lag), np.full(len(up) - 1, -lag)])
+    write_rows(path, ["time", "fb", "gate_a"], [1e-9 * np.arange(len(fb)), fb, slope * (fb - delay - VREF)])
+
+
+LOADS_TEXT = "ib_ea_a = 1e-5\nbeta = {beta}\ndivider_a = 2e-5\nbleed_a = 1e-4\n"
+
+
+def write_loads(path, text=LOADS_TEXT.format(beta="6.6666666667e-01")):
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def write_corner(folder):
+    light, full = os.path.join(folder, "light"), os.path.join(folder, "full")
+    write_point(light)
+    write_point(full)
+    write_loads(os.path.join(light, "loads.txt"))
+    write_follower(os.path.join(light, "follower.txt"))
+    write_amplifier(os.path.join(light, "amplifier.txt"))
+    points = {}
+    for name, where, load in (("light", light, LIGHT), ("full", full, FULL)):
+        points[name] = dict(folder=where, load=load, vref_v=VREF, out_v=1.8, gate_v=2.1, core_v=1.8)
+    return points
+
+
+def garble(path, row, column, text):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    fields = lines[row].split()
+    fields[column] = text
+    lines[row] = " ".join(fields)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def test_simulation_error_is_a_measure_error():
+    assert issubclass(spice.SimulationError, spice.MeasureError)
+
+
+def test_point_figures_of_known_admittances(tmp_path):
+    write_point(str(tmp_path))
+    point = read_point(str(tmp_path), LIGHT, 2.1, 1.8)
+    for name, value in POINT_FIGURES.items():
+        assert getattr(point, name) == pytest.approx(value, rel=1e-6), name
+
+
+def drop_out_a(path):
+    write_ac(path, np.ones(len(FREQUENCY)), np.ones(len(FREQUENCY)))
+    with open(path) as handle:
+        lines = [" ".join(line.split()[:3]) for line in handle]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+POINT_GARBLES = {
+    "missing file": (lambda folder: os.remove(os.path.join(folder, "ac_out.txt")), "missing"),
+    "missing column": (lambda folder: drop_out_a(os.path.join(folder, "ac_gate.txt")), "no vector out_a"),
+    "not a number": (lambda folder: garble(os.path.join(folder, "ac_gate.txt"), 5, 1, "1.2.3e-4"), "unparsed"),
+    "not finite": (lambda folder: garble(os.path.join(folder, "ac_out.txt"), 7, 3, "nan"), "not finite"),
+    "infinite noise": (lambda folder: garble(os.path.join(folder, "noise.txt"), 3, 1, "inf"), "not finite"),
+    "amplifier of the wrong sign": (lambda folder: write_ac(os.path.join(folder, "ac_fb.txt"), 3e-4, 0), "gm_ea"),
+    "noise at other frequencies":
+        (lambda folder: garble(os.path.join(folder, "noise.txt"), 2, 0, "1.5e1"), "other frequencies"),
+}
+
+
+@pytest.mark.parametrize("garbling, message", POINT_GARBLES.values(), ids=POINT_GARBLES.keys())
+def test_point_refuses_a_garbled_folder(tmp_path, garbling, message):
+    write_point(str(tmp_path))
+    garbling(str(tmp_path))
+    with pytest.raises(spice.MeasureError, match=message):
+        read_point(str(tmp_path), LIGHT, 2.1, 1.8)
+
+
+@pytest.fixture
+def corner(tmp_path):
+    return write_corner(str(tmp_path))
+
+
+def test_blocks_of_a_synthetic_corner(corner):
+    blocks = read_blocks(corner["light"], corner["full"])
+    assert blocks.beta == pytest.approx(BETA, rel=1e-9)
+    assert blocks.g_divider == pytest.approx(2e-5 / 1.8, rel=1e-9)
+    assert blocks.bleed == pytest.approx(1e-4, rel=1e-9)
+    assert blocks.follower_current(2.13, 1.81) == pytest.approx(float(follower_law(2.13, 1.81)), rel=2e-3)
+
+    # the amplifier balances at fb = vref, and the follower carries the load, divider and bleed
+    gate, out = steady.operating_point(blocks, LIGHT)
+    pin = VREF / BETA
+    current = LIGHT + 2e-5 + 1e-4
+    assert out - loop.R_STRAP * current == pytest.approx(pin, abs=0.1e-3)
+    assert gate - out == pytest.approx(OVERDRIVE + SLOPE * THERMAL * math.log(current / LIGHT), abs=0.5e-3)
+
+
+def falling_follower(gate, out):
+    return follower_law(gate, out, -SLOPE if abs(out - 1.8) < 1e-6 else SLOPE)
+
+
+CORNER_GARBLES = {
+    "no loads file": (lambda light: os.remove(os.path.join(light, "loads.txt")), "missing"),
+    "no beta": (lambda light: write_loads(os.path.join(light, "loads.txt"), "ib_ea_a = 1e-5\n"), "no value beta"),
+    "beta not a number":
+        (lambda light: write_loads(os.path.join(light, "loads.txt"), LOADS_TEXT.format(beta="two-thirds")),
+         "unparsed line"),
+    "beta not finite":
+        (lambda light: write_loads(os.path.join(light, "loads.txt"), LOADS_TEXT.format(beta="nan")),
+         "beta is not finite"),
+    "no follower file": (lambda light: os.remove(os.path.join(light, "follower.txt")), "missing"),
+    "follower current falls with its gate":
+        (lambda light: write_follower(os.path.join(light, "follower.txt"), falling_follower), "does not rise"),
+    "follower current not finite":
+        (lambda light: garble(os.path.join(light, "follower.txt"), 40, 3, "inf"), "not finite"),
+    "amplifier rises through zero":
+        (lambda light: write_amplifier(os.path.join(light, "amplifier.txt"), slope=1e-4), "does not fall"),
+    "amplifier column missing":
+        (lambda light: write_rows(os.path.join(light, "amplifier.txt"), ["time", "fb"], [[0, 1, 2], [1.1, 1.2, 1.3]]),
+         "expected fb gate_a"),
+}
+
+
+@pytest.mark.parametrize("garbling, message", CORNER_GARBLES.values(), ids=CORNER_GARBLES.keys())
+def test_blocks_refuse_a_garbled_corner(corner, garbling, message):
+    garbling(corner["light"]["folder"])
+    with pytest.raises(spice.MeasureError, match=message):
+        read_blocks(corner["light"], corner["full"])
+
+
+def test_blocks_refuse_loads_in_the_wrong_order(corner):
+    with pytest.raises(spice.MeasureError, match="not below"):
+        read_blocks(dict(corner["light"], load=FULL), dict(corner["full"], load=LIGHT))
+
+
+def test_follower_refuses_levels_out_of_order(tmp_path):
+    path = str(tmp_path / "follower.txt")
+    write_follower(path)
+    with open(path) as handle:
+        header, *rows = handle.read().splitlines()
+    # the first two levels swapped
+    per_level = len(rows) // len(FOLLOWER_OUTS)
+    rows = rows[per_level:2 * per_level] + rows[:per_level] + rows[2 * per_level:]
+    with open(path, "w") as handle:
+        handle.write("\n".join([header] + rows) + "\n")
+    with pytest.raises(spice.MeasureError, match="out of order"):
+        read_follower(path)
+
+
+def test_amplifier_lag_cancels_between_the_two_sweeps(tmp_path):
+    path = str(tmp_path / "amplifier.txt")
+    write_amplifier(path, lag=2e-3)
+    fb, current = read_amplifier(path)
+    np.testing.assert_allclose(current, -1e-4 * (fb - VREF), rtol=0, atol=1e-12)
