@@ -19,6 +19,10 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import post  # noqa: E402
 
+sys.path.insert(0, ROOT)
+from model import bench as model_bench, loop as model_loop  # noqa: E402
+from model import noise as model_noise, psrr as model_psrr, step as model_step  # noqa: E402
+
 import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
@@ -600,13 +604,41 @@ def plot_data(config, values, run):
     return plots
 
 
-def write_plots(plots, config, out):
+def model_curves(run, corners):
+    """The loop model at tt, from the block runs that the model bench left in the run."""
+    folder = os.path.join(run, "spec", "model", "tt")
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: no model bench run at tt")
+    try:
+        blocks = model_bench.read_run(folder)
+    except (post.MeasureError, ValueError) as error:
+        raise DatasheetError(f"model at tt: {error}") from None
+    tt = corners["tt"]
+    label = f"model, tt {tt['vdd']:g} V {tt['temp']:g} C"
+    time, vout = model_step.load_step(blocks)
+    frequency = blocks.full.frequency
+    frequency = frequency[frequency <= 1e9]
+    curves = {"load_step": [(label, time, vout)]}
+    curves["loop_gain"] = [(f"{label}, {1e3 * load:g} mA", frequency,
+                            model_loop.response(model_loop.loop_gain(blocks, load), frequency))
+                           for load in (blocks.light.load, blocks.full.load)]
+    rejection = model_psrr.rejection_db(blocks, blocks.full.load, frequency)
+    inside = frequency <= 1e8
+    curves["supply_rejection"] = [(f"{label}, 10 mA", frequency[inside], rejection[inside])]
+    noise_frequency, density = model_noise.output_density(blocks, blocks.light.load, float(tt["temp"]))
+    inside = noise_frequency <= 1e7
+    curves["noise"] = [(f"{label}, 0.5 mA", noise_frequency[inside], density[inside])]
+    return curves
+
+
+def write_plots(plots, config, out, model):
     paths = {name: os.path.join(out, f"atarail_{name}.png") for name in plots}
-    plot_load_step(paths["load_step"], plots["load_step"], peak_limit=row_by_name(config, "peak").get("max"))
-    plot_loop_gain(paths["loop_gain"], plots["loop_gain"])
-    plot_supply_rejection(paths["supply_rejection"], plots["supply_rejection"],
+    plot_load_step(paths["load_step"], plots["load_step"], model=model["load_step"],
+                   peak_limit=row_by_name(config, "peak").get("max"))
+    plot_loop_gain(paths["loop_gain"], plots["loop_gain"], model=model["loop_gain"])
+    plot_supply_rejection(paths["supply_rejection"], plots["supply_rejection"], model=model["supply_rejection"],
                           limit=row_by_name(config, "psrr").get("min"))
-    plot_noise(paths["noise"], plots["noise"])
+    plot_noise(paths["noise"], plots["noise"], model=model["noise"])
     plot_startup(paths["startup"], plots["startup"], limit_us=row_by_name(config, "startup_time").get("max"))
     return list(paths.values())
 
@@ -633,6 +665,7 @@ def main(argv):
         values = read_run_values(args.run, config)
         lines = characteristics(config, values, args.run)
         plots = plot_data(config, values, args.run)
+        model = model_curves(args.run, {corner["name"]: corner for corner in config["corners"]})
         commit = args.commit or head_commit()
         if not os.path.isdir(args.out):
             raise DatasheetError(f"{args.out}: no such output folder")
@@ -648,7 +681,7 @@ def main(argv):
     table = os.path.join(args.out, "characteristics.rst")
     with open(table, "w") as handle:
         handle.write(characteristics_rst(lines, config, run_name))
-    for path in [table] + write_plots(plots, config, args.out):
+    for path in [table] + write_plots(plots, config, args.out, model):
         print(f"wrote {path}")
     return 0
 

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from model import errors, loop, noise, psrr, spice, step
-from model.blocks import read_blocks
-from post import transient_figures
+from model.blocks import average_sweep, read_blocks
+from post import noise_figures, transient_figures
 
 DECKS = os.path.join(spice.ROOT, "bench", "model")
 LOADS = (0.5e-3, 2e-3, 10e-3)
@@ -20,19 +20,34 @@ def deck(name, params=None, header_text=None):
                          os.environ["SIGNOFF_NETLIST"], params, header_text)
 
 
+LOAD_POINTS = (("light", 0.5e-3), ("full", 10e-3))
+
+
+def read_points(folder):
+    """The light and full operating points of a block run, with the folders of their held runs."""
+    points = {}
+    for load, amps in LOAD_POINTS:
+        values = spice.read_values(os.path.join(folder, f"op_{load}.txt"),
+                                   ["gate_v", "core_v", "out_v", "fb_v", "vref_v"])
+        points[load] = dict(values, folder=os.path.join(folder, load), load=amps)
+    return points
+
+
+def read_run(folder):
+    """The model's Blocks from a finished run of this bench."""
+    points = read_points(folder)
+    return read_blocks(points["light"], points["full"])
+
+
 def simulate_blocks(folder):
     """Operating points, then every block held at the light and full operating points."""
     spice.run(deck("op"), folder, "op", ["op_light.txt", "op_full.txt"])
-    points = {}
-    for load, amps in (("light", 0.5e-3), ("full", 10e-3)):
-        values = spice.read_values(os.path.join(folder, f"op_{load}.txt"),
-                                   ["gate_v", "core_v", "out_v", "fb_v", "vref_v"])
-        where = os.path.join(folder, load)
-        params = {name: values[name] for name in ("gate_v", "core_v", "out_v", "fb_v")}
-        spice.run(deck("core", params), where, "core",
+    points = read_points(folder)
+    for point in points.values():
+        params = {name: point[name] for name in ("gate_v", "core_v", "out_v", "fb_v")}
+        spice.run(deck("core", params), point["folder"], "core",
                   ["loads.txt", "amplifier.txt", "ac_fb.txt", "ac_gate.txt", "ac_out.txt",
                    "ac_core_supply.txt", "ac_bias_supply.txt", "noise.txt"])
-        points[load] = dict(values, folder=where, load=amps)
 
     light = points["light"]
     params = {name: light[name] for name in ("gate_v", "core_v", "fb_v")}
@@ -59,8 +74,10 @@ def simulate_mismatch(folder, light):
         header_row, rows = spice.read_table(os.path.join(where, "amplifier.txt"))
         if header_row[-2:] != ["fb", "gate_a"]:
             raise spice.SimulationError(f"{where}/amplifier.txt: no fb and gate_a columns")
-        rising = slice(0, int(np.argmax(rows[:, -2])) + 1)
-        offsets.append(errors.offset(rows[rising, -2], rows[rising, -1], light["vref_v"]))
+        # both ways of the sweep averaged, so its lag drops out
+        fb = np.arange(rows[:, -2].min() + 1e-4, rows[:, -2].max() - 0.5e-4, 1e-4)
+        current = average_sweep(rows[:, -2], rows[:, -1], fb)
+        offsets.append(errors.offset(fb, current, light["vref_v"]))
         betas.append(spice.read_values(os.path.join(where, "divider.txt"), ["beta"])["beta"])
     return offsets, betas
 
@@ -100,8 +117,7 @@ def model_figures(blocks, temperature):
     rejection = psrr.rejection_db(blocks, blocks.full.load, frequency)
     figures["model_psrr_1mhz_db"] = float(np.interp(6.0, np.log10(frequency), rejection))
     frequency, density = noise.output_density(blocks, blocks.light.load, temperature)
-    mask = (frequency >= 10) & (frequency <= 1e6)
-    figures["model_noise_uv"] = 1e6 * math.sqrt(np.trapezoid(density[mask] ** 2, frequency[mask]))
+    figures["model_noise_uv"] = noise_figures(frequency, density)["vn_uvrms"]
 
     load_v, line = errors.regulation(blocks)
     figures["model_load_regulation_mv"] = 1000 * load_v

@@ -61,9 +61,13 @@ def loop_parts(blocks, figures):
 
 
 def loop_gain(blocks, load):
-    """T(s) = beta Gm Z_g A_f, broken at the amplifier's feedback input."""
+    """T(s) = beta Gm Z_g A_f / (1 + R_strap Y_pin), broken at the amplifier's feedback input.
+
+    The divider senses the pin, past the strap from the core's output.
+    """
     follower, gate, amplifier = loop_parts(blocks, small_signal(blocks, load))
-    return control.minreal(blocks.beta * amplifier * gate * follower, verbose=False)
+    strap = 1 / (1 + R_STRAP * pin_admittance(blocks))
+    return control.minreal(blocks.beta * amplifier * gate * follower * strap, verbose=False)
 
 
 def response(system, frequency):

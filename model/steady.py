@@ -18,6 +18,9 @@ def pin_voltage(blocks, out, current):
 
 def operating_point(blocks, load, resistance=None):
     """Gate and core output with a load current at the pin, or a load resistance when given."""
+    if not blocks.ea_table[0] > 0 > blocks.ea_table[-1]:
+        raise spice.MeasureError("the amplifier current does not fall as fb rises, so the loop is not negative")
+    where = f"{load:g} A" if resistance is None else f"{resistance:g} ohm"
     def residual(state):
         gate, out = state
         current = blocks.follower_current(gate, out)
@@ -30,7 +33,7 @@ def operating_point(blocks, load, resistance=None):
     start = [blocks.light.gate, blocks.light.out]
     state, _, found, message = fsolve(residual, start, full_output=True)
     if found != 1 or max(abs(value) for value in residual(state)) > 1e-6:
-        raise spice.MeasureError(f"no operating point at {load:g} A: {message}")
+        raise spice.MeasureError(f"no operating point at {where}: {message}")
     gate, out = (float(value) for value in state)
     if not (blocks.gate_range[0] < gate < blocks.gate_range[1] and blocks.out_range[0] < out < blocks.out_range[1]):
         raise spice.MeasureError(f"operating point {gate:.3f} V, {out:.3f} V lies outside the follower table")

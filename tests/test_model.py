@@ -125,16 +125,11 @@ def test_amplifier_of_the_wrong_sign_gives_no_margin():
         loop.margins(loop.loop_gain(blocks, 2e-3))
 
 
-@pytest.mark.xfail(strict=True, reason="steady.operating_point checks only the residual, so it balances "
-                                       "on an amplifier table that rises with fb (positive feedback)")
 def test_amplifier_table_of_the_wrong_sign_gives_no_operating_point():
     with pytest.raises(spice.MeasureError):
         steady.operating_point(synthetic_blocks(table_sign=-1.0), LIGHT)
 
 
-@pytest.mark.xfail(strict=True, raises=TypeError,
-                   reason="steady.operating_point formats load with :g in its error message, "
-                          "which raises TypeError when a resistance is given and load is None")
 def test_load_resistance_with_no_balance_gives_measure_error():
     blocks = synthetic_blocks()
     blocks.ea_table = np.abs(blocks.ea_table) + 1e-9
@@ -149,9 +144,6 @@ def test_follower_slopes_of_the_exponential_law():
     assert g_out == pytest.approx(gm, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="loop.loop_gain leaves out the strap division 1/(1 + R_STRAP Y_pin) between "
-                          "the core output and the pin, where fb is taken")
 def test_loop_gain_from_the_node_equations():
     blocks = synthetic_blocks()
     figures, s, y_pin, strap = node_parts(blocks, FULL)
@@ -256,9 +248,6 @@ def test_closed_loop_solves_the_node_equations_without_a_strap(monkeypatch):
                                rtol=1e-6)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="loop.loop_gain leaves out the strap division 1/(1 + R_STRAP Y_pin), "
-                          "so closed_loop feeds back the core output instead of the pin")
 def test_closed_loop_solves_the_node_equations():
     blocks = injected_blocks()
     np.testing.assert_allclose(psrr.closed_loop(blocks, FULL, FREQUENCY), node_solution(blocks, FULL),
