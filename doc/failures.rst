@@ -5,7 +5,9 @@ Each entry is a failure met while building the regulator, with its cause and
 the fix that went in. Tool traps that cost a run are kept too, because they
 will catch the next person. The figures under Drawn core come from the
 extracted core (signoff's DRC, LVS and extraction, and trial extractions of
-changed copies where an entry says so). Every other figure comes from a
+changed copies where an entry says so). The figures under Loop model come
+from the model bench's block runs of the extracted core with the bias cell,
+divider and bleed as schematics. Every other figure comes from a
 schematic simulation: the cell's own block bench under bench/blocks, run with
 `signoff sim`, `make crossings`, or under Regulator the named bench of the
 whole regulator.
@@ -181,6 +183,38 @@ No model for a 125 um native device
    A bare ngspice run binned the device on its total width, which is over the
    101 um bin limit. Binning goes by finger width with the hsa compatibility
    mode, which the sign-off runner sets.
+
+Loop model
+----------
+
+DC sweeps that needed gmin stepping at every point
+   Under the sign-off runner's ngspice settings (the hsa compatibility mode),
+   every point of a DC sweep of the held core needed gmin stepping. The
+   follower's 2,200-point table ran for over 7 minutes at tt before it was
+   stopped, and the amplifier's 200 points took about 40 s, where ngspice
+   without that mode finished the same deck in 2 s. The block decks now sweep
+   in a slow transient that goes up and comes back, and the model averages
+   the two directions so that the sweep's lag drops out. All block runs of a
+   corner now take about 25 s.
+
+Output capacitance read from the wrong admittance
+   The capacitance at the core's output was first read as the imaginary part
+   of its own admittance at 100 kHz, which gave -1.5 pF at tt. The cascode and
+   the vcasc filter give the follower's 17.6 mS output conductance a phase
+   that swamps a few picofarads there. The model now leaves the follower's
+   source-to-body capacitance out beside the 200 pF, and takes Cgs from the
+   gate's current when the output is driven, which reads 2.2 pF at tt.
+
+A noise plot that was not where its name said
+   After five AC runs in the same deck, `setplot noise1` found no plot of that
+   name in the bench's run, though a shorter deck had one. The core deck now
+   takes the spectrum with `setplot previous` right after the noise run.
+
+Port names and file names in the control language
+   The regulator's fb is a port of atarail_split, so its node is xreg.fb and
+   not xreg.xregulator.fb. A file name written as op_$tag.txt was read as the
+   variable tag.txt. The operating-point deck sets the whole file name in a
+   variable.
 
 Benches
 -------

@@ -192,6 +192,21 @@ and doc/crossings.rst records its run.
 | accuracy | DC load sweep 0.5 to 10 mA, 20 mismatch samples | error_pct (worst high, worst low) |
 | bias_startup | bias cell with its real loads, 10 us and 1 ms ramps | late_us |
 | offset (atarail_core.toml) | the extracted core as a unity-gain buffer at 10 mA, 20 mismatch samples | offset_mv |
+| model | command `python3 -m model.bench`: block runs at the corner feed the Python model, then the transient bench runs on the transistors | droop_error_pct, transistor_droop_mv and model_* figures |
+
+The bench model (model/bench.py) is one command. At each corner it finds the
+regulator's operating points at 0.5 and 10 mA, then runs the decks under
+bench/model on the extracted core, the bias cell, divider and bleed with the
+gate, output and feedback input held there. They give the amplifier's current
+against fb, the follower's current against its gate and output, the held
+nodes' admittances (amplifier gm, output conductance and pole, gate
+capacitance, Cgs, follower gm and output conductance), the supply's currents
+into the gate and output from the core's rail and the bias cell's, the
+amplifier's noise referred to fb, and the divider ratio, divider current,
+bleed and bias current. Twelve fixed-seed mismatch samples give the offset and
+divider ratio sigmas. The model in model/ takes only these figures. Its droop
+is then held to that of bench/transient.spice run at the same corner. The
+model's equations and its agreement with the transistors are in doc/model.rst.
 
 ## Documents
 
@@ -202,6 +217,7 @@ to the same devices as the typed-out ones they replaced. doc/crossings.rst
 records the run at the corner crossings and the rows it missed.
 doc/supply_rejection.rst records how the 1 MHz figure was raised before the
 core was drawn.
-doc/datasheet.rst is the datasheet for integrators. Its characteristics table
+doc/model.rst describes the loop model and sets its figures beside the
+transistors' at tt. doc/datasheet.rst is the datasheet for integrators. Its characteristics table
 and plots are made by doc/datasheet.py from a run folder of
 signoff/atarail.toml.
