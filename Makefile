@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture sim check test crossings datasheet clean
+.PHONY: all netlists layout picture sim check test crossings datasheet records clean
 
 all: netlists layout
 
@@ -72,6 +72,11 @@ crossings: netlists build/netlist/atarail_bias_open.spice
 # signoff/atarail.toml; CI does not run this target
 datasheet:
 	$(PYTHON) doc/datasheet.py build/signoff/atarail
+
+# Loop model records at tt beside the transistors: doc/model_*.png and the
+# table in doc/model.rst; CI does not run this target
+records: netlists layout
+	$(PYTHON) -m model.records
 
 clean:
 	rm -rf build

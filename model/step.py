@@ -19,11 +19,11 @@ RUN_START = 29e-6
 RUN_END = 50e-6
 
 
-def step_current(time):
-    """The bench's pwl: 0 to 9.5 mA in 10 ns at 30 us, back in 10 ns at 40 us."""
+def step_current(time, step=STEP):
+    """The bench's pwl, 0 to the step (9.5 mA) in 10 ns at 30 us and back in 10 ns at 40 us."""
     rise = np.clip((time - STEP_ON) / EDGE, 0.0, 1.0)
     fall = np.clip((time - STEP_OFF) / EDGE, 0.0, 1.0)
-    return STEP * (rise - fall)
+    return step * (rise - fall)
 
 
 def pin_voltage(blocks, out, cap, sink):
@@ -32,7 +32,7 @@ def pin_voltage(blocks, out, cap, sink):
     return (out / R_STRAP + cap / R_ESR - blocks.bleed - sink) / conductance
 
 
-def derivatives(blocks, time, state, scale=1.0):
+def derivatives(blocks, time, state, scale=1.0, step=STEP):
     """d/dt of (gate, out, cap, amplifier current).
 
     Gate:   C_gate dvg/dt - Cgs dvo/dt = i_ea - g_ea (vg - vg0)
@@ -41,7 +41,7 @@ def derivatives(blocks, time, state, scale=1.0):
     Amplifier: i_ea follows its table I_ea(beta vp) through its pole.
     """
     gate, out, cap, amplifier = state
-    pin = pin_voltage(blocks, out, cap, step_current(time))
+    pin = pin_voltage(blocks, out, cap, step_current(time, step))
     current = blocks.follower_current(gate, out)
     point = blocks.point(min(max(current, blocks.light.load), blocks.full.load))
     c_gate, c_gs = scale * point["c_gate"], point["c_gs"]
@@ -57,8 +57,8 @@ def derivatives(blocks, time, state, scale=1.0):
     return [d_gate, d_out, d_cap, d_amplifier]
 
 
-def load_step(blocks, scale=1.0):
-    """Time and pin voltage through the bench's step and release, from the settled light load."""
+def load_step(blocks, scale=1.0, step=STEP):
+    """Time and pin voltage through a step of the base load and its release, from the settled light load."""
     gate, out = operating_point(blocks, None, resistance=R_BASE)
     pin = pin_voltage(blocks, out, out - R_STRAP * blocks.follower_current(gate, out), 0.0)
     # the cap sits at the pin once settled; one more pass puts the strap drop right
@@ -71,7 +71,7 @@ def load_step(blocks, scale=1.0):
         segments += [(edge, edge + EDGE, 0.5e-9), (edge + EDGE, edge + 1e-6, 2e-9), (edge + 1e-6, end, 50e-9)]
     times, pins = [], []
     for start, stop, largest in segments:
-        solution = solve_ivp(lambda t, y: derivatives(blocks, t, y, scale), (start, stop), state,
+        solution = solve_ivp(lambda t, y: derivatives(blocks, t, y, scale, step), (start, stop), state,
                              method="Radau", max_step=largest, rtol=1e-6, atol=[1e-7, 1e-7, 1e-7, 1e-12])
         if not solution.success:
             raise spice.MeasureError(f"load step: the solver stopped at {solution.t[-1]:.4g} s: "
@@ -79,5 +79,5 @@ def load_step(blocks, scale=1.0):
         state = solution.y[:, -1]
         for time, (gate, out, cap, _) in zip(solution.t, solution.y.T):
             times.append(time)
-            pins.append(pin_voltage(blocks, out, cap, step_current(time)))
+            pins.append(pin_voltage(blocks, out, cap, step_current(time, step)))
     return np.array(times), np.array(pins)
