@@ -1,0 +1,237 @@
+Loop model
+==========
+
+The loop model describes the regulator with a few lumped figures that block
+simulations of the transistors give at one corner. The command bench
+``model`` of signoff/atarail.toml runs those block simulations on the
+extracted core, with the bias, divider and bleed as schematics, feeds the
+model, prints its figures and holds the model's droop to the regulator's own
+transient bench at the same corner (row model_droop, at most 15 %). The model
+is Python under model/ (numpy, scipy and control).
+
+The modules
+-----------
+
+**blocks.** Every figure is read at the light (0.5 mA) and full (10 mA)
+operating points and taken linear in load between them. The amplifier is
+``Gm = gm / (1 + s/p)``, its gate-side conductance ``g_ea``, the gate node's
+whole capacitance ``C_gate`` (gate capacitor, follower and amplifier) and the
+follower's ``Cgs`` are read from the held-node admittances at 100 kHz. The
+follower is a current surface ``I_f(v_g, v_o)`` and the amplifier a large
+signal table ``I_ea(fb)``.
+
+**steady.** The DC state balances the amplifier, ``I_ea(beta v_pin) = g_ea
+(v_g - v_g0)``, and the follower carries the load, ``I_f(v_g, v_o) = I_load +
+G_div v_pin + I_bleed``, with ``v_pin = v_o - R_strap I_f``.
+
+**loop.** The loop gain is broken at the amplifier's input, ``T(s) = beta Gm
+Z_g A_f``, with the follower's gain ``A_f = (gm + s Cgs) / (g_out + s Cgs +
+Y_ext)``, the gate impedance ``Z_g = 1 / (g_ea + s C_hold + s Cgs (1 - A_f))``
+and ``C_hold = C_gate - Cgs``. ``Y_ext`` is the 200 pF load with its 1 ohm,
+the output route and the divider behind the 0.15 ohm strap. Its margins are
+read by the same function that reads the loop bench.
+
+**step.** The load step is four states in time, ``C_gate dv_g/dt - Cgs
+dv_o/dt = i_ea - g_ea (v_g - v_g0)``, ``Cgs (dv_g/dt - dv_o/dt) = (v_o -
+v_pin)/R_strap - I_f(v_g, v_o)``, ``C_L dv_c/dt = (v_pin - v_c)/R_esr``, and
+``i_ea`` following ``I_ea(beta v_pin)`` through the amplifier's pole. It starts
+settled on the transient bench's 3.6 kohm base load and takes the bench's
+9.5 mA step with 10 ns edges, or any other step size.
+
+**psrr.** The supply rejection is the pin's ripple with the amplifier's input
+held, from the currents that the drain, gate and bias paths drive into the
+held gate and output, divided by ``1 + T``. The paths can be taken one at a
+time.
+
+**noise.** The output noise is ``e_out = e_fb |T / (1 + T)| / beta``, where
+``e_fb`` adds the amplifier's noise referred to fb and the divider's ``4kT
+beta (1 - beta) / G_div``. The block run sweeps the amplifier's noise to
+1 GHz, so the model's density goes beyond the 1 MHz of the noise bench.
+
+**errors.** The output error is ``(vref + V_os) / beta`` against ``vref /
+beta_nom``, over the offsets and divider ratios of the mismatch samples, and
+over independent normal draws from their sigmas. Load and line regulation come
+from the DC state.
+
+Where the parameters come from
+------------------------------
+
+Each deck runs at the corner of the bench with the extracted core and the
+other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Deck
+     - What the model takes from it
+   * - bench/model/op.spice
+     - The regulator's operating point at 0.5 and 10 mA (gate, core output,
+       pin, fb and vref), at which the other decks hold the blocks
+   * - bench/model/core.spice
+     - At each point, the bias, divider and bleed currents and beta; the
+       amplifier table from a slow fb sweep up and back; Gm and its pole,
+       g_ea, C_gate, Cgs, gm and g_out from the held-node admittances; the
+       drain, gate and bias path currents from separate core and bias rail
+       ripple; the amplifier's noise at fb
+   * - bench/model/follower.spice
+     - The follower's current against its gate and output, swept round the
+       light point and up to the full load's gate
+   * - bench/model/mismatch.spice
+     - The amplifier's offset and the divider ratio over 12 fixed-seed
+       mismatch samples at the light point
+
+How well it agrees
+------------------
+
+The bench's own measure is the droop of the 0.5 to 10 mA step, against the
+transient bench at the same corner. The figures below come from ``signoff sim
+signoff/atarail.toml model --corner tt`` and ``--corner ss,ff`` on commit
+b00b080, and we reran them with the step size parameter of the load step in
+place, which gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 18 20 18
+
+   * - Corner
+     - Supply and temperature
+     - Model droop (mV)
+     - Transistors' droop (mV)
+     - droop_error_pct
+   * - tt
+     - 3.3 V, 27 C
+     - 125.07
+     - 130.14
+     - 3.89 %
+   * - ss
+     - 3.0 V, -40 C
+     - 103.50
+     - 108.67
+     - 4.75 %
+   * - ff
+     - 3.6 V, 85 C
+     - 141.85
+     - 146.57
+     - 3.22 %
+
+The model's droop is 4.7 to 5.2 mV under the transistors' at all three
+corners. We have not traced that offset.
+
+Records at tt
+-------------
+
+``make records`` runs the model bench and the transistors' loop, psrr, noise
+and transient benches at tt, 3.3 V and 27 C into build/records/, then draws the
+plots below and writes the tables that follow. It reads the model bench's block
+files with the bench's own functions and simulates nothing twice. CI does not
+run it. The loop bench runs at each load of the phase margin row (0.5, 2 and
+10 mA), the noise bench at both loads of the noise row (0.5 and 10 mA), and the
+psrr bench at the 10 mA its deck sets. The transient bench has no load
+parameter, and its step is the 0.5 to 10 mA one.
+
+.. image:: model_small_signal.png
+
+Loop gain, supply rejection with each path of the model, and output noise.
+Solid lines are the model, dashed lines the transistors.
+
+.. image:: model_load_step.png
+
+The load step and release, model against transistors, and the model's droop
+against the step size and the gate capacitance.
+
+.. image:: model_error.png
+
+The model's output error over 1000 draws from the sigmas of the bench's 12
+mismatch samples, which are marked below the histogram.
+
+.. records begin
+
+The model's figures come from ``signoff sim signoff/atarail.toml model --corner tt --out
+build/records/model_tt`` and the transistors' from ``signoff sim signoff/atarail.toml loop psrr
+noise transient --corner tt --at vdd=3.3 --at temp=27 -j 2 --out build/records/transistors``,
+both from commit a32b84a. The transistors' runs simulate the extracted core with the bias,
+divider and bleed as schematics. These tables are written by ``make records``.
+
+====================  ======================  =====  ===========  ====  =========================
+Figure                Condition               Model  Transistors  Unit  Model against transistors
+====================  ======================  =====  ===========  ====  =========================
+Droop                 0.5 to 10 mA step       125.1  130.1        mV    -3.9 %
+Release               10 to 0.5 mA release    115.8  121.4        mV    -4.6 %
+Peak                  highest vout            1.916  1.921        V     -0.3 %
+Phase margin          0.5 mA                  83.12  78.42        deg   +4.7 deg (+6.0 %)
+Unity-gain frequency  0.5 mA                  1.151  1.147        MHz   +0.3 %
+Phase margin          2 mA                    86.48  81.81        deg   +4.7 deg (+5.7 %)
+Unity-gain frequency  2 mA                    1.152  1.146        MHz   +0.5 %
+Phase margin          10 mA                   87.67  83.1         deg   +4.6 deg (+5.5 %)
+Unity-gain frequency  10 mA                   1.128  1.123        MHz   +0.5 %
+Supply rejection      1 MHz, 10 mA            42.67  46.92        dB    -4.25 dB
+Supply rejection      10 MHz, 10 mA           39.49  39.53        dB    -0.04 dB
+Output noise          10 Hz to 1 MHz, 0.5 mA  35.16  35.59        uV    -1.2 %
+Output noise          10 Hz to 1 MHz, 10 mA   34.69  35.07        uV    -1.1 %
+====================  ======================  =====  ===========  ====  =========================
+
+The model's droop against the step size and the gate capacitance, the latter scaled by the model
+alone, comes from the same run.
+
+================  ===========================  ================
+Sweep             Setting                      Model droop (mV)
+================  ===========================  ================
+Step size         0.5 to 1 mA                  20.45
+Step size         0.5 to 2 mA                  45.65
+Step size         0.5 to 5 mA                  86.35
+Step size         0.5 to 10 mA                 125.1
+Gate capacitance  0.5x nominal, 0.5 to 10 mA   131.6
+Gate capacitance  0.71x nominal, 0.5 to 10 mA  127.6
+Gate capacitance  1x nominal, 0.5 to 10 mA     125.1
+Gate capacitance  1.41x nominal, 0.5 to 10 mA  123.4
+Gate capacitance  2x nominal, 0.5 to 10 mA     122.3
+================  ===========================  ================
+
+Over 1000 model draws from the block sigmas (offset 0.764 mV, divider ratio 0.050 %), the output
+error has a sigma of 0.079 % and a worst draw of 0.325 %.
+
+.. records end
+
+
+Where the model and the transistors differ
+------------------------------------------
+
+Supply rejection at 1 MHz is the one figure of the table where the two differ
+by more than 10 %. The model gives 42.7 dB against the transistors' 46.9 dB, so
+it predicts 1.6 times the ripple. At 10 MHz the two agree to 0.04 dB. The model
+holds the amplifier's two inputs at ideal sources, while in the regulator fb
+sits behind the divider's Thevenin resistance of 20 kohm and vref behind the
+10 kohm reference resistor, and supply ripple reaches both through
+the amplifier's input capacitances. Two trial copies of the psrr bench show
+this. Feeding the amplifier's fb input from an ideal unity buffer of the
+divider gave 39.51 dB at 1 MHz and 37.09 dB at 10 MHz. Holding vref by a
+1 mohm source as well gave 42.68 dB and 39.49 dB, the model's figures to
+0.01 dB. The ripple that reaches fb thus improves the transistors' rejection
+by about 7 dB near the unity-gain frequency, the ripple at vref costs about
+3 dB, and the model has neither. The trials ran with ``signoff sim`` at tt,
+3.3 V and 27 C on a configuration kept under build/, and their decks are not
+part of the project.
+
+The phase margin is 4.6 to 4.7 degrees higher in the model at every load,
+about 6 %. The same change in trial copies of the loop bench, with the loop
+gain read by voltage injection at the buffer's output, gave 81.9, 85.3 and
+86.5 degrees at 0.5, 2 and 10 mA with fb buffered, and 82.7, 86.0 and 87.3
+degrees with vref held as well, within 0.5 degree of the model. Most of the
+gap is the pole of the divider's resistance with the capacitance at fb, which
+the model leaves out. A third trial, the loop bench's voltage injection with
+the current through the break written out, read 0.43 pF into the amplifier's
+fb input at 100 kHz and at 1 MHz. With the 20 fF route and the 20 kohm that is
+a pole near 18 MHz, 3.7 degrees at the unity-gain frequency. That pole also
+makes the
+transistors' loop gain fall faster above 10 MHz, as the plot shows. The gain
+margin, which the table leaves out, is 23.1, 26.6 and 30.0 dB for the
+transistors against 33.5, 37.2 and 43.9 dB for the model, so the model does not
+give the gain margin.
+
+The model's noise density beyond 1 MHz has no transistor figure to meet, since
+the noise bench sweeps to 1 MHz only. The droop against the gate capacitance
+is the model's alone, and it says that the droop hardly depends on the gate
+capacitor. Doubling it saves about 3 mV. The output pulls the held gate down by
+only Cgs/C_gate, about 7 %, so the droop is mostly the follower's own
+gate-source voltage rising to carry the step.
