@@ -56,21 +56,31 @@ def simulate_blocks(folder):
     return points
 
 
-def simulate_mismatch(folder, light):
-    """Amplifier offset and divider ratio over fixed-seed mismatch samples of the blocks."""
+def mismatch_header(seed):
+    """The corner's header with mismatch on and the sample's own seed."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     if ".param MC_MM_SWITCH=0" not in header or ".option seed=" not in header:
         raise spice.SimulationError("the corner's header has no mismatch switch or seed to set")
+    return "\n".join(".param MC_MM_SWITCH=1" if line.startswith(".param MC_MM_SWITCH=") else
+                     f".option seed={seed}" if line.startswith(".option seed=") else line
+                     for line in header.splitlines())
+
+
+def simulate_mismatch(folder, light):
+    """Fixed-seed mismatch samples of the amplifier and the divider."""
     params = {name: light[name] for name in ("gate_v", "core_v", "out_v")}
+    for seed in range(1, SAMPLES + 1):
+        spice.run(deck("mismatch", params, mismatch_header(seed)), os.path.join(folder, "mismatch", str(seed)),
+                  "mismatch", ["divider.txt", "amplifier.txt"])
+    return read_mismatch(folder, light)
+
+
+def read_mismatch(folder, light):
+    """Amplifier offsets and divider ratios of the samples."""
     offsets, betas = [], []
     for seed in range(1, SAMPLES + 1):
-        lines = [".param MC_MM_SWITCH=1" if line.startswith(".param MC_MM_SWITCH=") else
-                 f".option seed={seed}" if line.startswith(".option seed=") else line
-                 for line in header.splitlines()]
         where = os.path.join(folder, "mismatch", str(seed))
-        spice.run(deck("mismatch", params, "\n".join(lines)), where, "mismatch",
-                  ["divider.txt", "amplifier.txt"])
         header_row, rows = spice.read_table(os.path.join(where, "amplifier.txt"))
         if header_row[-2:] != ["fb", "gate_a"]:
             raise spice.SimulationError(f"{where}/amplifier.txt: no fb and gate_a columns")

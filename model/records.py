@@ -85,28 +85,6 @@ def source_commit():
 
 # Reading the model bench's run
 
-@contextlib.contextmanager
-def read_back():
-    """The model bench's own functions, with its runner swapped for a check of the files.
-
-    We reuse bench.simulate_blocks and its neighbours as they are, so the files
-    are read exactly as the bench reads them, but nothing is simulated again.
-    """
-    def check(text, folder, name, outputs):
-        for output in outputs:
-            path = os.path.join(folder, output)
-            if not os.path.isfile(path):
-                raise RecordsError(f"{path}: missing from the model run")
-        return ""
-
-    runner = spice.run
-    spice.run = check
-    try:
-        yield
-    finally:
-        spice.run = runner
-
-
 def header_temperature(path):
     with open(path) as handle:
         for line in handle:
@@ -121,12 +99,12 @@ def read_model_run(out):
     for name in ("header.spice", "cells.spice"):
         if not os.path.isfile(os.path.join(folder, name)):
             raise RecordsError(f"{os.path.join(folder, name)}: missing, so there is no model run to read")
-    os.environ.update(SIGNOFF_HEADER=os.path.join(folder, "header.spice"),
-                      SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"), SIGNOFF_DIR=folder)
-    with read_back():
-        points = bench.simulate_blocks(folder)
+    try:
+        points = bench.read_points(folder)
         blocks = read_blocks(points["light"], points["full"])
-        offsets, betas = bench.simulate_mismatch(folder, points["light"])
+        offsets, betas = bench.read_mismatch(folder, points["light"])
+    except spice.MeasureError as error:
+        raise RecordsError(f"model run: {error}") from None
     return {"blocks": blocks, "offsets": offsets, "betas": betas,
             "temperature": header_temperature(os.path.join(folder, "header.spice"))}
 
