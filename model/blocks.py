@@ -31,6 +31,9 @@ class Point:
     supply_gate: dict    # path name: current into the gate per volt of rail
     supply_out: dict     # path name: current into the output per volt of rail
     noise_ea: np.ndarray  # V/rtHz, amplifier noise referred to fb, with its bias
+    c_fb: float = 0.0    # F, amplifier input capacitance at fb
+    supply_fb: dict = None   # path name: current into fb per volt of rail
+    supply_ref: dict = None  # path name: current into vref per volt of rail
 
 
 @dataclass
@@ -59,7 +62,7 @@ class Blocks:
             raise ValueError(f"load {load:g} A outside {self.light.load:g} to {self.full.load:g} A")
         share = (load - self.light.load) / (self.full.load - self.light.load)
         values = {}
-        for name in ("gm_ea", "pole_ea", "g_ea", "c_gate", "c_gs"):
+        for name in ("gm_ea", "pole_ea", "g_ea", "c_gate", "c_gs", "c_fb"):
             low, high = getattr(self.light, name), getattr(self.full, name)
             values[name] = low + share * (high - low)
         return values
@@ -79,14 +82,14 @@ def _at(frequency, values, at):
 def read_point(folder, load, gate, out):
     """Lumped small-signal figures from the held-node AC runs of the core deck."""
     def admittances(name):
-        columns = spice.read_complex(os.path.join(folder, name), ["gate_a", "out_a"])
-        return columns["frequency"], columns["gate_a"], columns["out_a"]
+        columns = spice.read_complex(os.path.join(folder, name), ["gate_a", "out_a", "fb_a", "ref_a"])
+        return columns["frequency"], columns["gate_a"], columns["out_a"], columns["fb_a"], columns["ref_a"]
 
-    frequency, fb_gate, _ = admittances("ac_fb.txt")
-    _, gate_gate, gate_out = admittances("ac_gate.txt")
-    _, out_gate, out_out = admittances("ac_out.txt")
-    _, core_gate, core_out = admittances("ac_core_supply.txt")
-    _, bias_gate, bias_out = admittances("ac_bias_supply.txt")
+    frequency, fb_gate, _, fb_fb, _ = admittances("ac_fb.txt")
+    _, gate_gate, gate_out, _, _ = admittances("ac_gate.txt")
+    _, out_gate, out_out, _, _ = admittances("ac_out.txt")
+    _, core_gate, core_out, core_fb, core_ref = admittances("ac_core_supply.txt")
+    _, bias_gate, bias_out, bias_fb, bias_ref = admittances("ac_bias_supply.txt")
     omega = 2 * math.pi * frequency
 
     # amplifier: i_gate = Gm (vref - fb), Gm = gm / (1 + s / p)
@@ -99,6 +102,7 @@ def read_point(folder, load, gate, out):
 
     c_gate_y, _ = _at(frequency, -gate_gate.imag / omega, CAPACITIVE_AT)
     c_gs_y, _ = _at(frequency, out_gate.imag / omega, CAPACITIVE_AT)
+    c_fb_y, _ = _at(frequency, -fb_fb.imag / omega, CAPACITIVE_AT)
     noise = spice.read_table(os.path.join(folder, "noise.txt"))
     header, rows = noise
     if header[-1] != "inoise_spectrum" or rows.shape[1] != 2:
@@ -119,6 +123,9 @@ def read_point(folder, load, gate, out):
         supply_gate={"core": core_gate, "bias": bias_gate},
         supply_out={"core": core_out, "bias": bias_out},
         noise_ea=noise_density,
+        c_fb=_positive("c_fb", float(c_fb_y)),
+        supply_fb={"core": core_fb, "bias": bias_fb},
+        supply_ref={"core": core_ref, "bias": bias_ref},
     )
 
 

@@ -14,6 +14,10 @@ R_ESR = 1.0
 # estimated wiring between the core's output and the pin, as in the top level
 R_STRAP = 0.15
 C_ROUTE = 0.3e-12
+C_FB_ROUTE = 20e-15
+# the reference's source impedance in the benches
+R_REFERENCE = 10e3
+C_VREF_ROUTE = 15e-15
 
 s = control.tf("s")
 
@@ -60,14 +64,26 @@ def loop_parts(blocks, figures):
     return follower, gate, amplifier
 
 
+def divider_resistance(blocks):
+    """Thevenin resistance of the divider at fb: beta (1 - beta) R_total."""
+    return blocks.beta * (1 - blocks.beta) / blocks.g_divider
+
+
+def feedback(blocks, figures):
+    """beta(s): the divider into the amplifier's input and the route at fb."""
+    c_fb = figures.get("c_fb", 0.0) + C_FB_ROUTE
+    return blocks.beta / (1 + divider_resistance(blocks) * c_fb * s)
+
+
 def loop_gain(blocks, load):
-    """T(s) = beta Gm Z_g A_f / (1 + R_strap Y_pin), broken at the amplifier's feedback input.
+    """T(s) = beta(s) Gm Z_g A_f / (1 + R_strap Y_pin), broken at the amplifier's feedback input.
 
     The divider senses the pin, past the strap from the core's output.
     """
-    follower, gate, amplifier = loop_parts(blocks, small_signal(blocks, load))
+    figures = small_signal(blocks, load)
+    follower, gate, amplifier = loop_parts(blocks, figures)
     strap = 1 / (1 + R_STRAP * pin_admittance(blocks))
-    return control.minreal(blocks.beta * amplifier * gate * follower * strap, verbose=False)
+    return control.minreal(feedback(blocks, figures) * amplifier * gate * follower * strap, verbose=False)
 
 
 def response(system, frequency):

@@ -63,12 +63,18 @@ def synthetic_blocks(slope=SLOPE, table_sign=1.0, table_peak=20e-9, g_divider=1e
 
 
 def node_parts(blocks, load):
-    """Small-signal figures, then s, the pin admittance and the strap division written from the load block."""
+    """Small-signal figures, then s, the pin admittance, the strap division and beta(s) from the load block.
+
+    beta(s) is the divider's ratio behind its Thevenin resistance beta (1 - beta) R
+    into the amplifier's input and the route at fb.
+    """
     figures = loop.small_signal(blocks, load)
     s = 2j * math.pi * FREQUENCY
     y_pin = loop.C_LOAD * s / (1 + loop.R_ESR * loop.C_LOAD * s) + loop.C_ROUTE * s + blocks.g_divider
     strap = 1 / (1 + loop.R_STRAP * y_pin)
-    return figures, s, y_pin, strap
+    thevenin = BETA * (1 - BETA) / blocks.g_divider
+    beta = BETA / (1 + s * thevenin * (figures["c_fb"] + loop.C_FB_ROUTE))
+    return figures, s, y_pin, strap, beta
 
 
 # Loop margins
@@ -146,11 +152,11 @@ def test_follower_slopes_of_the_exponential_law():
 
 def test_loop_gain_from_the_node_equations():
     blocks = synthetic_blocks()
-    figures, s, y_pin, strap = node_parts(blocks, FULL)
+    figures, s, y_pin, strap, beta = node_parts(blocks, FULL)
     follower = (figures["gm"] + s * figures["c_gs"]) / (figures["g_out"] + s * figures["c_gs"] + y_pin * strap)
     gate = 1 / (figures["g_ea"] + s * figures["c_gate"] - s * figures["c_gs"] * follower)
     amplifier = figures["gm_ea"] / (1 + s / (2 * math.pi * figures["pole_ea"]))
-    expected = BETA * amplifier * gate * follower * strap
+    expected = beta * amplifier * gate * follower * strap
     gain = loop.response(loop.loop_gain(blocks, FULL), FREQUENCY)
     np.testing.assert_allclose(gain, expected, rtol=1e-6)
 
@@ -212,11 +218,11 @@ def injected_blocks():
 def node_solution(blocks, load):
     """Pin voltage from the gate and output equations with the amplifier driven by beta v_pin.
 
-    Gate:   -(g_ea + s C_gate) vg + (s Cgs - Gm beta H) vo + i_gate = 0
+    Gate:   -(g_ea + s C_gate) vg + (s Cgs - Gm beta(s) H) vo + i_gate = 0
     Output: (gm + s Cgs) vg - (g_out + s Cgs + Y_ext) vo + i_out = 0
     with H = 1 / (1 + R_strap Y_pin) from the core output to the pin.
     """
-    figures, s, y_pin, strap = node_parts(blocks, load)
+    figures, s, y_pin, strap, beta = node_parts(blocks, load)
     point = blocks.full
     i_gate = point.supply_gate["core"] + point.supply_gate["bias"]
     i_out = point.supply_out["core"] + point.supply_out["bias"]
@@ -225,7 +231,7 @@ def node_solution(blocks, load):
     for index in range(len(FREQUENCY)):
         matrix = np.array([
             [-(figures["g_ea"] + s[index] * figures["c_gate"]),
-             s[index] * figures["c_gs"] - amplifier[index] * BETA * strap[index]],
+             s[index] * figures["c_gs"] - amplifier[index] * beta[index] * strap[index]],
             [figures["gm"] + s[index] * figures["c_gs"],
              -(figures["g_out"] + s[index] * figures["c_gs"] + y_pin[index] * strap[index])],
         ])
@@ -358,20 +364,26 @@ def write_rows(path, names, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_ac(path, gate_a, out_a):
-    gate_a = np.broadcast_to(gate_a, FREQUENCY.shape)
-    out_a = np.broadcast_to(out_a, FREQUENCY.shape)
-    write_rows(path, ["frequency", "gate_a", "gate_a", "out_a", "out_a"],
-               [FREQUENCY, gate_a.real, gate_a.imag, out_a.real, out_a.imag])
+def write_ac(path, gate_a, out_a, fb_a=0, ref_a=0):
+    columns = [np.broadcast_to(np.asarray(value, dtype=complex), FREQUENCY.shape)
+               for value in (gate_a, out_a, fb_a, ref_a)]
+    names = ["frequency"]
+    values = [FREQUENCY]
+    for name, column in zip(("gate_a", "out_a", "fb_a", "ref_a"), columns):
+        names += [name, name]
+        values += [column.real, column.imag]
+    write_rows(path, names, values)
 
 
-POINT_FIGURES = dict(gm_ea=3e-4, pole_ea=2e6, g_ea=5e-8, c_gate=40e-12, c_gs=6e-12, gm=1.5e-2, g_out=1.6e-2)
+POINT_FIGURES = dict(gm_ea=3e-4, pole_ea=2e6, g_ea=5e-8, c_gate=40e-12, c_gs=6e-12, gm=1.5e-2, g_out=1.6e-2,
+                     c_fb=0.4e-12)
 
 
 def write_point(folder, figures=POINT_FIGURES):
     os.makedirs(folder, exist_ok=True)
     s = 2j * math.pi * FREQUENCY
-    write_ac(os.path.join(folder, "ac_fb.txt"), -figures["gm_ea"] / (1 + s / (2 * math.pi * figures["pole_ea"])), 0)
+    write_ac(os.path.join(folder, "ac_fb.txt"), -figures["gm_ea"] / (1 + s / (2 * math.pi * figures["pole_ea"])), 0,
+             -s * figures["c_fb"])
     write_ac(os.path.join(folder, "ac_gate.txt"), -(figures["g_ea"] + s * figures["c_gate"]),
              figures["gm"] + s * figures["c_gs"])
     write_ac(os.path.join(folder, "ac_out.txt"), s * figures["c_gs"], -(figures["g_out"] + s * figures["c_gs"]))

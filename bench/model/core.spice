@@ -57,31 +57,41 @@ alter Vfb acmag = 1
 ac dec 20 10 1g
 let gate_a = i(Vgate)
 let out_a = i(Vout)
-wrdata ac_fb.txt gate_a out_a
+let fb_a = i(Vfb)
+let ref_a = i(Vreference)
+wrdata ac_fb.txt gate_a out_a fb_a ref_a
 alter Vfb acmag = 0
 alter Vgate acmag = 1
 ac dec 20 10 1g
 let gate_a = i(Vgate)
 let out_a = i(Vout)
-wrdata ac_gate.txt gate_a out_a
+let fb_a = i(Vfb)
+let ref_a = i(Vreference)
+wrdata ac_gate.txt gate_a out_a fb_a ref_a
 alter Vgate acmag = 0
 alter Vout acmag = 1
 ac dec 20 10 1g
 let gate_a = i(Vgate)
 let out_a = i(Vout)
-wrdata ac_out.txt gate_a out_a
+let fb_a = i(Vfb)
+let ref_a = i(Vreference)
+wrdata ac_out.txt gate_a out_a fb_a ref_a
 alter Vout acmag = 0
 alter Vripple_core acmag = 1
 ac dec 20 10 1g
 let gate_a = i(Vgate)
 let out_a = i(Vout)
-wrdata ac_core_supply.txt gate_a out_a
+let fb_a = i(Vfb)
+let ref_a = i(Vreference)
+wrdata ac_core_supply.txt gate_a out_a fb_a ref_a
 alter Vripple_core acmag = 0
 alter Vripple_bias acmag = 1
 ac dec 20 10 1g
 let gate_a = i(Vgate)
 let out_a = i(Vout)
-wrdata ac_bias_supply.txt gate_a out_a
+let fb_a = i(Vfb)
+let ref_a = i(Vreference)
+wrdata ac_bias_supply.txt gate_a out_a fb_a ref_a
 alter Vripple_bias acmag = 0
 
 * amplifier noise referred to its feedback input
