@@ -8,7 +8,7 @@ import numpy as np
 
 from model import errors, loop, noise, psrr, spice, step
 from model.blocks import average_sweep, read_blocks
-from post import noise_figures, transient_figures
+from post import NoFigure, check_operating_point, noise_figures, transient_figures
 
 DECKS = os.path.join(spice.ROOT, "bench", "model")
 LOADS = (0.5e-3, 2e-3, 10e-3)
@@ -34,9 +34,12 @@ def read_points(folder):
 
 
 def read_run(folder):
-    """The model's Blocks from a finished run of this bench."""
+    """The model's Blocks from a finished run of this bench, each operating point checked."""
     points = read_points(folder)
-    return read_blocks(points["light"], points["full"])
+    blocks = read_blocks(points["light"], points["full"])
+    for point in points.values():
+        check_operating_point({"vout": point["out_v"], "vref": point["vref_v"], "ib_ea": blocks.ib_ea})
+    return blocks
 
 
 def simulate_blocks(folder):
@@ -139,7 +142,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     points = simulate_blocks(folder)
-    blocks = read_blocks(points["light"], points["full"])
+    blocks = read_run(folder)
     offsets, betas = simulate_mismatch(folder, points["light"])
     transistors = transistor_droop(folder)
 
@@ -161,4 +164,7 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.MeasureError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    except NoFigure as reason:
+        print(f"model: no figure: {reason.args[0]}", file=sys.stderr)
         sys.exit(1)

@@ -14,9 +14,18 @@ def divider_density(blocks, temperature):
 
 
 def output_density(blocks, load, temperature):
-    """Frequency and output noise density: e_fb |T / (1 + T)| / beta, reference excluded."""
+    """Frequency and output noise density, reference excluded.
+
+    The amplifier's noise e_ea sits at its input, so it reaches the output as
+    e_ea |T / (1 + T)| / |beta(s)|. The divider's noise passes the same RC at fb
+    as the output does, so it reaches the output as e_div |T / (1 + T)| / beta.
+    """
     point = blocks.light if load < (blocks.light.load + blocks.full.load) / 2 else blocks.full
     frequency = point.frequency
-    at_fb = np.sqrt(point.noise_ea ** 2 + divider_density(blocks, temperature) ** 2)
+    figures = loop.small_signal(blocks, load)
     gain = loop.response(loop.loop_gain(blocks, load), frequency)
-    return frequency, at_fb * np.abs(gain / (1 + gain)) / blocks.beta
+    beta = np.abs(loop.response(loop.feedback(blocks, figures), frequency))
+    closed = np.abs(gain / (1 + gain))
+    amplifier = point.noise_ea * closed / beta
+    divider = divider_density(blocks, temperature) * closed / blocks.beta
+    return frequency, np.sqrt(amplifier ** 2 + divider ** 2)

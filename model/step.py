@@ -6,7 +6,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from model import spice
-from model.loop import C_LOAD, R_ESR, R_STRAP
+from model.loop import C_FB_ROUTE, C_LOAD, R_ESR, R_STRAP, divider_resistance
 from model.steady import amplifier_current, operating_point
 
 # load block of the transient bench: a base resistor and a 9.5 mA step with 10 ns edges
@@ -33,14 +33,15 @@ def pin_voltage(blocks, out, cap, sink):
 
 
 def derivatives(blocks, time, state, scale=1.0, step=STEP):
-    """d/dt of (gate, out, cap, amplifier current).
+    """d/dt of (gate, out, cap, amplifier current, fb).
 
     Gate:   C_gate dvg/dt - Cgs dvo/dt = i_ea - g_ea (vg - vg0)
     Output: Cgs (dvg/dt - dvo/dt) = (vo - vp)/R_strap - I_f(vg, vo)
     Load:   C_L dvc/dt = (vp - vc)/R_esr
-    Amplifier: i_ea follows its table I_ea(beta vp) through its pole.
+    Feedback: R_th C_fb dvfb/dt = beta vp - vfb, the divider behind its Thevenin resistance.
+    Amplifier: i_ea follows its table I_ea(vfb) through its pole.
     """
-    gate, out, cap, amplifier = state
+    gate, out, cap, amplifier, fb = state
     pin = pin_voltage(blocks, out, cap, step_current(time, step))
     current = blocks.follower_current(gate, out)
     point = blocks.point(min(max(current, blocks.light.load), blocks.full.load))
@@ -53,8 +54,9 @@ def derivatives(blocks, time, state, scale=1.0, step=STEP):
     d_out = (c_gate * out_net - c_gs * gate_net) / determinant
     d_cap = (pin - cap) / (R_ESR * C_LOAD)
     tau = 1 / (2 * math.pi * point["pole_ea"])
-    d_amplifier = (amplifier_current(blocks, blocks.beta * pin) - amplifier) / tau
-    return [d_gate, d_out, d_cap, d_amplifier]
+    d_amplifier = (amplifier_current(blocks, fb) - amplifier) / tau
+    d_fb = (blocks.beta * pin - fb) / (divider_resistance(blocks) * (point["c_fb"] + C_FB_ROUTE))
+    return [d_gate, d_out, d_cap, d_amplifier, d_fb]
 
 
 def load_step(blocks, scale=1.0, step=STEP):
@@ -63,7 +65,7 @@ def load_step(blocks, scale=1.0, step=STEP):
     pin = pin_voltage(blocks, out, out - R_STRAP * blocks.follower_current(gate, out), 0.0)
     # the cap sits at the pin once settled; one more pass puts the strap drop right
     pin = pin_voltage(blocks, out, pin, 0.0)
-    state = [gate, out, pin, amplifier_current(blocks, blocks.beta * pin)]
+    state = [gate, out, pin, amplifier_current(blocks, blocks.beta * pin), blocks.beta * pin]
 
     # fine steps round each edge, coarser while the loop settles
     segments = [(RUN_START, STEP_ON, 50e-9)]
@@ -72,12 +74,12 @@ def load_step(blocks, scale=1.0, step=STEP):
     times, pins = [], []
     for start, stop, largest in segments:
         solution = solve_ivp(lambda t, y: derivatives(blocks, t, y, scale, step), (start, stop), state,
-                             method="Radau", max_step=largest, rtol=1e-6, atol=[1e-7, 1e-7, 1e-7, 1e-12])
+                             method="Radau", max_step=largest, rtol=1e-6, atol=[1e-7, 1e-7, 1e-7, 1e-12, 1e-7])
         if not solution.success:
             raise spice.MeasureError(f"load step: the solver stopped at {solution.t[-1]:.4g} s: "
                                      f"{solution.message}")
         state = solution.y[:, -1]
-        for time, (gate, out, cap, _) in zip(solution.t, solution.y.T):
+        for time, (gate, out, cap, _, _) in zip(solution.t, solution.y.T):
             times.append(time)
             pins.append(pin_voltage(blocks, out, cap, step_current(time, step)))
     return np.array(times), np.array(pins)
