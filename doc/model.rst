@@ -150,25 +150,26 @@ mismatch samples, which are marked below the histogram.
 The model's figures come from ``signoff sim signoff/atarail.toml model --corner tt --out
 build/records/model_tt`` and the transistors' from ``signoff sim signoff/atarail.toml loop psrr
 noise transient --corner tt --at vdd=3.3 --at temp=27 -j 2 --out build/records/transistors``,
-both from commit a32b84a. The transistors' runs simulate the extracted core with the bias,
-divider and bleed as schematics. These tables are written by ``make records``.
+both from commit 6378202 with local changes to model/records.py. The transistors' runs simulate
+the extracted core with the bias, divider and bleed as schematics. These tables are written by
+``make records``.
 
 ====================  ======================  =====  ===========  ====  =========================
 Figure                Condition               Model  Transistors  Unit  Model against transistors
 ====================  ======================  =====  ===========  ====  =========================
-Droop                 0.5 to 10 mA step       125.1  130.1        mV    -3.9 %
-Release               10 to 0.5 mA release    115.8  121.4        mV    -4.6 %
-Peak                  highest vout            1.916  1.921        V     -0.3 %
-Phase margin          0.5 mA                  83.12  78.42        deg   +4.7 deg (+6.0 %)
-Unity-gain frequency  0.5 mA                  1.151  1.147        MHz   +0.3 %
-Phase margin          2 mA                    86.48  81.81        deg   +4.7 deg (+5.7 %)
-Unity-gain frequency  2 mA                    1.152  1.146        MHz   +0.5 %
-Phase margin          10 mA                   87.67  83.1         deg   +4.6 deg (+5.5 %)
-Unity-gain frequency  10 mA                   1.128  1.123        MHz   +0.5 %
-Supply rejection      1 MHz, 10 mA            42.67  46.92        dB    -4.25 dB
-Supply rejection      10 MHz, 10 mA           39.49  39.53        dB    -0.04 dB
-Output noise          10 Hz to 1 MHz, 0.5 mA  35.16  35.59        uV    -1.2 %
-Output noise          10 Hz to 1 MHz, 10 mA   34.69  35.07        uV    -1.1 %
+Droop                 0.5 to 10 mA step       127.3  130.1        mV    -2.2 %
+Release               10 to 0.5 mA release    119.5  121.4        mV    -1.6 %
+Peak                  highest vout            1.919  1.921        V     -0.1 %
+Phase margin          0.5 mA                  79.44  78.42        deg   +1.0 deg (+1.3 %)
+Unity-gain frequency  0.5 mA                  1.148  1.147        MHz   +0.1 %
+Phase margin          2 mA                    82.79  81.81        deg   +1.0 deg (+1.2 %)
+Unity-gain frequency  2 mA                    1.15   1.146        MHz   +0.3 %
+Phase margin          10 mA                   84.05  83.1         deg   +1.0 deg (+1.2 %)
+Unity-gain frequency  10 mA                   1.125  1.123        MHz   +0.3 %
+Supply rejection      1 MHz, 10 mA            46.93  46.92        dB    +0.01 dB
+Supply rejection      10 MHz, 10 mA           38.94  39.53        dB    -0.60 dB
+Output noise          10 Hz to 1 MHz, 0.5 mA  35.49  35.59        uV    -0.3 %
+Output noise          10 Hz to 1 MHz, 10 mA   35     35.07        uV    -0.2 %
 ====================  ======================  =====  ===========  ====  =========================
 
 The model's droop against the step size and the gate capacitance, the latter scaled by the model
@@ -177,15 +178,15 @@ alone, comes from the same run.
 ================  ===========================  ================
 Sweep             Setting                      Model droop (mV)
 ================  ===========================  ================
-Step size         0.5 to 1 mA                  20.45
-Step size         0.5 to 2 mA                  45.65
-Step size         0.5 to 5 mA                  86.35
-Step size         0.5 to 10 mA                 125.1
-Gate capacitance  0.5x nominal, 0.5 to 10 mA   131.6
-Gate capacitance  0.71x nominal, 0.5 to 10 mA  127.6
-Gate capacitance  1x nominal, 0.5 to 10 mA     125.1
-Gate capacitance  1.41x nominal, 0.5 to 10 mA  123.4
-Gate capacitance  2x nominal, 0.5 to 10 mA     122.3
+Step size         0.5 to 1 mA                  21.18
+Step size         0.5 to 2 mA                  47.02
+Step size         0.5 to 5 mA                  88.26
+Step size         0.5 to 10 mA                 127.3
+Gate capacitance  0.5x nominal, 0.5 to 10 mA   136.1
+Gate capacitance  0.71x nominal, 0.5 to 10 mA  130.7
+Gate capacitance  1x nominal, 0.5 to 10 mA     127.3
+Gate capacitance  1.41x nominal, 0.5 to 10 mA  125
+Gate capacitance  2x nominal, 0.5 to 10 mA     123.5
 ================  ===========================  ================
 
 Over 1000 model draws from the block sigmas (offset 0.764 mV, divider ratio 0.050 %), the output

@@ -41,7 +41,7 @@ NOISE_LOADS = (0.5e-3, 10e-3)
 
 DPI = 100
 LOAD_COLORS = {0.5e-3: "tab:blue", 2e-3: "tab:green", 10e-3: "tab:red"}
-PATH_COLORS = {"drain": "tab:orange", "gate": "tab:purple", "bias": "tab:gray"}
+PATH_COLORS = {"drain": "tab:orange", "gate": "tab:purple", "bias": "tab:gray", "input": "tab:olive"}
 STEP_WINDOW = (29.9e-6, 31.5e-6)
 RELEASE_WINDOW = (39.9e-6, 41.5e-6)
 
