@@ -24,28 +24,37 @@ signal table ``I_ea(fb)``.
 (v_g - v_g0)``, and the follower carries the load, ``I_f(v_g, v_o) = I_load +
 G_div v_pin + I_bleed``, with ``v_pin = v_o - R_strap I_f``.
 
-**loop.** The loop gain is broken at the amplifier's input, ``T(s) = beta Gm
-Z_g A_f``, with the follower's gain ``A_f = (gm + s Cgs) / (g_out + s Cgs +
+**loop.** The loop gain is broken at the amplifier's input, ``T(s) = beta(s) Gm
+Z_g A_f H``, with the follower's gain ``A_f = (gm + s Cgs) / (g_out + s Cgs +
 Y_ext)``, the gate impedance ``Z_g = 1 / (g_ea + s C_hold + s Cgs (1 - A_f))``
 and ``C_hold = C_gate - Cgs``. ``Y_ext`` is the 200 pF load with its 1 ohm,
-the output route and the divider behind the 0.15 ohm strap. Its margins are
-read by the same function that reads the loop bench.
+the output route and the divider behind the 0.15 ohm strap, and ``H = 1 / (1 +
+R_strap Y_pin)`` carries the core's output to the pin, where the divider
+senses. The divider reaches the amplifier through its Thevenin resistance
+``R_th = beta (1 - beta) / G_div`` into the amplifier's input capacitance and
+the route at fb, ``beta(s) = beta / (1 + s R_th C_fb)``. Its margins are read
+by the same function that reads the loop bench.
 
 **step.** The load step is four states in time, ``C_gate dv_g/dt - Cgs
 dv_o/dt = i_ea - g_ea (v_g - v_g0)``, ``Cgs (dv_g/dt - dv_o/dt) = (v_o -
 v_pin)/R_strap - I_f(v_g, v_o)``, ``C_L dv_c/dt = (v_pin - v_c)/R_esr``, and
-``i_ea`` following ``I_ea(beta v_pin)`` through the amplifier's pole. It starts
+``i_ea`` following ``I_ea(v_fb)`` through the amplifier's pole, with ``R_th
+C_fb dv_fb/dt = beta v_pin - v_fb``. It starts
 settled on the transient bench's 3.6 kohm base load and takes the bench's
 9.5 mA step with 10 ns edges, or any other step size.
 
-**psrr.** The supply rejection is the pin's ripple with the amplifier's input
-held, from the currents that the drain, gate and bias paths drive into the
-held gate and output, divided by ``1 + T``. The paths can be taken one at a
-time.
+**psrr.** The supply rejection is the pin's ripple with the loop broken at the
+amplifier's input, divided by ``1 + T``. The ripple comes from the currents
+that four paths drive into the held nodes: the drain path into the output and
+the gate path into the gate from the core's rail, the bias path into both from
+the bias cell's rail, and the input path into fb and vref from both rails,
+which the amplifier sees through the divider's ``R_th`` and the reference's
+10 kohm. The paths can be taken one at a time.
 
-**noise.** The output noise is ``e_out = e_fb |T / (1 + T)| / beta``, where
-``e_fb`` adds the amplifier's noise referred to fb and the divider's ``4kT
-beta (1 - beta) / G_div``. The block run sweeps the amplifier's noise to
+**noise.** The output noise adds the amplifier's noise referred to fb, ``e_ea
+|T / (1 + T)| / |beta(s)|``, and the divider's, ``e_div |T / (1 + T)| / beta``
+with ``e_div^2 = 4kT beta (1 - beta) / G_div``, since the divider's noise passes
+the same RC at fb as the output does. The block run sweeps the amplifier's noise to
 1 GHz, so the model's density goes beyond the 1 MHz of the noise bench.
 
 **errors.** The output error is ``(vref + V_os) / beta`` against ``vref /
@@ -71,9 +80,10 @@ other blocks as schematics.
    * - bench/model/core.spice
      - At each point, the bias, divider and bleed currents and beta; the
        amplifier table from a slow fb sweep up and back; Gm and its pole,
-       g_ea, C_gate, Cgs, gm and g_out from the held-node admittances; the
-       drain, gate and bias path currents from separate core and bias rail
-       ripple; the amplifier's noise at fb
+       g_ea, C_gate, Cgs, gm, g_out and the capacitance into fb from the
+       held-node admittances; the currents into the held gate, output, fb
+       and vref from separate core and bias rail ripple; the amplifier's
+       noise at fb
    * - bench/model/follower.spice
      - The follower's current against its gate and output, swept round the
        light point and up to the full load's gate
@@ -86,9 +96,8 @@ How well it agrees
 
 The bench's own measure is the droop of the 0.5 to 10 mA step, against the
 transient bench at the same corner. The figures below come from ``signoff sim
-signoff/atarail.toml model --corner tt`` and ``--corner ss,ff`` on commit
-b00b080, and we reran them with the step size parameter of the load step in
-place, which gave the same figures.
+signoff/atarail.toml model --corner tt,ss,ff`` on commit 6378202, with the
+extracted core and the bias, divider and bleed as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +110,27 @@ place, which gave the same figures.
      - droop_error_pct
    * - tt
      - 3.3 V, 27 C
-     - 125.07
+     - 127.33
      - 130.14
-     - 3.89 %
+     - 2.16 %
    * - ss
      - 3.0 V, -40 C
-     - 103.50
+     - 105.01
      - 108.67
-     - 4.75 %
+     - 3.36 %
    * - ff
      - 3.6 V, 85 C
-     - 141.85
+     - 144.94
      - 146.57
-     - 3.22 %
+     - 1.11 %
 
-The model's droop is 4.7 to 5.2 mV under the transistors' at all three
-corners. We have not traced that offset.
+The model's droop is 1.6 to 3.7 mV under the transistors'. Almost all of that
+is the transient bench, not the model. Its step comes at 30 us, when the vcasc
+filter has not yet settled from the 10 us supply ramp, and a review found
+vcasc 103 to 156 mV short of its final value then. Trial copies of the bench
+with the step at 130 us gave 127.71, 105.02 and 145.21 mV at tt, ss and ff,
+within 0.3 % of the model. The bench's timing was kept, since its droop is the
+larger and so the conservative figure for the droop row.
 
 Records at tt
 -------------
@@ -150,9 +164,8 @@ mismatch samples, which are marked below the histogram.
 The model's figures come from ``signoff sim signoff/atarail.toml model --corner tt --out
 build/records/model_tt`` and the transistors' from ``signoff sim signoff/atarail.toml loop psrr
 noise transient --corner tt --at vdd=3.3 --at temp=27 -j 2 --out build/records/transistors``,
-both from commit 6378202 with local changes to model/records.py. The transistors' runs simulate
-the extracted core with the bias, divider and bleed as schematics. These tables are written by
-``make records``.
+both from commit ed01c21. The transistors' runs simulate the extracted core with the bias,
+divider and bleed as schematics. These tables are written by ``make records``.
 
 ====================  ======================  =====  ===========  ====  =========================
 Figure                Condition               Model  Transistors  Unit  Model against transistors
@@ -198,41 +211,29 @@ error has a sigma of 0.079 % and a worst draw of 0.325 %.
 Where the model and the transistors differ
 ------------------------------------------
 
-Supply rejection at 1 MHz is the one figure of the table where the two differ
-by more than 10 %. The model gives 42.7 dB against the transistors' 46.9 dB, so
-it predicts 1.6 times the ripple. At 10 MHz the two agree to 0.04 dB. The model
-holds the amplifier's two inputs at ideal sources, while in the regulator fb
-sits behind the divider's Thevenin resistance of 20 kohm and vref behind the
-10 kohm reference resistor, and supply ripple reaches both through
-the amplifier's input capacitances. Two trial copies of the psrr bench show
-this. Feeding the amplifier's fb input from an ideal unity buffer of the
-divider gave 39.51 dB at 1 MHz and 37.09 dB at 10 MHz. Holding vref by a
-1 mohm source as well gave 42.68 dB and 39.49 dB, the model's figures to
-0.01 dB. The ripple that reaches fb thus improves the transistors' rejection
-by about 7 dB near the unity-gain frequency, the ripple at vref costs about
-3 dB, and the model has neither. The trials ran with ``signoff sim`` at tt,
-3.3 V and 27 C on a configuration kept under build/, and their decks are not
-part of the project.
+No figure of the table differs by more than 10 %. The model's first version
+held the amplifier's fb and vref inputs at ideal sources. It gave 42.7 dB of
+supply rejection at 1 MHz against the transistors' 46.9 dB and 4.6 to 4.7
+degrees more phase margin, and its droop fell 4.7 to 5.2 mV short. Trial
+copies of the psrr and loop benches, with fb fed from an ideal buffer of the
+divider and vref held by a 1 mohm source, reproduced that model's figures to
+0.01 dB and 0.5 degree. The capacitance into the amplifier's fb input reads
+0.43 to 0.45 pF, which behind the divider's 20 kohm is a pole near 14 to
+18 MHz. The model now carries that pole in its loop gain and in its load step,
+and the ripple that reaches fb and vref as a fourth supply path. The table
+above is the model after those changes.
 
-The phase margin is 4.6 to 4.7 degrees higher in the model at every load,
-about 6 %. The same change in trial copies of the loop bench, with the loop
-gain read by voltage injection at the buffer's output, gave 81.9, 85.3 and
-86.5 degrees at 0.5, 2 and 10 mA with fb buffered, and 82.7, 86.0 and 87.3
-degrees with vref held as well, within 0.5 degree of the model. Most of the
-gap is the pole of the divider's resistance with the capacitance at fb, which
-the model leaves out. A third trial, the loop bench's voltage injection with
-the current through the break written out, read 0.43 pF into the amplifier's
-fb input at 100 kHz and at 1 MHz. With the 20 fF route and the 20 kohm that is
-a pole near 18 MHz, 3.7 degrees at the unity-gain frequency. That pole also
-makes the
-transistors' loop gain fall faster above 10 MHz, as the plot shows. The gain
-margin, which the table leaves out, is 23.1, 26.6 and 30.0 dB for the
-transistors against 33.5, 37.2 and 43.9 dB for the model, so the model does not
-give the gain margin.
+The remaining differences are these. Supply rejection at 10 MHz is 0.6 dB
+lower in the model. The phase margin is still about 1 degree higher, and a
+review put part of that on the divider's own capacitance at fb, which the model
+leaves out. The amplifier's transconductance pole is fitted as one pole up to
+20 MHz and reads about 4 degrees short at 30 MHz, so the model's gain margin
+(24.2, 27.4 and 30.6 dB at 0.5, 2 and 10 mA) is only a guide against the
+transistors' 23.1, 26.6 and 30.0 dB. The model's noise density beyond 1 MHz has
+no transistor figure to meet, since the noise bench sweeps to 1 MHz only.
 
-The model's noise density beyond 1 MHz has no transistor figure to meet, since
-the noise bench sweeps to 1 MHz only. The droop against the gate capacitance
-is the model's alone, and it says that the droop hardly depends on the gate
-capacitor. Doubling it saves about 3 mV. The output pulls the held gate down by
-only Cgs/C_gate, about 7 %, so the droop is mostly the follower's own
-gate-source voltage rising to carry the step.
+The droop against the gate capacitance is the model's alone. It says that the
+droop hardly depends on the gate capacitor, since doubling it saves about
+4 mV. The output pulls the held gate down by only Cgs/C_gate, about 7 %, so the
+droop is mostly the follower's own gate-source voltage rising to carry the
+step.
