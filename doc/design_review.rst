@@ -287,3 +287,120 @@ tables, latch-up beyond geometry and DRC, density and fill, thermal coupling
 from the pass arrays, and ESD. The loop, noise, headroom, quiescent, accuracy
 and bias start-up benches were read from a full sign-off run, not rerun by the
 reviewer.
+
+Review of the loop model
+------------------------
+
+The model went through three readings. Short tests with known answers
+(tests/test_model.py) were written by someone who had not written the model,
+and their failures were kept in as expected failures until the fixes below
+went in. The records' comparison with the transistors at tt (doc/model.rst)
+found the two largest gaps. A reviewer with no part in the model then read
+model/, the block decks and the tests, and ran the model on copies of the
+bench's ss and ff runs, transistor transients with the step moved, and an AC
+run of the divider into the core's fb input, all at tt, ss and ff as named.
+The droop figures are the bench's droop_error_pct, from ``signoff sim
+signoff/atarail.toml model`` on the extracted core with the bias cell, divider
+and bleed as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The load step drove the amplifier from beta times the pin at once,
+       while fb lags the pin by about 10 ns behind the divider's 20 kohm and
+       the 0.45 pF into the amplifier's input. The model's droop fell 4.7 to
+       5.2 mV short of the transistors'.
+     - high
+     - fb is a fifth state of the load step, ``R_th C_fb dv_fb/dt = beta
+       v_pin - v_fb``. droop_error_pct went from 3.89, 4.75 and 3.22 % to
+       2.16, 3.36 and 1.11 % at tt, ss and ff.
+     - model_droop row
+   * - The model held fb and vref at ideal sources. It gave 42.7 dB of supply
+       rejection at 1 MHz against the transistors' 46.9 dB at tt, 3.3 V,
+       27 C, and 4.6 to 4.7 degrees more phase margin.
+     - medium
+     - The loop gain carries ``beta(s)`` with the capacitance into fb read
+       from the block run, and the ripple into fb and vref is a fourth supply
+       path. The model now gives 46.93 dB and about 1 degree more margin.
+     - doc/model.rst table from ``make records``
+   * - The transient bench's step comes at 30 us, before the vcasc filter has
+       settled from the supply ramp, with vcasc 103 to 156 mV short. The
+       transistors' droop reads 1.4 to 3.6 mV above that of the settled
+       circuit.
+     - medium for the comparison, low for the droop row
+     - Not changed. The bench's droop is the larger, so the droop row's
+       figure is the conservative one, and moving the step to 130 us would
+       triple the transient runs' time in CI. doc/model.rst gives the
+       settled figures.
+     - droop and model_droop rows
+   * - The operating point accepted an amplifier table that rises with fb,
+       so a swapped sign gave a droop in place of an error.
+     - medium
+     - The operating point refuses such a table.
+     - test_amplifier_table_of_the_wrong_sign_gives_no_operating_point
+   * - The loop gain stopped at the core's output, though the divider senses
+       the pin past the 0.15 ohm strap. T was off by 2 % at 100 MHz.
+     - low
+     - T carries ``1 / (1 + R_strap Y_pin)``.
+     - test_loop_gain_from_the_node_equations and
+       test_closed_loop_solves_the_node_equations
+   * - The bench read no operating point against its target, so a dead bias
+       with a leakage-sized current would have gone through.
+     - medium
+     - The bench holds each operating point to 2 % of 1.5 vref and the
+       amplifier's bias to half of nominal, as the post script does, and
+       prints no figure otherwise.
+     - model bench
+   * - The amplifier's noise was referred to the output through the DC beta,
+       though the loop gain now carries beta(s).
+     - low
+     - It is referred through ``|beta(s)|``, 0.16 % at 1 MHz.
+     - model_noise_uv
+   * - An operating point that could not be solved with a load resistance
+       raised a TypeError from its own error message.
+     - low
+     - The message names the resistance.
+     - test_load_resistance_with_no_balance_gives_measure_error
+   * - The offsets of the mismatch samples were read from the rising sweep
+       only, so the sweep's lag biased them by about 0.2 mV.
+     - low
+     - Both directions are averaged, as for the amplifier's table.
+     - model_offset_sigma_mv
+   * - The requirements listed neither scipy nor control, and the bench called
+       a numpy function that older numpy lacks.
+     - low
+     - Both are in requirements.txt, and the bench integrates with the post
+       script's own function.
+     - CI from a clean clone
+   * - ``R_th C_fb`` comes out about 1 ns short of the fb lag that an AC run
+       of the divider into the core's input gives at ss, probably the
+       divider's own capacitance.
+     - low
+     - Not changed. It moves the droop by about 0.06 mV and the margin by
+       about 0.5 degree.
+     - none
+   * - The load block's values, the strap and the reference's resistance are
+       typed into model/step.py and model/loop.py from the decks.
+     - low
+     - Not changed. A change in the decks would show as a droop_error_pct
+       that no longer agrees.
+     - model_droop row
+
+The reviewer found the node equations at the gate and output, the strap, the
+load step's mass matrix, the break point of the loop, the division by 1 + T,
+the noise referral and the error formulas sound, and every sign read from the
+held-node admittances right. Cgd to the cascode's mid node is already inside
+the gate capacitance and Cgs as the block run reads them with the cascode
+working. Holding Cgs at its light or full value moves the ss droop by about
+1 mV, removing the supply's 1 ohm moves it by 0.09 mV, and a follower sweep ten
+times slower moves the gate by 0.17 to 0.32 mV at both ends of the droop path.
+The planted fault bleed_ratio moves the model's droop from 125.07 to 119.71 mV
+at tt, as its comment says. Not checked in that review: model/records.py and
+its tests, the transistors' loop, psrr and noise benches beyond the figures in
+doc/model.rst, the fault's quiescent figures, and other supply and temperature
+points.
