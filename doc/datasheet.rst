@@ -1,14 +1,15 @@
 Atarail datasheet
 =================
 
-.. |run| replace:: signoff run signoff/atarail.toml on commit d170c11
+.. |run| replace:: signoff run signoff/atarail.toml on commit 96d0e78
 
 Atarail is a capless 1.8 V linear regulator for the supply of the LO divider
 and prescaler in a SKY130 radio transceiver. It takes the 3.0 to 3.6 V chip
 rail, supplies 0.5 to 10 mA and needs no external capacitor. Every measured
 figure in this datasheet, in the text, the tables and the plots, comes from
 |run|, with the core extracted from its layout, unless the text says
-otherwise. Figures worked out by hand say so.
+otherwise. Figures from the loop model say so, and figures worked out by hand
+say so too.
 
 The output is the source of a native NMOS follower (nfet_03v3_nvt). When the
 load steps, the follower's 1/gm answers within nanoseconds while its gate is
@@ -125,8 +126,10 @@ with capacitance only, while the bias cell, the divider and the bleed are
 their schematics. signoff's own table calls these figures "schematic", because
 those three cells have no layout yet, so the Source column names them
 "extracted core". The bias start-up row simulates the bias cell alone with the
-schematics of its loads, and says "schematic". No figure comes from the model,
-which is not written yet.
+schematics of its loads, and says "schematic". The model_droop row is the
+loop model's droop against the transistors' at the same corner, and its Source
+column names the run of the bench model, whose block runs use the same
+extracted core.
 
 .. include:: characteristics.rst
 
@@ -138,29 +141,35 @@ Typical performance
 
 Each plot names its runs in its legend. Where the run at tt, 3.3 V and 27 C
 does not exist, the plot shows tt at the supply, temperature and load where
-that figure is worst at tt.
+that figure is worst at tt. The dashed black lines are the loop model at tt,
+3.3 V and 27 C, which doc/datasheet.py computes from the block runs that the
+bench model left in the same run. The model is described in doc/model.rst.
 
 .. figure:: atarail_load_step.png
 
    Output on the 0.5 to 10 mA load step at 30 us and its release at 40 us,
    with 10 ns edges and 200 pF via 1 ohm at vout. The runs are tt at 3.3 V and
-   27 C and the run with the largest droop. Extracted core, |run|.
+   27 C and the run with the largest droop, with the model at tt dashed.
+   Extracted core and model, |run|.
 
 .. figure:: atarail_loop_gain.png
 
    Loop gain T by Tian's method at the feedback node, at the lightest and the
-   heaviest load, with the phase margin and the unity-gain frequency of each.
-   Extracted core, |run|.
+   heaviest load, with the phase margin and the unity-gain frequency of each,
+   and the model at tt, 3.3 V and 27 C at 0.5 and 10 mA dashed. Extracted
+   core and model, |run|.
 
 .. figure:: atarail_supply_rejection.png
 
    Supply rejection at 10 mA, on tt where its 1 MHz figure is least and on
-   the run with the least rejection at 10 MHz. Extracted core, |run|.
+   the run with the least rejection at 10 MHz, and the model at tt, 3.3 V and
+   27 C dashed. Extracted core and model, |run|.
 
 .. figure:: atarail_noise.png
 
    Output noise density on tt where the noise row is highest, with the
-   reference and its 10 kohm left out. Extracted core, |run|.
+   reference and its 10 kohm left out, and the model at tt, 3.3 V and 27 C
+   dashed. Extracted core and model, |run|.
 
 .. figure:: atarail_startup.png
 

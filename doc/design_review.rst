@@ -399,8 +399,10 @@ the gate capacitance and Cgs as the block run reads them with the cascode
 working. Holding Cgs at its light or full value moves the ss droop by about
 1 mV, removing the supply's 1 ohm moves it by 0.09 mV, and a follower sweep ten
 times slower moves the gate by 0.17 to 0.32 mV at both ends of the droop path.
-The planted fault bleed_ratio moves the model's droop from 125.07 to 119.71 mV
-at tt, as its comment says. Not checked in that review: model/records.py and
+The planted fault bleed_ratio moved the model's droop from 125.07 to 119.71 mV
+at tt in the reviewer's run, before the fixes above. Run again on the fixed
+model, it moves the droop from 127.33 to 121.90 mV, and its comment gives
+those figures. Not checked in that review: model/records.py and
 its tests, the transistors' loop, psrr and noise benches beyond the figures in
 doc/model.rst, the fault's quiescent figures, and other supply and temperature
 points.
