@@ -507,12 +507,17 @@ def plot_loop_gain(path, measured, model=()):
     save(figure, path)
 
 
+def draw_curves(line, measured, model, x_scale=1.0, y_scale=1.0):
+    """Measured curves solid in their colours, the model's dashed in black."""
+    for color, (label, x, y) in zip(MEASURED_COLORS, measured):
+        line(x_scale * x, y_scale * y, linestyle="-", color=color, linewidth=1.2, label=label)
+    for label, x, y in model:
+        line(x_scale * x, y_scale * y, linestyle="--", color=MODEL_COLOR, linewidth=1.0, label=label)
+
+
 def plot_supply_rejection(path, measured, model=(), limit=None):
     figure, axis = new_figure(height=3.2)
-    for color, (label, frequency, rejection) in zip(MEASURED_COLORS, measured):
-        axis.semilogx(frequency, rejection, color=color, linewidth=1.2, label=label)
-    for label, frequency, rejection in model:
-        axis.semilogx(frequency, rejection, "--", color=MODEL_COLOR, linewidth=1.0, label=label)
+    draw_curves(axis.semilogx, measured, model)
     if limit is not None:
         axis.axhline(limit, color="gray", linestyle=":", linewidth=1.0, label=f"psrr rows, {limit:g} dB")
     axis.set_xlabel("frequency (Hz)")
@@ -524,10 +529,7 @@ def plot_supply_rejection(path, measured, model=(), limit=None):
 
 def plot_noise(path, measured, model=()):
     figure, axis = new_figure(height=3.2)
-    for color, (label, frequency, density) in zip(MEASURED_COLORS, measured):
-        axis.loglog(frequency, 1e9 * density, color=color, linewidth=1.2, label=label)
-    for label, frequency, density in model:
-        axis.loglog(frequency, 1e9 * density, "--", color=MODEL_COLOR, linewidth=1.0, label=label)
+    draw_curves(axis.loglog, measured, model, y_scale=1e9)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.grid(alpha=0.3, which="both")
@@ -537,10 +539,7 @@ def plot_noise(path, measured, model=()):
 
 def plot_startup(path, measured, model=(), limit_us=None):
     figure, axis = new_figure(height=3.2)
-    for color, (label, time, vout) in zip(MEASURED_COLORS, measured):
-        axis.plot(1e6 * time, vout, color=color, linewidth=1.2, label=label)
-    for label, time, vout in model:
-        axis.plot(1e6 * time, vout, "--", color=MODEL_COLOR, linewidth=1.0, label=label)
+    draw_curves(axis.plot, measured, model, x_scale=1e6)
     if limit_us is not None:
         axis.axvline(limit_us, color="gray", linestyle=":", linewidth=1.0, label=f"startup_time row, {limit_us:g} us")
     axis.set_xlabel("time from the start of the supply ramp (us)")
