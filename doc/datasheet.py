@@ -52,7 +52,8 @@ PARAMETERS = {
     "function": ("Settled output error", "start-up and both load steps"),
     "headroom": ("Output headroom", "10 mA, target raised until the output is 0.5% short"),
     "bias_startup": ("Bias start-up delay", "after the supply ramp ends"),
-    "model_droop": ("Model droop error", "loop model against the transistors"),
+    "model_droop": ("Model droop error", "loop model against the transistors, each corner at its own supply "
+                    "and temperature"),
     "release": ("Release overshoot", "10 to 0.5 mA release in 10 ns"),
     "peak": ("Peak output", "over start-up, step and release"),
     "startup_windup": ("Start-up overshoot", "10 us supply ramp, where vcasc lags furthest"),
@@ -307,6 +308,8 @@ def source_text(row, entries, drawn, run):
     cell that the row's own runs simulated is named as well.
     """
     netlists = sorted({entry["netlist"] for entry in entries})
+    if bench_of(row) == "model":
+        return "model against the extracted core"
     if netlists != ["schematic"] or not drawn:
         return format_list(netlists)
     simulated = simulated_cells(run_folder(run, bench_of(row), entries[0]["where"]))
@@ -331,7 +334,8 @@ def characteristics(config, values, run):
             line.update(conditions=fixed, source="not measured")
             lines.append(line)
             continue
-        sweep = sweep_text(entries, span)
+        # the model compares at the corners themselves, so its sweep says nothing more
+        sweep = "" if bench_of(row) == "model" else sweep_text(entries, span)
         line["conditions"] = ", ".join(text for text in (fixed, sweep) if text)
         numbers = [entry["value"] for entry in entries]
         line["min"] = format_number(min(numbers))

@@ -136,6 +136,79 @@ extracted core.
 The peak output misses its stretch row by 6 mV at ss, 85 C, 3.0 V (see
 `Release overshoot and peak`_).
 
+Loop model figures
+~~~~~~~~~~~~~~~~~~
+
+The bench model of the same run gives the loop model's figures at each corner
+at its own supply and temperature. They come from the model, fed by block runs
+of the extracted core with the bias cell, divider and bleed as schematics, and
+only the droop is held to the transistors. Phase margin is the least over 0.5,
+2 and 10 mA, supply rejection is at 10 mA and noise at 0.5 mA, 10 Hz to 1 MHz,
+with the reference left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Model figure
+     - tt, 3.3 V, 27 C
+     - ss, 3.0 V, -40 C
+     - ff, 3.6 V, 85 C
+     - Unit
+   * - Droop, 0.5 to 10 mA
+     - 127.3
+     - 105.0
+     - 144.9
+     - mV
+   * - Transistors' droop, same bench
+     - 130.1
+     - 108.7
+     - 146.6
+     - mV
+   * - Release, 10 to 0.5 mA
+     - 119.5
+     - 101.4
+     - 132.5
+     - mV
+   * - Phase margin
+     - 79.4
+     - 81.8
+     - 76.6
+     - deg
+   * - Unity-gain frequency
+     - 1.15
+     - 0.94
+     - 1.43
+     - MHz
+   * - Supply rejection at 1 MHz
+     - 46.9
+     - 46.6
+     - 47.0
+     - dB
+   * - Output noise
+     - 35.5
+     - 31.5
+     - 38.0
+     - uVrms
+   * - Load regulation, 0.5 to 10 mA
+     - -0.010
+     - -0.012
+     - -0.014
+     - mV
+   * - Line regulation at 10 mA
+     - 0.026
+     - 0.055
+     - 0.011
+     - mV/V
+   * - Output error sigma from mismatch
+     - 0.069
+     - 0.069
+     - 0.070
+     - \%
+
+doc/model.rst sets the model's figures beside the transistors' at tt, 3.3 V and
+27 C, from ``make records``.
+
 Typical performance
 -------------------
 

@@ -159,7 +159,7 @@ Device probes on the extracted core
 Array names in ngspice
    ngspice's @device[param] ends a device name at the first bracket, so the
    members of an xschem instance array (XMf[1]) could not be probed. The
-   project's xschemrc writes them as XMf_1_.
+   project's xschemrc writes them as ``XMf_1_``.
 
 Pass cell and passives
 ----------------------

@@ -79,6 +79,7 @@ signoff/pending, including four budget targets missed at the corner crossings
 | `make picture` | Redraws doc/atarail_core.png from the drawn core with KLayout |
 | `make check` | The test command: netlists, the layout, the post script's tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | The block benches, bias start-up, loop and supply rejection at ten corner crossings (bench/crossings.toml); run by hand, never by CI |
+| `make records` | Runs the model bench and the transistors' loop, psrr, noise and transient benches at tt, 3.3 V, 27 C into build/records, then redraws the model's plots and tables in doc/model.rst; never run by CI |
 | `make datasheet` | Redraws the datasheet's plots and doc/characteristics.rst from the last `signoff run signoff/atarail.toml` in build/signoff/atarail; never run by CI |
 
 The project needs `signoff`, the sign-off command installed on the design
