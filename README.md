@@ -28,9 +28,9 @@ vdd ──► bias ──ib_ea───► ea ──gate──┬──► follo
 
 ## Results
 
-The figures below come from `bash .ci/run` in a fresh clone of commit 96f0c3d
+The figures below come from `bash .ci/run` in a fresh clone of commit 8801e7c
 with an empty HOME, on 2026-12-25, which ran `signoff run` on
-signoff/atarail.toml and signoff/atarail_core.toml and took 12 min 41 s on
+signoff/atarail.toml and signoff/atarail_core.toml and took 14 min 55 s on
 8 cores. In every regulator run the core (amplifier, pass arrays, gate
 capacitor and vcasc filter) is the netlist extracted from its layout, with
 capacitance only, and the bias cell, divider and bleed are their xschem
@@ -38,8 +38,10 @@ schematics. signoff labels these rows "met on the schematic" because those
 three cells have no layout. Each row runs at tt, ss and ff, over 3.0 and 3.6 V
 and -40 and 85 C, except quiescent (tt only), function_typical (tt at -40, 27
 and 85 C), headroom (3.0 V) and startup_windup (ff, 3.6 V). The worst value is
-given with the place where it fell. No figure here comes from the model, which
-is not written yet.
+given with the place where it fell. The model_droop row compares the loop
+model with the transistors at tt, ss and ff, each at its own supply and
+temperature, and its figure is the model's droop error. The model's other
+figures are in doc/model.rst and the datasheet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -56,7 +58,7 @@ is not written yet.
 | function | at most 1.5 % | 0.0122 % | ss, 85 C, 3.6 V | met, extracted core |
 | headroom | at least 0 mV | 633 mV | ss, 85 C, 3.0 V | met, extracted core |
 | bias_startup | at most 2 us | 0 us | every corner and ramp | met, schematic bias cell with schematic loads |
-| model_droop | at most 15 % | none | | pending: the model is not written |
+| model_droop | at most 15 % | 3.36 % (range 1.11 to 3.36) | ss, 3.0 V, -40 C | met, model against the extracted core |
 | release (stretch) | at most 250 mV | 155.8 mV | ss, 85 C, 3.0 V | met, extracted core |
 | peak (stretch) | at most 1.95 V | 1.956 V | ss, 85 C, 3.0 V | missed, listed as open |
 | startup_windup | at most 5 % | 0.43 % | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
@@ -64,8 +66,10 @@ is not written yet.
 
 The drawn core passes DRC in KLayout's deck and Magic's full rules and matches
 its schematic in LVS in the same run. The planted fault open_startup, which
-disconnects the reference's start-up device, is caught by bias_startup, and
-the planted layout fault swapped_pair, which cross-connects one finger pair of
+disconnects the reference's start-up device, is caught by bias_startup. The
+planted fault bleed_ratio, the bleed mirror typed 1:40, is caught by quiescent
+(370.8 uA) and moves the model's droop at tt from 127.3 to 121.9 mV. The
+planted layout fault swapped_pair, which cross-connects one finger pair of
 the input pair's drains, is caught by LVS. Everything still open is listed in
 signoff/pending, including four budget targets missed at the corner crossings
 (doc/crossings.rst), which CI does not run.
