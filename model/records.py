@@ -13,7 +13,6 @@ import numpy as np
 from PIL import Image
 
 from model import bench, errors, loop, noise, psrr, spice, step
-from model.blocks import read_blocks
 # bench/ is on the path through model.spice
 from post import NoFigure, loop_gain, read_columns, read_complex, run as bench_figures
 from post import interpolate_log, noise_figures, transient_figures
@@ -100,11 +99,12 @@ def read_model_run(out):
         if not os.path.isfile(os.path.join(folder, name)):
             raise RecordsError(f"{os.path.join(folder, name)}: missing, so there is no model run to read")
     try:
-        points = bench.read_points(folder)
-        blocks = read_blocks(points["light"], points["full"])
-        offsets, betas = bench.read_mismatch(folder, points["light"])
+        blocks = bench.read_run(folder)
+        offsets, betas = bench.read_mismatch(folder, bench.read_points(folder)["light"])
     except spice.MeasureError as error:
         raise RecordsError(f"model run: {error}") from None
+    except NoFigure as reason:
+        raise RecordsError(f"model run: {reason.args[0]}") from None
     return {"blocks": blocks, "offsets": offsets, "betas": betas,
             "temperature": header_temperature(os.path.join(folder, "header.spice"))}
 
