@@ -21,6 +21,7 @@ def operating_point(blocks, load, resistance=None):
     if not blocks.ea_table[0] > 0 > blocks.ea_table[-1]:
         raise spice.MeasureError("the amplifier current does not fall as fb rises, so the loop is not negative")
     where = f"{load:g} A" if resistance is None else f"{resistance:g} ohm"
+
     def residual(state):
         gate, out = state
         current = blocks.follower_current(gate, out)
