@@ -1,7 +1,5 @@
 """Output error: amplifier offset and divider ratio with their sigmas, and load and line regulation."""
 
-import math
-
 import numpy as np
 
 from model import psrr, spice
