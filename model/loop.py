@@ -12,7 +12,7 @@ from post import NoFigure, stability_figures  # bench/ is on the path through mo
 C_LOAD = 200e-12
 R_ESR = 1.0
 # estimated wiring between the core's output and the pin, as in the top level
-R_STRAP = 0.15
+R_STRAP = 0.31
 C_ROUTE = 0.3e-12
 C_FB_ROUTE = 20e-15
 # the reference's source impedance in the benches

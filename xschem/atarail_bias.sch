@@ -7,6 +7,10 @@ S {}
 E {}
 T {Start-up} -100 -1060 0 0 0.4 0.4 {}
 T {Beta multiplier} 600 -1060 0 0 0.4 0.4 {}
+T {Power-down} -100 -1180 0 0 0.4 0.4 {}
+T {While pd is high, Mpu_en cuts the start-up chain and Msn_off holds sn low, so Msu is off.
+Mpb_off lifts pb to vdd and Mnb_off pulls nb to vss, which stops every branch and copy.
+When pd falls the chain pulls sn up again, so the reference restarts on every wake.} -100 -1130 0 0 0.2 0.2 {}
 T {Output copies} 1640 -1060 0 0 0.4 0.4 {}
 T {The 8:1 pair and R1 set 5 uA in each branch at tt. While the core is off, nb is low, the Mpu chain pulls sn up and Msu
 pulls pb down until the mirrors conduct. Once the core runs, Msense holds sn low and Msu is off.} -100 -1010 0 0 0.2 0.2 {}
@@ -18,7 +22,9 @@ T {Msense sinks 1.7 uA or more,
 five times the pull-up at
 its worst corner} 140 -140 0 0 0.2 0.2 {}
 T {Msu pulls pb down
-while sn is high} 440 -240 0 0 0.2 0.2 {}
+while sn is high. Weak, so
+a wake with the rail up
+kicks ib to 13 uA, not 120} 440 -240 0 0 0.2 0.2 {}
 T {C1, 7 pF, holds pb to vdd
 at 1 MHz, so its bottom
 plate is on vdd} 720 -760 0 0 0.2 0.2 {}
@@ -39,9 +45,10 @@ amplifier 10 uA for its gm at 1 MHz.
 Mout_bleed gives 5 uA, the size of MP2} 1700 -570 0 0 0.2 0.2 {}
 T {Mout_casc is 0.292 of MN1
 and sinks 1.5 uA} 1840 -130 0 0 0.2 0.2 {}
-N -100 -900 2100 -900 {lab=vdd}
+N -100 -960 2100 -960 {lab=vdd}
 N -100 0 2100 0 {lab=vss}
-N 120 -830 120 -900 {lab=vdd}
+N 120 -910 120 -960 {lab=vdd}
+N 120 -850 120 -830 {lab=pu4}
 N 120 -770 120 -710 {lab=pu3}
 N 120 -650 120 -590 {lab=pu2}
 N 120 -530 120 -470 {lab=pu1}
@@ -53,7 +60,7 @@ N 120 -300 380 -300 {lab=sn}
 N 420 -330 420 -400 {lab=pb}
 N 420 -400 460 -400 {lab=pb}
 N 420 -270 420 0 {lab=vss}
-N 680 -830 680 -900 {lab=vdd}
+N 680 -830 680 -960 {lab=vdd}
 N 680 -770 680 -230 {lab=nb}
 N 680 -170 680 0 {lab=vss}
 N 680 -280 800 -280 {lab=nb}
@@ -61,7 +68,7 @@ N 800 -280 800 -200 {lab=nb}
 N 720 -200 1080 -200 {lab=nb}
 N 720 -800 1080 -800 {lab=pb}
 N 860 -840 860 -800 {lab=pb}
-N 1120 -830 1120 -900 {lab=vdd}
+N 1120 -830 1120 -960 {lab=vdd}
 N 1120 -770 1120 -530 {lab=pb}
 N 1120 -700 1000 -700 {lab=pb}
 N 1000 -700 1000 -800 {lab=pb}
@@ -72,14 +79,14 @@ N 1100 -100 1100 0 {lab=vss}
 N 1120 -700 1360 -700 {lab=pb}
 N 1360 -700 1360 -800 {lab=pb}
 N 1360 -800 1380 -800 {lab=pb}
-N 1420 -830 1420 -900 {lab=vdd}
+N 1420 -830 1420 -960 {lab=vdd}
 N 1420 -770 1420 -480 {lab=ncas}
 N 1160 -500 1420 -500 {lab=ncas}
 N 1360 -500 1360 -450 {lab=ncas}
 N 1360 -450 1380 -450 {lab=ncas}
 N 1420 -420 1420 0 {lab=vss}
-N 1680 -830 1680 -900 {lab=vdd}
-N 1920 -830 1920 -900 {lab=vdd}
+N 1680 -830 1680 -960 {lab=vdd}
+N 1920 -830 1920 -960 {lab=vdd}
 N 1720 -800 1880 -800 {lab=pb}
 N 1680 -770 1680 -600 {lab=ib_ea}
 N 1680 -600 2100 -600 {lab=ib_ea}
@@ -89,7 +96,18 @@ N 1780 -200 1740 -200 {lab=nb}
 N 1820 -230 1820 -300 {lab=ib_casc}
 N 1820 -300 2100 -300 {lab=ib_casc}
 N 1820 -170 1820 0 {lab=vss}
-C {devices/iopin.sym} -100 -900 0 1 {name=p1 lab=vdd}
+N 860 -900 860 -960 {lab=vdd}
+N 40 -880 80 -880 {lab=pd}
+N 320 -230 320 -300 {lab=sn}
+N 320 -170 320 0 {lab=vss}
+N 260 -200 280 -200 {lab=pd}
+N 960 -910 960 -960 {lab=vdd}
+N 960 -850 960 -800 {lab=pb}
+N 900 -880 920 -880 {lab=pd_b}
+N 980 -160 980 -200 {lab=nb}
+N 980 -100 980 0 {lab=vss}
+N 920 -130 940 -130 {lab=pd}
+C {devices/iopin.sym} -100 -960 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 0 0 1 {name=p2 lab=vss}
 C {devices/opin.sym} 2100 -600 0 0 {name=p3 lab=ib_ea}
 C {devices/opin.sym} 2100 -700 0 0 {name=p4 lab=ib_bleed}
@@ -183,8 +201,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 -300 0 0 {name=Msu
-L=1
-W=2
+L=10
+W=0.42
 body=vss
 nf=1
 mult=1
@@ -343,6 +361,75 @@ spiceprefix=X
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1800 -200 0 0 {name=Mout_casc
 L=2
 W=11.7
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/ipin.sym} -100 -60 0 0 {name=p6 lab=pd}
+C {devices/ipin.sym} -100 -120 0 0 {name=p7 lab=pd_b}
+C {devices/lab_wire.sym} 120 -840 0 1 {name=l18 sig_type=std_logic lab=pu4}
+C {devices/lab_pin.sym} 40 -880 0 0 {name=l14 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 260 -200 0 0 {name=l15 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 900 -880 0 0 {name=l16 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=l17 sig_type=std_logic lab=pd}
+T {off switches, 1 / 1 um,
+gate charge only} 1000 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 -880 0 0 {name=Mpu_en
+L=1
+W=1
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 -200 0 0 {name=Msn_off
+L=1
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 940 -880 0 0 {name=Mpb_off
+L=1
+W=1
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 960 -130 0 0 {name=Mnb_off
+L=1
+W=1
 body=vss
 nf=1
 mult=1

@@ -6,10 +6,10 @@ V {}
 S {}
 E {}
 T {Bleed sink} -100 -480 0 0 0.4 0.4 {}
-T {1:20 mirror, 5 uA in and 100 uA out of vout, so the follower
+T {1:10 mirror, 5 uA in and 50 uA out of vout, so the follower
 never starves at light load} -100 -430 0 0 0.2 0.2 {}
 T {2 um fingers at L = 4, 2 in Mi
-and 4 x 10 in Mo for 1:20} -100 -100 0 0 0.2 0.2 {}
+and 4 x 5 in Mo for 1:10} -100 -100 0 0 0.2 0.2 {}
 T {Long L keeps the sink flat with vout.
 A cascode would need its own bias line.} 460 -130 0 0 0.2 0.2 {}
 N -100 -260 200 -260 {lab=ib}
@@ -41,9 +41,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 -200 0 0 {name=Mo[4:1]
 L=4
-W=20
+W=10
 body=vss
-nf=10
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

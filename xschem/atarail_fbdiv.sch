@@ -6,10 +6,10 @@ V {}
 S {}
 E {}
 T {Feedback divider} -40 -560 0 0 0.4 0.4 {}
-T {fb is two thirds of vout. The 90 kohm string draws 20 uA at 1.8 V.
+T {fb is two thirds of vout. The 180 kohm string draws 10 uA at 1.8 V.
 The row is drawn Rdummy1, R1, R2, R3, Rdummy2, and the dummies at
 both ends of it are tied to vss.} -40 -510 0 0 0.2 0.2 {}
-T {Units of 1.41 / 129 um, 30 kohm and 182 um2 of body each.
+T {Units of 1.41 / 258 um, 60 kohm and 364 um2 of body each.
 The body area keeps the ratio's mismatch near 0.07 %.} 420 -290 0 0 0.2 0.2 {}
 N -40 -380 200 -380 {lab=vout}
 N 200 -380 200 -330 {lab=vout}
@@ -37,31 +37,31 @@ C {devices/iopin.sym} -40 0 0 1 {name=p3 lab=vss}
 C {devices/lab_wire.sym} 200 -150 0 0 {name=l1 sig_type=std_logic lab=tap}
 C {sky130_fd_pr/res_high_po.sym} 60 -100 0 1 {name=Rdummy1
 W=1.41
-L=129
+L=258
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 -300 0 0 {name=R1
 W=1.41
-L=129
+L=258
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R2
 W=1.41
-L=129
+L=258
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R3
 W=1.41
-L=129
+L=258
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 340 -100 0 0 {name=Rdummy2
 W=1.41
-L=129
+L=258
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -21,10 +21,51 @@ While vcasc lags the supply ramp, Mcatch pulls it
 up behind the gate, so the amplifier can't wind
 the gate up against a starved follower. In regulation
 vcasc sits 0.5 V or more above the gate and it is off.} -200 -660 0 0 0.2 0.2 {}
-T {vss is the body of every device} -180 -30 0 0 0.2 0.2 {}
-N -200 -500 400 -500 {lab=vdd}
-N 120 -480 120 -500 {lab=vdd}
-N 320 -430 320 -500 {lab=vdd}
+T {vss is the body of every native device} -180 40 0 0 0.2 0.2 {}
+T {Power-down} -200 -1140 0 0 0.4 0.4 {}
+T {A native device is not off at VGS = 0, so pd cuts the rail above the cascode.
+The vcasc filter and Mcatch sit on vdd_sw too, so vcasc sleeps at vss
+and a wake starts like a supply ramp.} -200 -1090 0 0 0.2 0.2 {}
+T {head switch, 16 x 125 um in 12.5 um fingers
+4.7 ohm at ss, 85 C, 3.0 V, so 47 mV at 10 mA
+comes out of the headroom. Gate 2.3 pF} 360 -830 0 0 0.2 0.2 {}
+T {Soft start: Msw_ramp sinks about a microamp from sw_gate, so the switch
+sits on its Miller plateau and vdd_sw rises over a few microseconds while
+the gate and vcasc come up behind it. A hard switch would put the whole
+rail across the cascode while vcasc is still at vss.} -200 -1040 0 0 0.2 0.2 {}
+T {Mpre, a 5 V diode, drags vcasc up behind
+vdd_sw on a wake. It is off once vcasc sits
+0.45 V under vdd_sw. Without it the cascode
+sees 3.3 V while the filter charges.} -420 -560 0 0 0.2 0.2 {}
+T {Mgoff empties cgate
+while pd is high} -120 -90 0 0 0.2 0.2 {}
+T {Mvoff, W/L of 1/4, is a weak
+pull-down that holds vout at vss
+against the switch's leakage} 480 -20 0 0 0.2 0.2 {}
+N -200 -860 400 -860 {lab=vdd}
+N 320 -830 320 -860 {lab=vdd}
+N 120 -830 120 -860 {lab=vdd}
+N 320 -770 320 -520 {lab=vdd_sw}
+N 120 -770 120 -730 {lab=sw_gate}
+N 120 -750 200 -750 {lab=sw_gate}
+N 200 -750 200 -800 {lab=sw_gate}
+N 200 -800 280 -800 {lab=sw_gate}
+N 120 -670 120 -650 {lab=vss}
+N 40 -800 80 -800 {lab=pd_b}
+N 40 -700 80 -700 {lab=pd_b}
+N -200 -520 320 -520 {lab=vdd_sw}
+N 120 -480 120 -520 {lab=vdd_sw}
+N 320 -430 320 -520 {lab=vdd_sw}
+N -200 40 600 40 {lab=vss}
+N 20 -150 20 -200 {lab=gate}
+N 20 -90 20 40 {lab=vss}
+N -60 -120 -20 -120 {lab=pd}
+N 440 -70 440 -100 {lab=vout}
+N 440 -10 440 40 {lab=vss}
+N 360 -40 400 -40 {lab=pd}
+N -40 -480 -40 -520 {lab=vdd_sw}
+N -40 -420 -40 -400 {lab=vcasc}
+N -120 -450 -80 -450 {lab=vdd_sw}
 N -200 -400 280 -400 {lab=vcasc}
 N 120 -420 120 -400 {lab=vcasc}
 N 40 -450 80 -450 {lab=gate}
@@ -32,11 +73,21 @@ N 320 -370 320 -230 {lab=mid}
 N -200 -200 280 -200 {lab=gate}
 N 320 -170 320 -100 {lab=vout}
 N 320 -100 500 -100 {lab=vout}
-C {devices/iopin.sym} -200 -500 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 -860 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 -520 0 1 {name=p6 lab=vdd_sw}
+C {devices/ipin.sym} -200 -240 0 0 {name=p7 lab=pd}
+C {devices/ipin.sym} -200 -760 0 0 {name=p8 lab=pd_b}
+C {devices/lab_pin.sym} -120 -450 0 0 {name=l9 sig_type=std_logic lab=vdd_sw}
+C {devices/lab_pin.sym} 40 -800 0 0 {name=l5 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 40 -700 0 0 {name=l6 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 120 -650 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 240 -800 0 0 {name=l8 sig_type=std_logic lab=sw_gate}
+C {devices/lab_pin.sym} -60 -120 0 0 {name=l3 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 360 -40 0 0 {name=l4 sig_type=std_logic lab=pd}
 C {devices/ipin.sym} -200 -400 0 0 {name=p2 lab=vcasc}
 C {devices/ipin.sym} -200 -200 0 0 {name=p3 lab=gate}
 C {devices/opin.sym} 500 -100 0 0 {name=p4 lab=vout}
-C {devices/iopin.sym} -200 -40 0 1 {name=p5 lab=vss}
+C {devices/iopin.sym} -200 40 0 1 {name=p5 lab=vss}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=l1 sig_type=std_logic lab=gate}
 C {devices/lab_wire.sym} 320 -300 3 0 {name=l2 sig_type=std_logic lab=mid}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 100 -450 0 0 {name=Mcatch
@@ -82,5 +133,95 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 300 -800 0 0 {name=Ms[16:1]
+L=0.5
+W=125
+body=vdd
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 -120 0 0 {name=Mgoff
+L=1
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 420 -40 0 0 {name=Mvoff
+L=4
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 -800 0 0 {name=Msw_off
+L=0.5
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 100 -700 0 0 {name=Msw_ramp
+L=20
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -60 -450 0 0 {name=Mpre
+L=0.5
+W=4
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
