@@ -8,7 +8,12 @@ Rsupply supply vdd 1
 Vreference reference 0 {vref}
 Rreference reference vref 10k
 
-Xreg vdd 0 vref vout atarail
+* Logic supply and enable, en high
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 {dvdd}
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout atarail
 
 * Load block
 Iload vout 0 0.5m

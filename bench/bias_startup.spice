@@ -10,7 +10,13 @@
 vsup supply 0 pwl(0 0 {ramp} {vdd})
 rsup supply vdd 1
 
-xdut vdd 0 ib_ea ib_bleed ib_casc atarail_bias
+xdut vdd 0 ib_ea ib_bleed ib_casc pd pd_b atarail_bias
+
+* enable with en high from the start, so pd follows the ramp low
+xenable vdd dvdd 0 en pd pd_b atarail_enable
+vlogic dvdd 0 {dvdd}
+venable enable_drive 0 pwl(0 0 1n {dvdd})
+renable enable_drive en 1k
 
 * error amplifier, inputs at vref through 10 kohm
 xea vdd 0 inp inn gate ib_ea atarail_ea

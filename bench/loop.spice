@@ -9,7 +9,12 @@ Vreference reference 0 {vref}
 Rreference reference vref 10k
 
 * Regulator with the loop opened between divider and amplifier
-Xreg vdd 0 vref vout fb_return fb_forward atarail_split
+* Logic supply and enable, en high
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 {dvdd}
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout fb_return fb_forward atarail_split
 Vbreak fb_forward fb_return dc 0 ac 1
 Iinject 0 fb_return dc 0 ac 0
 

@@ -9,7 +9,12 @@ Rsupply supply vdd 1
 Vreference reference 0 dc {vref} ac 1
 Rreference reference vref 10k noisy=0
 
-Xreg vdd 0 vref vout atarail
+* Logic supply and enable, en high
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 {dvdd}
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout atarail
 
 * Load block
 Iload vout 0 {iload}

@@ -23,8 +23,15 @@ RUN_END = 50e-6
 SETTLED_WINDOWS = ((27e-6, 30e-6), (37e-6, 40e-6), (47e-6, 50e-6))
 LEVEL_WINDOW = 0.5e-6
 
+# settling: final value over the run's last microsecond
+FINAL_WINDOW = 1e-6
+
 # quiescent deck timing
 IDLE_WINDOW = (40e-6, 50e-6)
+
+# off deck: the supply ramp ends at 10 us, and en counts as low under 0.3 V
+OFF_WINDOW = (40e-6, 50e-6)
+EN_LOW = 0.3
 
 # bias_startup: the reference counts as running above a quarter of nominal
 RUNNING_FRACTION = 0.25
@@ -146,6 +153,42 @@ def check_bias(values):
         raise NoFigure(f"operating point: bias current {1e6 * current:.3f} uA is under half of nominal")
 
 
+def settling(time, vout, vref, cause):
+    """Final vout and the time after which vout stays within 2% of it.
+
+    cause: why vout could have stayed in its band all along, for the message.
+    """
+    # The final value is a mean over the run's last microsecond, because a single
+    # last sample would always sit inside its own band, even on an oscillating output.
+    end = float(time[-1])
+    final = window_mean(time, vout, end - FINAL_WINDOW, end)
+    target = TARGET_GAIN * float(vref[-1])
+    if abs(final / target - 1) > REGULATION_BAND:
+        raise NoFigure(f"final vout {final:.4f} V is {100 * (final / target - 1):+.2f}% from {target:.4f} V")
+    outside = np.abs(vout / final - 1) >= REGULATION_BAND
+    if not outside.any():
+        raise NoFigure(f"vout never left the 2% band, so {cause}")
+    last = int(np.flatnonzero(outside)[-1])
+    if time[last] >= end - FINAL_WINDOW:
+        raise NoFigure("vout is outside its band at the end of the run")
+    # crossing of the band edge between the last outside sample and the next one
+    edge = final * (1 + REGULATION_BAND * np.sign(vout[last] - final))
+    fraction = (edge - vout[last]) / (vout[last + 1] - vout[last])
+    settle = time[last] + min(max(fraction, 0.0), 1.0) * (time[last + 1] - time[last])
+    return final, float(settle)
+
+
+def overshoot(vout, final):
+    return max(0.0, 100 * (float(vout.max()) - final) / final)
+
+
+def rising_crossings(time, value):
+    """Times where value rises through zero, interpolated between samples."""
+    index = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
+    fraction = -value[index] / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def interpolate_log(frequency, value, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the swept range")
@@ -178,24 +221,49 @@ def transient_figures(time, vout, vref):
 
 
 def startup_figures(time, vout, vref, vds_cascode, vds_follower):
-    final = float(vout[-1])
-    target = TARGET_GAIN * float(vref[-1])
-    if abs(final / target - 1) > REGULATION_BAND:
-        raise NoFigure(f"final vout {final:.4f} V is {100 * (final / target - 1):+.2f}% from {target:.4f} V")
-    outside = np.abs(vout / final - 1) >= REGULATION_BAND
-    if not outside.any():
-        raise NoFigure("vout never left the 2% band, so the supply ramp did not reach the regulator")
-    last = int(np.flatnonzero(outside)[-1])
-    if last == len(time) - 1:
-        raise NoFigure("vout is outside its band at the end of the run")
-    # crossing of the band edge between the last outside sample and the next one
-    edge = final * (1 + REGULATION_BAND * np.sign(vout[last] - final))
-    fraction = (edge - vout[last]) / (vout[last + 1] - vout[last])
-    settle = time[last] + min(max(fraction, 0.0), 1.0) * (time[last + 1] - time[last])
+    final, settle = settling(time, vout, vref, "the supply ramp did not reach the regulator")
     return {
-        "settle_us": 1e6 * float(settle),
-        "overshoot_pct": max(0.0, 100 * (float(vout.max()) - final) / final),
+        "settle_us": 1e6 * settle,
+        "overshoot_pct": overshoot(vout, final),
         "max_vds_v": float(max(vds_cascode.max(), vds_follower.max())),
+    }
+
+
+def wake_settling(time, vout, vref, en, dvdd, rises):
+    """Final vout and its settling time from en's last rise through dvdd/2."""
+    crossings = rising_crossings(time, en - dvdd / 2)
+    if crossings.size != rises:
+        raise NoFigure(f"en rose through dvdd/2 {crossings.size} times, not {rises}")
+    rise = float(crossings[-1])
+    final, settle = settling(time, vout, vref, "the regulator never woke")
+    if settle <= rise:
+        raise NoFigure(f"vout was within its band {1e6 * (rise - settle):.3g} us before en rose, "
+                       "so the regulator was not off")
+    return final, settle - rise
+
+
+def wake_figures(time, vout, vref, en, dvdd, vds, rises=1, name="wake_us"):
+    """Wake time after en's last rise, overshoot, and the largest VDS of any native device."""
+    final, wake = wake_settling(time, vout, vref, en, dvdd, rises)
+    return {
+        name: 1e6 * wake,
+        "overshoot_pct": overshoot(vout, final),
+        "max_vds_v": float(max(value.max() for value in vds)),
+    }
+
+
+def off_figures(time, supply, vdd, vout, en, current):
+    start, stop = OFF_WINDOW
+    setting = float(supply[-1])
+    late = window_mask(time, start, stop)
+    reached = window_mean(time, vdd, start, stop)
+    if supply[late].min() < (1 - REGULATION_BAND) * setting or abs(reached / setting - 1) > REGULATION_BAND:
+        raise NoFigure(f"vdd {reached:.4f} V late in the run never reached the supply's {setting:.4f} V")
+    if en.max() >= EN_LOW:
+        raise NoFigure(f"en reached {float(en.max()):.3f} V, so the regulator was not held off")
+    return {
+        "off_output_v": float(vout.max()),
+        "off_current_ua": 1e6 * window_mean(time, current, start, stop),
     }
 
 
@@ -376,6 +444,17 @@ def run(bench, folder):
         data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vds_cascode", "vds_follower"])
         return list(startup_figures(data["time"], data["vout"], data["vref"],
                                     data["vds_cascode"], data["vds_follower"]).items())
+    if bench in ("wake", "rewake"):
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "en", "dvdd",
+                                               "vds_cascode", "vds_follower", "vds_catchup"])
+        vds = (data["vds_cascode"], data["vds_follower"], data["vds_catchup"])
+        rises, name = (1, "wake_us") if bench == "wake" else (2, "rewake_us")
+        return list(wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"],
+                                 vds, rises, name).items())
+    if bench == "off":
+        data = read_columns(path("tran.txt"), ["time", "supply", "vdd", "vout", "en", "i_off"])
+        return list(off_figures(data["time"], data["supply"], data["vdd"], data["vout"],
+                                data["en"], data["i_off"]).items())
     if bench == "loop":
         check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
         voltage = read_complex(path("ac_voltage.txt"), ["fb_return", "fb_forward"])

@@ -8,7 +8,12 @@ Rsupply supply vdd 1
 Vreference reference 0 {vref}
 Rreference reference vref 10k
 
-Xreg vdd 0 vref vout atarail
+* Logic supply and enable, en high from the start with a 1 ns edge
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 pwl(0 0 1n {dvdd})
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout atarail
 
 * Load block
 Rload vout 0 3.6k
@@ -21,7 +26,7 @@ set wr_vecnames
 tran 20n 50u
 let vref = v(reference)
 let vout = v(vout)
-let i_rail = -i(Vsupply)
+let i_rail = -i(Vsupply) - i(Vlogic) - i(Venable)
 let i_load = v(vout) / 3.6k
 wrdata tran.txt i_rail i_load vout vref
 .endc

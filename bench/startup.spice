@@ -8,7 +8,12 @@ Rsupply supply vdd 1
 Vreference reference 0 {vref}
 Rreference reference vref 10k
 
-Xreg vdd 0 vref vout atarail
+* Logic supply and enable, en high from the start with a 1 ns edge
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 pwl(0 0 1n {dvdd})
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout atarail
 
 * Load block
 Rload vout 0 {1.8/iload}
@@ -21,7 +26,7 @@ set wr_vecnames
 tran 10n 30u
 let vref = v(reference)
 let vout = v(vout)
-let vds_cascode = v(xreg.xregulator.vdd_core) - v(xreg.xregulator.xcore.xpass_mid)
+let vds_cascode = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.xcore.xpass_mid)
 let vds_follower = v(xreg.xregulator.xcore.xpass_mid) - v(xreg.xregulator.vout_core)
 wrdata tran.txt vout vref vds_cascode vds_follower
 .endc

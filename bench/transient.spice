@@ -8,7 +8,12 @@ Rsupply supply vdd 1
 Vreference reference 0 {vref}
 Rreference reference vref 10k
 
-Xreg vdd 0 vref vout atarail
+* Logic supply and enable, en high from the start with a 1 ns edge
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 pwl(0 0 1n {dvdd})
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout atarail
 
 * Load block
 * The 3.6 kohm resistor carries the 0.5 mA base load through start-up, where a

@@ -93,10 +93,178 @@ def test_startup_max_vds_in_either_order(cascode_peak, follower_peak):
     assert figures["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
 
 
+def test_startup_refuses_an_output_still_ringing_at_the_end():
+    time, vout, vref = startup_wave()
+    vout = vout * (1 + 0.03 * np.sin(2 * np.pi * time / 0.5e-6))
+    with pytest.raises(post.NoFigure, match="at the end"):
+        post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time))
+
+
 def test_startup_refuses_a_dead_regulator():
     time, vout, vref = startup_wave()
     with pytest.raises(post.NoFigure):
         post.startup_figures(time, 0.06 * vout, vref, vout, vout)
+
+
+# Wake and rewake
+
+def enable_wave(time, edges, dvdd=1.62, edge=1e-6):
+    """en through each (rise, fall) pair, with slow edges so that the mid-point matters."""
+    en = np.zeros_like(time)
+    for rise, fall in edges:
+        en = np.maximum(en, dvdd * np.clip((time - rise) / edge, 0, 1) * np.clip((fall + edge - time) / edge, 0, 1))
+    return en, np.full_like(time, dvdd)
+
+
+def wake_wave(starts, delay=0.5e-6, tau=0.4e-6, final=1.8):
+    """vout rising as an exponential from delay after each start, reset to zero at the next one."""
+    time = np.linspace(0, 22e-6, 22001)
+    vout = np.zeros_like(time)
+    for start in starts:
+        rising = time >= start + delay
+        vout[rising] = final * (1 - np.exp(-(time[rising] - start - delay) / tau))
+    return time, vout, np.full_like(time, 1.2)
+
+
+def no_vds(time):
+    return (np.zeros_like(time),) * 3
+
+
+def test_wake_time_of_an_exponential_from_the_mid_point_of_en():
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+    # en crosses 0.81 V halfway up its 1 us edge, at 2.5 us, just as vout starts to rise
+    assert figures["wake_us"] == pytest.approx(0.4 * math.log(50), abs=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_rewake_counts_from_the_last_rise():
+    # en high at 2 us, low again from 3.5 to 4.5 us; vout restarts after the second rise
+    time, vout, vref = wake_wave([2e-6, 4.5e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 3.5e-6), (4.5e-6, 1.0)])
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), rises=2, name="rewake_us")
+    assert list(figures) == ["rewake_us", "overshoot_pct", "max_vds_v"]
+    assert figures["rewake_us"] == pytest.approx(0.4 * math.log(50), abs=2e-3)
+
+
+def test_wake_overshoot_above_the_final_value():
+    time, vout, vref = wake_wave([2e-6])
+    vout = vout + 0.09 * np.exp(-((time - 5e-6) / 0.2e-6) ** 2)
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+    expected = 100 * (1.8 * (1 - math.exp(-2.5 / 0.4)) + 0.09 - 1.8) / 1.8
+    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.01)
+    assert figures["wake_us"] > 2.5
+
+
+@pytest.mark.parametrize("peaks", [(3.1, 2.2, 1.4), (1.4, 3.1, 2.2), (2.2, 1.4, 3.1)])
+def test_wake_max_vds_over_the_three_natives(peaks):
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    vds = tuple(peak * np.exp(-((time - (3 + index) * 1e-6) / 1e-6) ** 2) for index, peak in enumerate(peaks))
+    assert post.wake_figures(time, vout, vref, en, dvdd, vds)["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_wake_refuses_a_regulator_that_never_woke():
+    time, vout, vref = wake_wave([2e-6], final=0.0)
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    with pytest.raises(post.NoFigure):
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+
+
+def test_wake_refuses_a_regulator_that_was_never_off():
+    time, _, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    with pytest.raises(post.NoFigure, match="never left"):
+        post.wake_figures(time, np.full_like(time, 1.8), vref, en, dvdd, no_vds(time))
+
+
+def test_wake_refuses_an_output_up_before_en_rose():
+    # vout is up by 1.5 us, before en's mid-point at 7.5 us
+    time, vout, vref = wake_wave([0.0], delay=0.0, tau=0.2e-6)
+    en, dvdd = enable_wave(time, [(7e-6, 1.0)])
+    with pytest.raises(post.NoFigure, match="not off"):
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+
+
+def test_wake_refuses_an_output_still_ringing_at_the_end():
+    time, vout, vref = wake_wave([2e-6])
+    vout = vout * (1 + 0.05 * np.sin(2 * np.pi * time / 0.3e-6))
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    with pytest.raises(post.NoFigure, match="at the end"):
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+
+
+def test_rewake_refuses_a_single_rise():
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    with pytest.raises(post.NoFigure, match="1 times, not 2"):
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), rises=2, name="rewake_us")
+
+
+def wake_columns(time, vout, vref, en, dvdd):
+    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup"]
+    return names, [time, vout, vref, en, dvdd, *no_vds(time)]
+
+
+def test_wake_bench_prints_no_figure_when_nothing_woke(tmp_path, capsys):
+    time, vout, vref = wake_wave([2e-6], final=0.0)
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd))
+    assert post.main(["post.py", "wake", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.startswith("no figure: final vout")
+
+
+def test_rewake_bench_prints_its_figures(tmp_path, capsys):
+    time, vout, vref = wake_wave([2e-6, 4.5e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 3.5e-6), (4.5e-6, 1.0)])
+    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd))
+    assert post.main(["post.py", "rewake", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["rewake_us", "overshoot_pct", "max_vds_v"]
+
+
+def test_wake_needs_every_native(capsys):
+    assert post.main(["post.py", "wake", os.path.join(CASES, "wake_no_catchup")]) == 1
+    assert "no column vds_catchup" in capsys.readouterr().err
+
+
+# Held off
+
+def off_wave(vdd=3.3, en_peak=0.0, current=0.4e-6):
+    time = np.linspace(0, 50e-6, 5001)
+    supply = vdd * np.clip(time / 10e-6, 0, 1)
+    vout = 0.05 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
+    en = en_peak * np.exp(-((time - 20e-6) / 1e-6) ** 2)
+    # the ramp's charging current dies out before the late window
+    rail = current + 50e-6 * (time < 10e-6) + 2e-6 * ((time > 36e-6) & (time < 44e-6))
+    return time, supply, supply - 1.0 * rail, vout, en, rail
+
+
+def test_off_figures_of_a_known_wave():
+    figures = post.off_figures(*off_wave())
+    assert figures["off_output_v"] == pytest.approx(0.05, abs=1e-6)
+    # 2 uA from 40 to 44 us over the 10 us window adds 0.8 uA
+    assert figures["off_current_ua"] == pytest.approx(0.4 + 0.8, abs=2e-3)
+
+
+def test_off_refuses_a_supply_short_of_its_setting():
+    time, supply, vdd, vout, en, rail = off_wave()
+    with pytest.raises(post.NoFigure, match="never reached"):
+        post.off_figures(time, supply, 0.9 * vdd, vout, en, rail)
+    with pytest.raises(post.NoFigure, match="never reached"):
+        post.off_figures(time, np.minimum(supply, 3.3 * time / 48e-6), vdd, vout, en, rail)
+
+
+def test_off_refuses_an_enable_not_held_low():
+    with pytest.raises(post.NoFigure, match="not held off"):
+        post.off_figures(*off_wave(en_peak=0.9))
+
+
+def test_off_bench_fails_on_a_garbled_file(capsys):
+    assert post.main(["post.py", "off", os.path.join(CASES, "off_garbled")]) == 1
+    assert "unparsed value" in capsys.readouterr().err
 
 
 # Loop

@@ -5,11 +5,11 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 * cascode bias, 1.5 uA stands in for the bias cell
-xcbias vdd vcasc 0 atarail_cbias
+xcbias vdd_sw vcasc 0 atarail_cbias
 icasc vcasc 0 1.5u
 
 * pass cell and gate capacitor
-xpass vdd vcasc gate vout 0 atarail_pass
+xpass vdd vdd_sw vcasc gate vout 0 0 vdd atarail_pass
 xcgate gate 0 atarail_cgate
 
 * An ideal loop sets the gate source so vout sits at 1.8 V in the operating
@@ -37,7 +37,7 @@ foreach amps 0.6m 10m
   end
   let vgs_f = v(gate) - v(vout)
   let vds_f = v(xpass.mid) - v(vout)
-  let vds_c = v(vdd) - v(xpass.mid)
+  let vds_c = v(vdd_sw) - v(xpass.mid)
   let vgs_c = v(vcasc) - v(xpass.mid)
   let vcasc_v = v(vcasc)
   let gate_v = v(gate)

@@ -6,17 +6,17 @@
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Vripple_core vdd vdd_core_feed dc 0 ac 0
-Rvdd_strap vdd_core_feed vdd_core 0.15
+Rvdd_strap vdd_core_feed vdd_core 0.22
 Vripple_bias vdd vdd_bias_feed dc 0 ac 0
 Rvdd_bias vdd_bias_feed vdd_bias 2
 
 * Bias, with the amplifier's current sensed on its way to the core
-Xbias vdd_bias 0 ib_ea ib_bleed vcasc atarail_bias
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias atarail_bias
 Vib_sense ib_ea ib_core 0
 Cvcasc_route vcasc 0 30f
 
 * Core with its gate, output and feedback input held
-Xcore vdd_core 0 vref fb gate vcasc vout_core ib_core atarail_core
+Xcore vdd_core 0 vref fb gate vcasc vout_core ib_core 0 vdd_core atarail_core
 Vreference vref 0 {vref}
 * The feedback input is held for the AC runs, and swept up and back for the
 * amplifier's table. The sweep is slow next to the amplifier's own poles, and

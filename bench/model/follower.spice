@@ -3,13 +3,13 @@
 * Supply
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Rvdd_strap vdd vdd_core 0.15
+Rvdd_strap vdd vdd_core 0.22
 Rvdd_bias vdd vdd_bias 2
 
 * Bias and core, the amplifier balanced at the light load's gate
-Xbias vdd_bias 0 ib_ea ib_bleed vcasc atarail_bias
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias atarail_bias
 Cvcasc_route vcasc 0 30f
-Xcore vdd_core 0 vref fb gate vcasc vout_core ib_ea atarail_core
+Xcore vdd_core 0 vref fb gate vcasc vout_core ib_ea 0 vdd_core atarail_core
 Vreference vref 0 {vref}
 Vfb fb 0 {fb_v}
 * The gate is swept up and back at each output level, for the reason given

@@ -1,0 +1,37 @@
+* Atarail wake-up: en rises with the rail already up, resistive load
+
+.include $ROOT/netlist/atarail.spice
+
+* Supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vreference reference 0 {vref}
+Rreference reference vref 10k
+
+* Logic supply and enable, en rising at 2 us with a 1 ns edge
+* The operating point already holds the off state, so the rise needs no long wait.
+Vlogic dvdd 0 {dvdd}
+Venable enable_drive 0 pwl(0 0 2u 0 2.001u {dvdd})
+Renable enable_drive en 1k
+
+Xreg vdd 0 dvdd en vref vout atarail
+
+* Load block
+Rload vout 0 {1.8/iload}
+Resr vout load_cap 1
+Cload load_cap 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 22u
+let vref = v(reference)
+let vout = v(vout)
+let en = v(en)
+let dvdd = v(dvdd)
+let vds_cascode = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.xcore.xpass_mid)
+let vds_follower = v(xreg.xregulator.xcore.xpass_mid) - v(xreg.xregulator.vout_core)
+let vds_catchup = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.vcasc)
+wrdata tran.txt vout vref en dvdd vds_cascode vds_follower vds_catchup
+.endc
+.end
