@@ -57,6 +57,14 @@ PARAMETERS = {
     "release": ("Release overshoot", "10 to 0.5 mA release in 10 ns"),
     "peak": ("Peak output", "over start-up, step and release"),
     "startup_windup": ("Start-up overshoot", "10 us supply ramp, where vcasc lags furthest"),
+    "wake_time": ("Wake-up time", "en's rise with the rail up, to within 2%"),
+    "wake_overshoot": ("Wake-up overshoot", "en's rise with the rail up"),
+    "wake_vds": ("Native VDS on a wake-up", "largest of cascode, follower and catch-up"),
+    "rewake": ("Wake-up time after a 1 us off pulse", "from en's last rise, to within 2%"),
+    "off_current": ("Off current", "en low, vdd, dvdd and en together, 100 kohm load"),
+    "off_current_hot": ("Off current", "en low, vdd, dvdd and en together, 100 kohm load"),
+    "off_output": ("Output while off", "en low through a 10 us supply ramp, 100 kohm load"),
+    "quiescent_corners": ("Quiescent current", "0.5 mA load, bias, bleed and divider included"),
 }
 
 NOTES = {
@@ -436,6 +444,17 @@ def startup_wave(run, entry):
     return data["time"], data["vout"], figures["settle_us"]
 
 
+def wake_wave(run, entry):
+    """vout and en against the time from en's rise through dvdd/2, and the wake time."""
+    folder = run_folder(run, "wake", entry["where"])
+    data = post.read_columns(os.path.join(folder, "tran.txt"),
+                             ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup"])
+    vds = (data["vds_cascode"], data["vds_follower"], data["vds_catchup"])
+    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"], vds)
+    rise = float(post.rising_crossings(data["time"], data["en"] - data["dvdd"] / 2)[-1])
+    return data["time"] - rise, data["vout"], data["en"], figures["wake_us"]
+
+
 def loop_curve(run, entry):
     folder = run_folder(run, "loop", entry["where"])
     voltage = post.read_complex(os.path.join(folder, "ac_voltage.txt"), ["fb_return", "fb_forward"])
@@ -553,6 +572,24 @@ def plot_startup(path, measured, model=(), limit_us=None):
     save(figure, path)
 
 
+def plot_wake(path, measured, limit_us=None):
+    """measured: (label, time from en's rise, vout, en) for each run."""
+    figure, (enable, output) = new_figure(2, 1, height=4.0, sharex=True, gridspec_kw={"height_ratios": [1, 3]})
+    for color, (label, time, vout, en) in zip(MEASURED_COLORS, measured):
+        enable.plot(1e6 * time, en, color=color, linewidth=1.2)
+        output.plot(1e6 * time, vout, color=color, linewidth=1.2, label=label)
+    if limit_us is not None:
+        output.axvline(limit_us, color="gray", linestyle=":", linewidth=1.0, label=f"wake_time row, {limit_us:g} us")
+    enable.set_ylabel("en (V)")
+    output.set_ylabel("vout (V)")
+    output.set_xlabel("time from en's rise through dvdd/2 (us)")
+    output.set_xlim(-1, 1.5 * limit_us if limit_us else None)
+    for axis in (enable, output):
+        axis.grid(alpha=0.3)
+    output.legend(fontsize=7, loc="lower right")
+    save(figure, path)
+
+
 # Datasheet
 
 def row_by_name(config, name):
@@ -604,6 +641,13 @@ def plot_data(config, values, run):
         time, vout, settle = startup_wave(run, entry)
         startup.append((f"{place_label(entry)}{suffix}, settled at {settle:.2f} us", time, vout))
     plots["startup"] = startup
+
+    wake = []
+    for entry, suffix in ((worst(values, "wake_time", +1, "tt"), ""),
+                          (worst(values, "wake_time", +1), ", slowest")):
+        time, vout, en, settle = wake_wave(run, entry)
+        wake.append((f"{place_label(entry)}{suffix}, settled at {settle:.2f} us", time, vout, en))
+    plots["wake"] = wake
     return plots
 
 
@@ -643,6 +687,7 @@ def write_plots(plots, config, out, model):
                           limit=row_by_name(config, "psrr").get("min"))
     plot_noise(paths["noise"], plots["noise"], model=model["noise"])
     plot_startup(paths["startup"], plots["startup"], limit_us=row_by_name(config, "startup_time").get("max"))
+    plot_wake(paths["wake"], plots["wake"], limit_us=row_by_name(config, "wake_time").get("max"))
     return list(paths.values())
 
 

@@ -197,3 +197,31 @@ def test_garbled_waveform_fails(tmp_path):
     result = run_script(run, tmp_path / "out")
     assert result.returncode == 1
     assert "tran.txt: rows don't match the header" in result.stderr
+
+
+# Wake-up plot
+
+def write_wake(folder, delay, tau):
+    """en rising at 2 us in 1 ns, vout rising from 0 toward 1.8 V after a delay."""
+    os.makedirs(folder, exist_ok=True)
+    time = np.linspace(0, 22e-6, 22001)
+    en = np.clip((time - 2e-6) / 1e-9, 0, 1) * 1.8
+    start = 2e-6 + delay
+    vout = np.where(time > start, 1.8 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    zero = np.zeros_like(time)
+    columns = [time, vout, np.full_like(time, 1.2), en, np.full_like(time, 1.8), zero + 1.0, zero + 1.5, zero + 0.5]
+    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup"]
+    with open(os.path.join(folder, "tran.txt"), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def test_wake_wave_counts_from_en_and_settles_in_closed_form(tmp_path):
+    where = "tt iload=0.01 temp=27 vdd=3.3"
+    write_wake(str(tmp_path / "spec" / "wake" / "tt_iload_0.01_temp_27_vdd_3.3"), 0.2e-6, 0.5e-6)
+    time, vout, en, settle = datasheet.wake_wave(str(tmp_path), {"where": where})
+    expected = 0.2 + 0.5 * np.log(50)
+    assert settle == pytest.approx(expected, abs=0.01)
+    assert float(np.interp(0.0, time, en)) == pytest.approx(0.9, abs=0.01)
+    assert float(np.interp(1e-6, time, vout)) == pytest.approx(1.8 * (1 - np.exp(-1.6)), abs=0.01)
