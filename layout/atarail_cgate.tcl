@@ -17,9 +17,10 @@ proc atarail_cgate_draw {} {
     set ring 3.0          ;# vss metal4 ring on three sides, lands the vss pin
     set ring_gap 1.0      ;# ring to top plate space, well above the 0.4 um wide-metal rule
     set bar_gap 0.55      ;# from a top row's bottom plate edge to the gate bar
-    # The bottom plates are one metal3 sheet on vss. Metal5 stays empty, because
-    # a vss shield there added 0.9 pF to the gate in extraction. The level above
-    # must keep vdd off metal5 over this cell.
+    # The bottom plates are one metal3 sheet on vss. Metal5 is left to the
+    # core, which lays a vss shield over this cell so that no vdd can run over
+    # the top plates. The shield adds about 0.9 pF from the gate to vss in the
+    # extracted core.
 
     # Generator geometry
     set plate_in 0.2      ;# bottom plate past the capm edge

@@ -7,12 +7,14 @@ foreach block {atarail_ea atarail_pass atarail_cgate atarail_cbias} {
 }
 
 # Floorplan
-# The amplifier, the pass arrays and the vcasc filter stand in one row under
-# the vdd rail, with the gate capacitor under the amplifier and the arrays. The
-# gate rises between the amplifier and the arrays, vcasc between the arrays and
-# the filter, so neither runs beside a vdd strap.
+# The amplifier, the pass arrays and the vcasc filter stand in one row, the
+# first two under the vdd rail and the filter under the switched rail vdd_sw,
+# with the gate capacitor under the amplifier and the arrays. The gate rises
+# between the amplifier and the arrays, vcasc between the arrays and the
+# filter, so neither runs beside a vdd or vdd_sw strap. vdd_sw, pd and pd_b
+# leave the arrays above the end of the vcasc riser.
 set gap_left 6.0     ;# amplifier to arrays: gate riser and a vss riser
-set gap_right 4.0    ;# arrays to filter: vcasc riser
+set gap_right 5.0    ;# arrays to filter: pd, pd_b, vcasc and vdd_sw risers
 set channel 4.0      ;# amplifier to gate capacitor: the gate's via stack
 set rail 1.4         ;# vdd rail along the top, bias currents only
 set bus 3.0          ;# vss bus along the bottom and up the right side
@@ -87,10 +89,34 @@ place atarail_pass $x_pass [expr {$top - $pass_h}]
 place atarail_cgate 0 $y_cgate
 place atarail_cbias $x_cbias $y_cbias v
 
-# vdd rail over the amplifier and the arrays to the filter's top
+# vdd rail over the amplifier and the arrays
 # The 10 mA enter on the arrays' own vdd bus, so the rail carries bias currents only.
+set x_pass_end [expr {$x_pass + $pass_w}]
+rect metal2 0 $top $x_pass_end [expr {$top + $rail}]
+
+# vdd_sw: the switched rail from the arrays' right edge, up the gap and along
+# the top to the filter's top, clear of the vcasc riser below it
+set xw1 [expr {$x_pass_end + $gap_right - $riser - 0.3}]
+set xw2 [expr {$xw1 + $riser}]
+lassign [pin atarail_pass vdd_sw] wx1 wy1 wx2 wy2
 lassign [pin atarail_cbias vdd] px1 py1 px2 py2
-rect metal2 0 $top $px2 [expr {$top + $rail}]
+rect metal2 $wx1 $wy1 $xw2 [expr {$wy1 + $rail}]
+rect metal2 $xw1 $wy1 $xw2 [expr {$top + $rail}]
+rect metal2 $xw1 $top $px2 [expr {$top + $rail}]
+
+# pd: from the arrays' right edge up to the top edge
+set xd1 [expr {$x_pass_end + 0.3}]
+set xd2 [expr {$xd1 + $riser}]
+lassign [pin atarail_pass pd] dx1 dy1 dx2 dy2
+rect metal2 [expr {$dx2 - 1.0}] $dy1 $xd2 $dy2
+rect metal2 $xd1 $dy1 $xd2 [expr {$top + $rail}]
+
+# pd_b: below pd's pin, so its riser passes right of pd's
+set xb1 [expr {$xd2 + 0.7}]
+set xb2 [expr {$xb1 + $riser}]
+lassign [pin atarail_pass pd_b] kx1 ky1 kx2 ky2
+rect metal2 [expr {$kx2 - 1.0}] $ky1 $xb2 $ky2
+rect metal2 $xb1 $ky1 $xb2 [expr {$top + $rail}]
 
 # Gate: amplifier output, follower gates and the capacitor's top plates
 set xg1 [expr {$ea_w + 1.5}]
@@ -165,6 +191,8 @@ foreach {net block_net} {vref inp fb inn ib ib} {
     port $net metal2 $x1 $y1 $x2 $y2
 }
 port gate metal2 $xg1 $y_stack $xg2 $gy2
+port pd metal2 $xd1 $top $xd2 [expr {$top + $rail}]
+port pd_b metal2 $xb1 $top $xb2 [expr {$top + $rail}]
 port vcasc metal2 $xv1 $yv1 $xv2 $cy2
 
 file mkdir build/gds

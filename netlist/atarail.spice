@@ -19,10 +19,11 @@ Xbleed vout vss ib_bleed atarail_bleed
 
 * Estimated wiring outside the drawn core
 * The 10 mA path gets the core's own strap figures, which its capacitance-only
-* extraction leaves out: 0.22 ohm from the vdd pin to the cascode drains (hand
-* figure) and 0.31 ohm from the follower sources to the vout pin (trial RC
-* extraction). The divider senses at the output pin.
-Rvdd_strap vdd vdd_core 0.22
+* extraction leaves out: 0.28 ohm from the vdd pin through the head switch's
+* plates to the cascode drains (hand figure) and 0.31 ohm from the follower
+* sources to the vout pin (trial RC extraction). The divider senses at the
+* output pin.
+Rvdd_strap vdd vdd_core 0.28
 Rvdd_bias vdd vdd_bias 2
 Rvout_strap vout_core vout 0.31
 Cvout_route vout vss 0.3p

@@ -6,7 +6,7 @@
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Vripple_core vdd vdd_core_feed dc 0 ac 0
-Rvdd_strap vdd_core_feed vdd_core 0.22
+Rvdd_strap vdd_core_feed vdd_core 0.28
 Vripple_bias vdd vdd_bias_feed dc 0 ac 0
 Rvdd_bias vdd_bias_feed vdd_bias 2
 

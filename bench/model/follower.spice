@@ -3,7 +3,7 @@
 * Supply
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Rvdd_strap vdd vdd_core 0.22
+Rvdd_strap vdd vdd_core 0.28
 Rvdd_bias vdd vdd_bias 2
 
 * Bias and core, the amplifier balanced at the light load's gate
