@@ -1,4 +1,4 @@
-* Atarail held off: en low through a 10 us supply ramp, logic supply present or absent
+* Atarail held off: a supply ramp with en low, a power-down from on, and the loss of dvdd while on
 
 .include $ROOT/netlist/atarail.spice
 
@@ -8,9 +8,12 @@ Rsupply supply vdd 1
 Vreference reference 0 {vref}
 Rreference reference vref 10k
 
-* Logic supply, present with logic = 1 and absent with logic = 0, and en driven low
-Vlogic dvdd 0 {dvdd * logic}
-Venable enable_drive 0 0
+* Logic supply and enable
+* en is low through the ramp, high from 20 to 40 us and again from 80 us. dvdd
+* is present with logic = 1 and absent with logic = 0, and with logic = 1 it
+* falls at 95 us while en is still driven high.
+Vlogic dvdd 0 pwl(0 {dvdd * logic} 95u {dvdd * logic} 96u 0)
+Venable enable_drive 0 pwl(0 0 20u 0 20.001u {dvdd} 40u {dvdd} 40.001u 0 80u 0 80.001u {dvdd})
 Renable enable_drive en 1k
 
 Xreg vdd 0 dvdd en vref vout atarail
@@ -23,12 +26,14 @@ Cload load_cap 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 50u
+tran 20n 130u
 let supply = v(supply)
 let vdd = v(vdd)
 let vout = v(vout)
+let vref = v(reference)
 let en = v(en)
+let dvdd = v(dvdd)
 let i_off = -i(Vsupply) - i(Vlogic) - i(Venable)
-wrdata tran.txt supply vdd vout en i_off
+wrdata tran.txt supply vdd vout vref en dvdd i_off
 .endc
 .end

@@ -29,9 +29,14 @@ FINAL_WINDOW = 1e-6
 # quiescent deck timing
 IDLE_WINDOW = (40e-6, 50e-6)
 
-# off deck: the supply ramp ends at 10 us, and en counts as low under 0.3 V
-OFF_WINDOW = (40e-6, 50e-6)
+# off deck: a 10 us supply ramp with en low, on from 20 to 40 us, off again,
+# then on from 80 us until dvdd falls at 95 us with en still high
+RAMP_PHASE = (0.0, 19.5e-6)
+ON_WINDOWS = ((35e-6, 40e-6), (90e-6, 95e-6))
+OFF_WINDOW = (70e-6, 80e-6)
+DVDD_LOST_WINDOW = (125e-6, 130e-6)
 EN_LOW = 0.3
+DVDD_PRESENT = 1.0
 
 # bias_startup: the reference counts as running above a quarter of nominal
 RUNNING_FRACTION = 0.25
@@ -242,28 +247,48 @@ def wake_settling(time, vout, vref, en, dvdd, rises):
     return final, settle - rise
 
 
-def wake_figures(time, vout, vref, en, dvdd, vds, rises=1, name="wake_us"):
-    """Wake time after en's last rise, overshoot, and the largest VDS of any native device."""
+def wake_figures(time, vout, vref, en, dvdd, vds, vgd, rises=1, name="wake_us"):
+    """Wake time after en's last rise, overshoot, and the largest VDS and VGD of any native device.
+
+    Both voltages are taken in magnitude, since a native can be stressed either way round.
+    """
     final, wake = wake_settling(time, vout, vref, en, dvdd, rises)
     return {
         name: 1e6 * wake,
         "overshoot_pct": overshoot(vout, final),
-        "max_vds_v": float(max(value.max() for value in vds)),
+        "max_vds_v": float(max(np.abs(value).max() for value in vds)),
+        "max_vgd_v": float(max(np.abs(value).max() for value in vgd)),
     }
 
 
-def off_figures(time, supply, vdd, vout, en, current):
-    start, stop = OFF_WINDOW
+def off_figures(time, supply, vdd, vout, vref, en, dvdd, current):
+    """Output through a supply ramp with en low, current after a power-down, output after dvdd is lost.
+
+    With dvdd present the regulator must have woken in both of its on windows,
+    so that the power-down and the loss of dvdd start from a working output.
+    """
     setting = float(supply[-1])
-    late = window_mask(time, start, stop)
-    reached = window_mean(time, vdd, start, stop)
+    late = window_mask(time, *OFF_WINDOW)
+    reached = window_mean(time, vdd, *OFF_WINDOW)
     if supply[late].min() < (1 - REGULATION_BAND) * setting or abs(reached / setting - 1) > REGULATION_BAND:
         raise NoFigure(f"vdd {reached:.4f} V late in the run never reached the supply's {setting:.4f} V")
-    if en.max() >= EN_LOW:
-        raise NoFigure(f"en reached {float(en.max()):.3f} V, so the regulator was not held off")
+    ramp = window_mask(time, *RAMP_PHASE)
+    if en[ramp].max() >= EN_LOW:
+        raise NoFigure(f"en reached {float(en[ramp].max()):.3f} V during the ramp, so the regulator was not held off")
+    if dvdd.max() >= DVDD_PRESENT:
+        target = TARGET_GAIN * window_mean(time, vref, *OFF_WINDOW)
+        for start, stop in ON_WINDOWS:
+            level = window_mean(time, vout, start, stop)
+            if abs(level / target - 1) > REGULATION_BAND:
+                raise NoFigure(f"vout {level:.4f} V from {1e6 * start:g} to {1e6 * stop:g} us is not on target, "
+                               "so the power-down did not start from a working output")
+        lost = window_mask(time, *DVDD_LOST_WINDOW)
+        if dvdd[lost].max() >= EN_LOW:
+            raise NoFigure("dvdd is still up at the end of the run, so its loss was not tested")
     return {
-        "off_output_v": float(vout.max()),
-        "off_current_ua": 1e6 * window_mean(time, current, start, stop),
+        "off_output_v": float(vout[ramp].max()),
+        "off_current_ua": 1e6 * window_mean(time, current, *OFF_WINDOW),
+        "dvdd_lost_v": float(vout[window_mask(time, *DVDD_LOST_WINDOW)].max()),
     }
 
 
@@ -445,16 +470,18 @@ def run(bench, folder):
         return list(startup_figures(data["time"], data["vout"], data["vref"],
                                     data["vds_cascode"], data["vds_follower"]).items())
     if bench in ("wake", "rewake"):
-        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "en", "dvdd",
-                                               "vds_cascode", "vds_follower", "vds_catchup"])
-        vds = (data["vds_cascode"], data["vds_follower"], data["vds_catchup"])
+        natives = ("cascode", "follower", "catchup")
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "en", "dvdd"]
+                            + [f"vds_{device}" for device in natives] + [f"vgd_{device}" for device in natives])
+        vds = tuple(data[f"vds_{device}"] for device in natives)
+        vgd = tuple(data[f"vgd_{device}"] for device in natives)
         rises, name = (1, "wake_us") if bench == "wake" else (2, "rewake_us")
         return list(wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"],
-                                 vds, rises, name).items())
+                                 vds, vgd, rises, name).items())
     if bench == "off":
-        data = read_columns(path("tran.txt"), ["time", "supply", "vdd", "vout", "en", "i_off"])
-        return list(off_figures(data["time"], data["supply"], data["vdd"], data["vout"],
-                                data["en"], data["i_off"]).items())
+        data = read_columns(path("tran.txt"), ["time", "supply", "vdd", "vout", "vref", "en", "dvdd", "i_off"])
+        return list(off_figures(data["time"], data["supply"], data["vdd"], data["vout"], data["vref"],
+                                data["en"], data["dvdd"], data["i_off"]).items())
     if bench == "loop":
         check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
         voltage = read_complex(path("ac_voltage.txt"), ["fb_return", "fb_forward"])

@@ -32,6 +32,9 @@ let dvdd = v(dvdd)
 let vds_cascode = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.xcore.xpass_mid)
 let vds_follower = v(xreg.xregulator.xcore.xpass_mid) - v(xreg.xregulator.vout_core)
 let vds_catchup = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.vcasc)
-wrdata tran.txt vout vref en dvdd vds_cascode vds_follower vds_catchup
+let vgd_cascode = v(xreg.xregulator.vcasc) - v(xreg.xregulator.xcore.vdd_sw)
+let vgd_follower = v(xreg.xregulator.gate) - v(xreg.xregulator.xcore.xpass_mid)
+let vgd_catchup = v(xreg.xregulator.gate) - v(xreg.xregulator.xcore.vdd_sw)
+wrdata tran.txt vout vref en dvdd vds_cascode vds_follower vds_catchup vgd_cascode vgd_follower vgd_catchup
 .endc
 .end

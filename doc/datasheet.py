@@ -61,9 +61,11 @@ PARAMETERS = {
     "wake_overshoot": ("Wake-up overshoot", "en's rise with the rail up"),
     "wake_vds": ("Native VDS on a wake-up", "largest of cascode, follower and catch-up"),
     "rewake": ("Wake-up time after a 1 us off pulse", "from en's last rise, to within 2%"),
-    "off_current": ("Off current", "en low, vdd, dvdd and en together, 100 kohm load"),
-    "off_current_hot": ("Off current", "en low, vdd, dvdd and en together, 100 kohm load"),
+    "rewake_vds": ("Native VDS on a wake-up with a 1 us off pulse", "largest of cascode, follower and catch-up"),
+    "off_current": ("Off current", "30 us after en falls, vdd, dvdd and en together, 100 kohm load"),
+    "off_current_hot": ("Off current", "30 us after en falls, vdd, dvdd and en together, 100 kohm load"),
     "off_output": ("Output while off", "en low through a 10 us supply ramp, 100 kohm load"),
+    "off_dvdd_loss": ("Output after dvdd is lost", "30 us after dvdd falls with en high, 100 kohm load"),
     "quiescent_corners": ("Quiescent current", "0.5 mA load, bias, bleed and divider included"),
 }
 
@@ -447,10 +449,12 @@ def startup_wave(run, entry):
 def wake_wave(run, entry):
     """vout and en against the time from en's rise through dvdd/2, and the wake time."""
     folder = run_folder(run, "wake", entry["where"])
-    data = post.read_columns(os.path.join(folder, "tran.txt"),
-                             ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup"])
-    vds = (data["vds_cascode"], data["vds_follower"], data["vds_catchup"])
-    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"], vds)
+    natives = ("cascode", "follower", "catchup")
+    data = post.read_columns(os.path.join(folder, "tran.txt"), ["time", "vout", "vref", "en", "dvdd"]
+                             + [f"vds_{device}" for device in natives] + [f"vgd_{device}" for device in natives])
+    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"],
+                                tuple(data[f"vds_{device}"] for device in natives),
+                                tuple(data[f"vgd_{device}"] for device in natives))
     rise = float(post.rising_crossings(data["time"], data["en"] - data["dvdd"] / 2)[-1])
     return data["time"] - rise, data["vout"], data["en"], figures["wake_us"]
 

@@ -406,3 +406,152 @@ those figures. Not checked in that review: model/records.py and
 its tests, the transistors' loop, psrr and noise benches beyond the figures in
 doc/model.rst, the fault's quiescent figures, and other supply and temperature
 points.
+
+Review of the drawn core and the plan for power-down
+----------------------------------------------------
+
+One reviewer read the landed design after the model (drawn core, extracted
+netlist, model, benches and open list) and ran single benches in private
+copies. A second reviewer read the plan for power-down and the charge-pump
+output against the built design and ran single-device and pass-cell decks on
+the kit's models. Their figures are their own runs. The findings and what now
+covers each are below. The charge-pump findings are planned for the
+charge-pump output and are covered by its benches once they exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The README and datasheet said that the core's gate and vcasc ports
+       stay unconnected. vcasc must be joined to the bias cell's ib_casc.
+       Left open, vcasc sits at the rail, the cascode falls into triode and
+       1 MHz rejection at 3.0 V, 85 C falls to 31.9 dB at tt and 29.5 dB at
+       ff.
+     - high
+     - A port table for atarail_core in the README and the datasheet gives
+       what each port joins. Only the gate stays open.
+     - psrr rows on the whole regulator; the top level's LVS once it is
+       drawn
+   * - The droop agreement row can't see the loop part of the model. At ss,
+       85 C, 3.0 V the held-gate drop is 152.8 of the model's 161.5 mV, and
+       the amplifier's pole divided by 100 or its current and pole times 10
+       both still pass 15 %.
+     - high for the row's purpose
+     - Planned with the charge-pump output: the model bench also holds its
+       phase margin, 1 MHz rejection and recovery to the transistors and
+       prints the held-gate drop.
+     - not yet; the model's new rows come with the charge-pump output
+   * - Quiescent current was judged at tt, 3.3 V, 27 C only. At tt it rises
+       to 297.8 uA at 3.6 V, 85 C, and to 348.6 uA at ff.
+     - medium
+     - The locked row runs at tt over supply and temperature. The bleed is
+       1:10 (50 uA) and the divider 60 kohm units (10 uA), so the main
+       output has room for the charge pump. A stretch row prints the
+       current at every corner, and the datasheet gives its maximum.
+     - quiescent row at tt over supply and temperature; quiescent_corners
+       stretch row
+   * - SIGNOFF PASS covers the drawn core only, with the bias cell, divider,
+       bleed and top level still schematics, and the core's 10 mA straps are
+       missing from a capacitance-only extraction.
+     - medium
+     - The README's results say what the pass covers. The top level's
+       strap estimates take the core's own figures, 0.22 ohm on the vdd side
+       (hand figure) and 0.31 ohm on the vout side (trial RC extraction).
+     - netlist/atarail.spice; the drawn top level later
+   * - A 0.1 to 2 mA charge-pump load can't droop less than 100 mV with its
+       gate held (144 mV at ss, 85 C, 3.0 V with 500 um of follower).
+     - high
+     - The charge pump's load range is 0.5 to 2 mA (79 mV static at that
+       corner), and cp_droop stays at 100 mV.
+     - cp_step, with the charge-pump output
+   * - With the vcasc filter and the catch-up device on the unswitched rail,
+       vcasc sleeps at the rail with 3.6 V across the cascode's oxide, and a
+       wake at ss, -40 C, 3.6 V puts 3.46 V peak across the follower.
+       Parking vcasc at vss with the filter on vdd draws 62 uA.
+     - high
+     - The filter's top and the catch-up device's drain sit on the head
+       switch's drain (vdd_sw), so vcasc sleeps at vss with no current.
+     - off_current and off_current_hot (ff, 85 C, 3.6 V, 100 kohm); the
+       wake bench's max_vds_v and the wake_vds row
+   * - The plan's current budget halved the main amplifier to 55 uA, the
+       setting that gave 37.5 dB at 1 MHz at ff, 85 C, 3.0 V, and a 35 uA
+       charge-pump amplifier into 25 pF takes 5.5 us to slew on a wake at
+       ss, -40 C.
+     - medium
+     - The main amplifier keeps its 10 uA bias (110 uA in all). The room
+       comes from the bleed, the dividers and the charge pump's own gate
+       capacitor, sized with its amplifier.
+     - psrr, quiescent, wake_time rows; cp_wake with the charge-pump output
+
+Review of the power-down circuit
+--------------------------------
+
+A reviewer who had no part in the power-down read the enable cell, the bias
+cell's off switches, the pass cell's head switch, soft start, precharge and
+pull-downs, the wake, rewake and off benches and their rows, and hunted
+failures at mode changes in schematic simulations of the whole regulator (tt,
+ss and ff, 3.0 and 3.6 V, -40 and 85 C). No failure of the circuit itself
+turned up. Two of the findings showed a circuit broken on purpose in a
+private copy passing every power-down row, and both are fixed in the off
+bench. The figures are the reviewer's schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - No row saw the off state after a power-down from on, since the off
+       bench only ramped vdd with en low. A bias cell without its pb and nb
+       off switches passed every power-down row, and still drew 135.4 uA
+       100 us after a real power-down (tt, 27 C, 3.3 V).
+     - medium
+     - The off bench now wakes the regulator at 20 us and drops en at 40 us,
+       and off_current is the current 30 to 40 us later. It prints no figure
+       unless vout was on target before the power-down.
+     - off_current, off_current_hot
+   * - Losing dvdd while on was held by no row. An enable cell without its
+       weak pull-up on the off-sense node passed the off rows, yet kept the
+       regulator on at 10.14 mA after dvdd fell with en high (ss, -40 C,
+       3.0 V).
+     - medium
+     - The off bench wakes the regulator again at 80 us and drops dvdd at
+       95 us with en still driven high. The output must be under 0.1 V 30 us
+       later.
+     - off_dvdd_loss
+   * - wake_vds held only forward VDS, and the rewake bench's VDS was held by
+       no row. On a wake at 3.6 V the catch-up device's gate is still near
+       vss while vdd_sw is at the rail: 3.52 to 3.55 V from gate to drain for
+       about 1 us (ff and ss, -40 C, 3.6 V). The 10 us supply ramp gives
+       2.98 V.
+     - low
+     - VDS is now taken in magnitude, rewake_vds holds the rewake bench, and
+       both benches print the largest gate-drain voltage of the natives as
+       max_vgd_v. That figure has no row and the 3.5 V stays: the gate can
+       only rise once the reference runs, which on a wake comes after the
+       switch has closed.
+     - wake_vds, rewake_vds; max_vgd_v printed
+   * - A load side that holds vout up after en falls pushes current into the
+       off regulator: 62 to 105 uA at 1.745 V, mostly the vout pull-down
+       with its gate at vdd, plus 9.7 uA of divider. The natives then sit
+       with 3.1 to 3.16 V from gate to drain.
+     - low
+     - Not changed. The datasheet gives the sink current for the
+       integrator.
+     - datasheet, Power-down
+
+Found sound in the same runs: rewakes after full regulation with en off for
+30 ns, 300 ns and 3 us at every corner (worst 4.34 us, overshoot at most
+0.98%, native VDS at most 2.86 V, no supply inrush above about 10.4 mA);
+10 and 100 ns en pulses from off (no output); en toggling at 1 MHz and
+200 kHz; en rising during a vdd ramp; fast vdd ramps with en low (output at
+most 13.9 mV); dvdd arriving after vdd; load steps during a wake; the
+start-up branch off after every wake. Not checked: mismatch, the extracted
+core, a slow or mid-level en, brown-out while on, and en falling at the
+instant of a load step.

@@ -93,6 +93,35 @@ Supply rejection with 4.7 dB of margin
    the vcasc filter from 10 to 33 pF, which gave 41.7 dB on the schematic
    (doc/supply_rejection.rst has every step).
 
+Power-down
+----------
+
+The figures here come from schematic runs of the whole regulator through the
+wake deck's first form, at the named corner, with an ideal stand-in for the
+enable cell (pd and pd_b switched at once) while that cell was being drawn.
+
+Wake put the whole rail across the cascode
+   With the head switch's gate on pd, vdd_sw reached the rail in about 0.4 us
+   while vcasc and the middle node were still near vss. The cascode saw
+   3.00 V at ss, -40 C, 3.0 V and 3.43 V at ff, 85 C, 3.6 V, over the 3.3 V
+   that the native is documented for. The switch now has a gate of its own,
+   sw_gate, pulled up hard while powered down and released through a
+   microamp sink, so it sits on its Miller plateau as vdd_sw rises. That
+   alone left 3.29 V at ss, -40 C, 3.6 V, because the reference starts about
+   1.2 us after the rail is up there. A 5 V NMOS diode from vdd_sw to vcasc
+   (Mpre) now drags vcasc up behind vdd_sw and is off once the filter has
+   settled. The largest VDS of any native on a wake fell to 2.27 V.
+
+Bias kick overshot the wake by 7 to 9%
+   On a wake the rail is already up, so the reference's start-up device
+   pulled pb down at full strength and ib_ea peaked at 117 uA (tt, 27 C),
+   twelve times nominal. The amplifier's folding sources followed to 285 uA,
+   slewed the gate at 8 V/us and vout overshot by 7.0% (tt, 27 C, 3.3 V,
+   10 mA) and 8.4% (ff, 85 C, 3.6 V, 0.5 mA). The start-up device went from
+   2/1 um to 0.42/10 um, which held the peak to 12.6 to 13 uA at the three
+   corners (bias cell alone) and the overshoot to 0.3% or less. The planted
+   fault startup_kick puts the old size back.
+
 Drawn core
 ----------
 

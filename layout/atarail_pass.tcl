@@ -69,7 +69,7 @@ proc atarail_pass_draw {} {
     #   metal2 vdd_sw plate, 143 um wide, 5 um from switch to cascode vias: 0.004 ohm
     #   cascode drains, 80 stripes: via1 0.003, metal1 0.02, mcon 0.003 ohm
     #   total 0.28 ohm from the vdd pin, or 0.08 ohm where the level above lands
-    #   along the bus, against the channel's own, about 5 ohm at ss, 85 C,
+    #   along the bus, against the channel's own, 4.7 ohm at ss, 85 C,
     #   3.0 V in the switch's sizing run.
     # At 10 mA: 0.07 mA/um in either plate (2.8), 0.54 mA/um in an inner stripe
     # (2.8), 7 uA a via1 cut (290), 4 uA an mcon (360).

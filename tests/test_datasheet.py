@@ -209,8 +209,10 @@ def write_wake(folder, delay, tau):
     start = 2e-6 + delay
     vout = np.where(time > start, 1.8 * (1 - np.exp(-(time - start) / tau)), 0.0)
     zero = np.zeros_like(time)
-    columns = [time, vout, np.full_like(time, 1.2), en, np.full_like(time, 1.8), zero + 1.0, zero + 1.5, zero + 0.5]
-    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup"]
+    columns = [time, vout, np.full_like(time, 1.2), en, np.full_like(time, 1.8), zero + 1.0, zero + 1.5, zero + 0.5,
+               zero - 0.5, zero + 0.2, zero - 1.0]
+    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup",
+             "vgd_cascode", "vgd_follower", "vgd_catchup"]
     with open(os.path.join(folder, "tran.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):

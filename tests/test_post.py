@@ -133,7 +133,7 @@ def no_vds(time):
 def test_wake_time_of_an_exponential_from_the_mid_point_of_en():
     time, vout, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
-    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time))
     # en crosses 0.81 V halfway up its 1 us edge, at 2.5 us, just as vout starts to rise
     assert figures["wake_us"] == pytest.approx(0.4 * math.log(50), abs=2e-3)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
@@ -143,8 +143,8 @@ def test_rewake_counts_from_the_last_rise():
     # en high at 2 us, low again from 3.5 to 4.5 us; vout restarts after the second rise
     time, vout, vref = wake_wave([2e-6, 4.5e-6])
     en, dvdd = enable_wave(time, [(2e-6, 3.5e-6), (4.5e-6, 1.0)])
-    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), rises=2, name="rewake_us")
-    assert list(figures) == ["rewake_us", "overshoot_pct", "max_vds_v"]
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), rises=2, name="rewake_us")
+    assert list(figures) == ["rewake_us", "overshoot_pct", "max_vds_v", "max_vgd_v"]
     assert figures["rewake_us"] == pytest.approx(0.4 * math.log(50), abs=2e-3)
 
 
@@ -152,7 +152,7 @@ def test_wake_overshoot_above_the_final_value():
     time, vout, vref = wake_wave([2e-6])
     vout = vout + 0.09 * np.exp(-((time - 5e-6) / 0.2e-6) ** 2)
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
-    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time))
     expected = 100 * (1.8 * (1 - math.exp(-2.5 / 0.4)) + 0.09 - 1.8) / 1.8
     assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.01)
     assert figures["wake_us"] > 2.5
@@ -163,21 +163,34 @@ def test_wake_max_vds_over_the_three_natives(peaks):
     time, vout, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
     vds = tuple(peak * np.exp(-((time - (3 + index) * 1e-6) / 1e-6) ** 2) for index, peak in enumerate(peaks))
-    assert post.wake_figures(time, vout, vref, en, dvdd, vds)["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
+    figures = post.wake_figures(time, vout, vref, en, dvdd, vds, no_vds(time))
+    assert figures["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), vds)
+    assert figures["max_vgd_v"] == pytest.approx(3.1, abs=1e-6)
+    assert figures["max_vds_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_wake_stress_counts_either_polarity():
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    vds = (np.full_like(time, 1.0), -3.4 * np.exp(-((time - 3e-6) / 1e-6) ** 2), np.full_like(time, 2.0))
+    figures = post.wake_figures(time, vout, vref, en, dvdd, vds, vds)
+    assert figures["max_vds_v"] == pytest.approx(3.4, abs=1e-6)
+    assert figures["max_vgd_v"] == pytest.approx(3.4, abs=1e-6)
 
 
 def test_wake_refuses_a_regulator_that_never_woke():
     time, vout, vref = wake_wave([2e-6], final=0.0)
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
     with pytest.raises(post.NoFigure):
-        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time))
 
 
 def test_wake_refuses_a_regulator_that_was_never_off():
     time, _, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
     with pytest.raises(post.NoFigure, match="never left"):
-        post.wake_figures(time, np.full_like(time, 1.8), vref, en, dvdd, no_vds(time))
+        post.wake_figures(time, np.full_like(time, 1.8), vref, en, dvdd, no_vds(time), no_vds(time))
 
 
 def test_wake_refuses_an_output_up_before_en_rose():
@@ -185,7 +198,7 @@ def test_wake_refuses_an_output_up_before_en_rose():
     time, vout, vref = wake_wave([0.0], delay=0.0, tau=0.2e-6)
     en, dvdd = enable_wave(time, [(7e-6, 1.0)])
     with pytest.raises(post.NoFigure, match="not off"):
-        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time))
 
 
 def test_wake_refuses_an_output_still_ringing_at_the_end():
@@ -193,19 +206,20 @@ def test_wake_refuses_an_output_still_ringing_at_the_end():
     vout = vout * (1 + 0.05 * np.sin(2 * np.pi * time / 0.3e-6))
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
     with pytest.raises(post.NoFigure, match="at the end"):
-        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time))
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time))
 
 
 def test_rewake_refuses_a_single_rise():
     time, vout, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
     with pytest.raises(post.NoFigure, match="1 times, not 2"):
-        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), rises=2, name="rewake_us")
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), rises=2, name="rewake_us")
 
 
 def wake_columns(time, vout, vref, en, dvdd):
-    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup"]
-    return names, [time, vout, vref, en, dvdd, *no_vds(time)]
+    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup",
+             "vgd_cascode", "vgd_follower", "vgd_catchup"]
+    return names, [time, vout, vref, en, dvdd, *no_vds(time), *no_vds(time)]
 
 
 def test_wake_bench_prints_no_figure_when_nothing_woke(tmp_path, capsys):
@@ -222,7 +236,7 @@ def test_rewake_bench_prints_its_figures(tmp_path, capsys):
     write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd))
     assert post.main(["post.py", "rewake", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["rewake_us", "overshoot_pct", "max_vds_v"]
+    assert [line.split(" = ")[0] for line in lines] == ["rewake_us", "overshoot_pct", "max_vds_v", "max_vgd_v"]
 
 
 def test_wake_needs_every_native(capsys):
@@ -232,34 +246,65 @@ def test_wake_needs_every_native(capsys):
 
 # Held off
 
-def off_wave(vdd=3.3, en_peak=0.0, current=0.4e-6):
-    time = np.linspace(0, 50e-6, 5001)
+def off_wave(vdd=3.3, logic=1.0, en_peak=0.0, woke=True, current=0.4e-6):
+    """The off deck's timeline: ramp with en low, on 20 to 40 us, off, on from 80 us, dvdd lost at 95 us."""
+    time = np.linspace(0, 130e-6, 13001)
     supply = vdd * np.clip(time / 10e-6, 0, 1)
-    vout = 0.05 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
-    en = en_peak * np.exp(-((time - 20e-6) / 1e-6) ** 2)
-    # the ramp's charging current dies out before the late window
-    rail = current + 50e-6 * (time < 10e-6) + 2e-6 * ((time > 36e-6) & (time < 44e-6))
-    return time, supply, supply - 1.0 * rail, vout, en, rail
+    on = ((time > 22e-6) & (time < 40e-6)) | ((time > 82e-6) & (time < 96e-6))
+    vout = 0.05 * np.exp(-((time - 6e-6) / 1e-6) ** 2) + (1.8 * on if woke and logic else 0.0)
+    vout = vout + 0.03 * np.exp(-((time - 127e-6) / 1e-6) ** 2)
+    vref = np.full_like(time, 1.2)
+    en = 1.8 * (((time >= 20e-6) & (time < 40e-6)) | (time >= 80e-6)) + en_peak * np.exp(-((time - 15e-6) / 1e-6) ** 2)
+    dvdd = 1.8 * logic * (time < 95.5e-6)
+    # the ramp's charging current and the on windows' load die out before the late window
+    rail = current + 50e-6 * (time < 10e-6) + 20e-6 * on + 2e-6 * ((time > 72e-6) & (time < 76e-6))
+    return time, supply, supply - 1.0 * rail, vout, vref, en, dvdd, rail
 
 
-def test_off_figures_of_a_known_wave():
-    figures = post.off_figures(*off_wave())
+@pytest.mark.parametrize("logic", [1.0, 0.0])
+def test_off_figures_of_a_known_wave(logic):
+    figures = post.off_figures(*off_wave(logic=logic))
     assert figures["off_output_v"] == pytest.approx(0.05, abs=1e-6)
-    # 2 uA from 40 to 44 us over the 10 us window adds 0.8 uA
-    assert figures["off_current_ua"] == pytest.approx(0.4 + 0.8, abs=2e-3)
+    # 2 uA from 72 to 76 us over the 10 us window adds 0.8 uA
+    assert figures["off_current_ua"] == pytest.approx(0.4 + 0.8, abs=5e-3)
+    assert figures["dvdd_lost_v"] == pytest.approx(0.03, abs=1e-6)
 
 
 def test_off_refuses_a_supply_short_of_its_setting():
-    time, supply, vdd, vout, en, rail = off_wave()
+    time, supply, vdd, vout, vref, en, dvdd, rail = off_wave()
     with pytest.raises(post.NoFigure, match="never reached"):
-        post.off_figures(time, supply, 0.9 * vdd, vout, en, rail)
+        post.off_figures(time, supply, 0.9 * vdd, vout, vref, en, dvdd, rail)
     with pytest.raises(post.NoFigure, match="never reached"):
-        post.off_figures(time, np.minimum(supply, 3.3 * time / 48e-6), vdd, vout, en, rail)
+        post.off_figures(time, np.minimum(supply, 3.3 * time / 78e-6), vdd, vout, vref, en, dvdd, rail)
 
 
-def test_off_refuses_an_enable_not_held_low():
+def test_off_refuses_an_enable_not_held_low_through_the_ramp():
     with pytest.raises(post.NoFigure, match="not held off"):
         post.off_figures(*off_wave(en_peak=0.9))
+
+
+def test_off_refuses_a_power_down_that_never_started_from_on():
+    with pytest.raises(post.NoFigure, match="did not start from a working output"):
+        post.off_figures(*off_wave(woke=False))
+
+
+def test_off_without_dvdd_needs_no_wake():
+    figures = post.off_figures(*off_wave(logic=0.0, woke=False))
+    assert figures["dvdd_lost_v"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_off_refuses_a_dvdd_that_never_fell():
+    time, supply, vdd, vout, vref, en, dvdd, rail = off_wave()
+    with pytest.raises(post.NoFigure, match="its loss was not tested"):
+        post.off_figures(time, supply, vdd, vout, vref, en, np.full_like(time, 1.8), rail)
+
+
+def test_off_output_is_taken_in_the_ramp_phase_only():
+    time, supply, vdd, vout, vref, en, dvdd, rail = off_wave()
+    figures = post.off_figures(time, supply, vdd, vout, vref, en, dvdd, rail)
+    # the on windows reach 1.8 V, and only the ramp's 50 mV bump counts
+    assert figures["off_output_v"] < 0.1
+    assert figures["dvdd_lost_v"] < 0.1
 
 
 def test_off_bench_fails_on_a_garbled_file(capsys):
