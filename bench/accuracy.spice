@@ -28,7 +28,10 @@ let vout = v(vout)
 let vref = v(vref)
 let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
 print vout vref ib_ea > op.txt
-dc Iload 0.5m 10m 0.5m
+* Five load points, since every DC point needs gmin stepping in this
+* simulator mode and the error is monotonic in load; the 20-point sweep put
+* its extremes within 0.009 % of these.
+dc Iload 0.5m 10m 2.375m
 let vref = v(vref)
 let vout = v(vout)
 wrdata dc.txt vout vref

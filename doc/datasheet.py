@@ -67,6 +67,7 @@ PARAMETERS = {
     "off_output": ("Output while off", "en low through a 10 us supply ramp, 100 kohm load"),
     "off_dvdd_loss": ("Output after dvdd is lost", "30 us after dvdd falls with en high, 100 kohm load"),
     "quiescent_corners": ("Quiescent current", "0.5 mA load, bias, bleed and divider included"),
+    "quiescent_nominal": ("Quiescent current", "0.5 mA load, against the main output's share of the budget"),
 }
 
 NOTES = {

@@ -122,6 +122,15 @@ Bias kick overshot the wake by 7 to 9%
    corners (bias cell alone) and the overshoot to 0.3% or less. The planted
    fault startup_kick puts the old size back.
 
+Accuracy sweep took 16 minutes of CI
+   Every point of the accuracy bench's DC load sweep needs gmin stepping in
+   signoff's simulator mode, with or without the power-down devices and even
+   with ideal bias currents, so a 20-point sweep took about 30 s a run on the
+   extracted core and 16 minutes for the row's 240 runs on 8 cores. Raising
+   itl2, rshunt or gmin did not change it. The sweep now has five points from
+   0.5 to 10 mA. Over the 240 runs of the 20-point sweep the error was
+   monotonic in load to within 0.009 % of the five-point extremes.
+
 Drawn core
 ----------
 
