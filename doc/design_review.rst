@@ -459,8 +459,9 @@ charge-pump output and are covered by its benches once they exist.
        missing from a capacitance-only extraction.
      - medium
      - The README's results say what the pass covers. The top level's
-       strap estimates take the core's own figures, 0.22 ohm on the vdd side
-       (hand figure) and 0.31 ohm on the vout side (trial RC extraction).
+       strap estimates take the core's own figures: 0.28 ohm on the vdd side
+       (hand figure, 0.22 ohm before the head switch's plates were added)
+       and 0.31 ohm on the vout side (trial RC extraction).
      - netlist/atarail.spice; the drawn top level later
    * - A 0.1 to 2 mA charge-pump load can't droop less than 100 mV with its
        gate held (144 mV at ss, 85 C, 3.0 V with 500 um of follower).

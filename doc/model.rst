@@ -96,8 +96,9 @@ How well it agrees
 
 The bench's own measure is the droop of the 0.5 to 10 mA step, against the
 transient bench at the same corner. The figures below come from ``signoff sim
-signoff/atarail.toml model --corner tt,ss,ff`` on commit 6378202, with the
-extracted core and the bias, divider and bleed as schematics.
+signoff/atarail.toml model --corner tt,ss,ff`` in the CI run of commit
+4d5c826, with the extracted core and the enable, bias, divider and bleed as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -110,27 +111,29 @@ extracted core and the bias, divider and bleed as schematics.
      - droop_error_pct
    * - tt
      - 3.3 V, 27 C
-     - 127.33
-     - 130.14
-     - 2.16 %
+     - 135.42
+     - 135.40
+     - 0.02 %
    * - ss
      - 3.0 V, -40 C
-     - 105.01
-     - 108.67
-     - 3.36 %
+     - 111.51
+     - 113.99
+     - 2.17 %
    * - ff
      - 3.6 V, 85 C
-     - 144.94
-     - 146.57
-     - 1.11 %
+     - 154.92
+     - 154.00
+     - 0.60 %
 
-The model's droop is 1.6 to 3.7 mV under the transistors'. Almost all of that
-is the transient bench, not the model. Its step comes at 30 us, when the vcasc
-filter has not yet settled from the 10 us supply ramp, and a review found
-vcasc 103 to 156 mV short of its final value then. Trial copies of the bench
-with the step at 130 us gave 127.71, 105.02 and 145.21 mV at tt, ss and ff,
-within 0.3 % of the model. The bench's timing was kept, since its droop is the
-larger and so the conservative figure for the droop row.
+The model's droop is within 2.5 mV of the transistors'. On commit 6378202,
+before the power-down, it was 1.6 to 3.7 mV under them, and a review put
+almost all of that on the transient bench: its step comes at 30 us, when the
+vcasc filter had not yet settled from the 10 us supply ramp (vcasc 103 to
+156 mV short of its final value), and trial copies with the step at 130 us
+came within 0.3 % of the model. With the vcasc precharge diode of the
+power-down the filter starts nearer its final value; that was not measured
+on this commit. The bench's timing was kept, since its droop is the larger
+and so the conservative figure for the droop row.
 
 Records at tt
 -------------
@@ -164,25 +167,25 @@ mismatch samples, which are marked below the histogram.
 The model's figures come from ``signoff sim signoff/atarail.toml model --corner tt --out
 build/records/model_tt`` and the transistors' from ``signoff sim signoff/atarail.toml loop psrr
 noise transient --corner tt --at vdd=3.3 --at temp=27 -j 2 --out build/records/transistors``,
-both from commit ed01c21. The transistors' runs simulate the extracted core with the bias,
+both from commit 4d5c826. The transistors' runs simulate the extracted core with the bias,
 divider and bleed as schematics. These tables are written by ``make records``.
 
 ====================  ======================  =====  ===========  ====  =========================
 Figure                Condition               Model  Transistors  Unit  Model against transistors
 ====================  ======================  =====  ===========  ====  =========================
-Droop                 0.5 to 10 mA step       127.3  130.1        mV    -2.2 %
-Release               10 to 0.5 mA release    119.5  121.4        mV    -1.6 %
-Peak                  highest vout            1.919  1.921        V     -0.1 %
-Phase margin          0.5 mA                  79.44  78.42        deg   +1.0 deg (+1.3 %)
-Unity-gain frequency  0.5 mA                  1.148  1.147        MHz   +0.1 %
-Phase margin          2 mA                    82.79  81.81        deg   +1.0 deg (+1.2 %)
-Unity-gain frequency  2 mA                    1.15   1.146        MHz   +0.3 %
-Phase margin          10 mA                   84.05  83.1         deg   +1.0 deg (+1.2 %)
-Unity-gain frequency  10 mA                   1.125  1.123        MHz   +0.3 %
-Supply rejection      1 MHz, 10 mA            46.93  46.92        dB    +0.01 dB
-Supply rejection      10 MHz, 10 mA           38.94  39.53        dB    -0.60 dB
-Output noise          10 Hz to 1 MHz, 0.5 mA  35.49  35.59        uV    -0.3 %
-Output noise          10 Hz to 1 MHz, 10 mA   35     35.07        uV    -0.2 %
+Droop                 0.5 to 10 mA step       135.4  135.4        mV    +0.0 %
+Release               10 to 0.5 mA release    126.7  127.8        mV    -0.9 %
+Peak                  highest vout            1.927  1.928        V     -0.1 %
+Phase margin          0.5 mA                  75.27  73.85        deg   +1.4 deg (+1.9 %)
+Unity-gain frequency  0.5 mA                  1.148  1.138        MHz   +0.9 %
+Phase margin          2 mA                    79.1   77.65        deg   +1.4 deg (+1.9 %)
+Unity-gain frequency  2 mA                    1.149  1.138        MHz   +1.0 %
+Phase margin          10 mA                   80.43  79.07        deg   +1.4 deg (+1.7 %)
+Unity-gain frequency  10 mA                   1.131  1.111        MHz   +1.8 %
+Supply rejection      1 MHz, 10 mA            54.53  54.3         dB    +0.23 dB
+Supply rejection      10 MHz, 10 mA           36.6   37.3         dB    -0.70 dB
+Output noise          10 Hz to 1 MHz, 0.5 mA  44.22  44.41        uV    -0.4 %
+Output noise          10 Hz to 1 MHz, 10 mA   43.49  43.62        uV    -0.3 %
 ====================  ======================  =====  ===========  ====  =========================
 
 The model's droop against the step size and the gate capacitance, the latter scaled by the model
@@ -191,19 +194,19 @@ alone, comes from the same run.
 ================  ===========================  ================
 Sweep             Setting                      Model droop (mV)
 ================  ===========================  ================
-Step size         0.5 to 1 mA                  21.18
-Step size         0.5 to 2 mA                  47.02
-Step size         0.5 to 5 mA                  88.26
-Step size         0.5 to 10 mA                 127.3
-Gate capacitance  0.5x nominal, 0.5 to 10 mA   136.1
-Gate capacitance  0.71x nominal, 0.5 to 10 mA  130.7
-Gate capacitance  1x nominal, 0.5 to 10 mA     127.3
-Gate capacitance  1.41x nominal, 0.5 to 10 mA  125
-Gate capacitance  2x nominal, 0.5 to 10 mA     123.5
+Step size         0.5 to 1 mA                  23.24
+Step size         0.5 to 2 mA                  50.71
+Step size         0.5 to 5 mA                  93.95
+Step size         0.5 to 10 mA                 135.4
+Gate capacitance  0.5x nominal, 0.5 to 10 mA   145.2
+Gate capacitance  0.71x nominal, 0.5 to 10 mA  139.2
+Gate capacitance  1x nominal, 0.5 to 10 mA     135.4
+Gate capacitance  1.41x nominal, 0.5 to 10 mA  132.8
+Gate capacitance  2x nominal, 0.5 to 10 mA     131.1
 ================  ===========================  ================
 
-Over 1000 model draws from the block sigmas (offset 0.764 mV, divider ratio 0.050 %), the output
-error has a sigma of 0.079 % and a worst draw of 0.325 %.
+Over 1000 model draws from the block sigmas (offset 0.807 mV, divider ratio 0.068 %), the output
+error has a sigma of 0.094 % and a worst draw of 0.388 %.
 
 .. records end
 
@@ -223,13 +226,14 @@ divider and vref held by a 1 mohm source, reproduced that model's figures to
 and the ripple that reaches fb and vref as a fourth supply path. The table
 above is the model after those changes.
 
-The remaining differences are these. Supply rejection at 10 MHz is 0.6 dB
-lower in the model. The phase margin is still about 1 degree higher, and a
+The remaining differences are these. Supply rejection at 10 MHz is 0.7 dB
+lower in the model. The phase margin is about 1.4 degrees higher, and a
 review put part of that on the divider's own capacitance at fb, which the model
 leaves out. The amplifier's transconductance pole is fitted as one pole up to
 20 MHz and reads about 4 degrees short at 30 MHz, so the model's gain margin
-(24.2, 27.4 and 30.6 dB at 0.5, 2 and 10 mA) is only a guide against the
-transistors' 23.1, 26.6 and 30.0 dB. The model's noise density beyond 1 MHz has
+(24.2, 27.4 and 30.6 dB at 0.5, 2 and 10 mA on commit ed01c21, not
+recomputed since) was only a guide against the transistors' 23.1, 26.6 and
+30.0 dB there. The model's noise density beyond 1 MHz has
 no transistor figure to meet, since the noise bench sweeps to 1 MHz only.
 
 The droop against the gate capacitance is the model's alone. It says that the

@@ -16,63 +16,110 @@ and about -18 dB of the rail still reaches the middle node. The follower passes
 a tenth of that to vout, and the loop, which crosses unity near 1.5 MHz, takes
 off the rest (doc/supply_rejection.rst).
 
+The transceiver switches Atarail off between bursts with en, a 1.8 V logic
+input referred to its own logic supply dvdd. A native device still conducts at
+VGS = 0, so power-down cuts the rail: a pfet_g5v0d10v5 head switch sits
+between vdd and the cascode drains, and the vcasc filter and the catch-up
+device hang from its drain (vdd_sw). With en low the switch is open, the bias
+cell is off, and the follower's gate and vout are pulled to vss, so the
+divider and bleed draw nothing. On a wake the switch closes on its Miller
+plateau over about half a microsecond, the reference starts again, and the
+amplifier brings the gate up as it would on a supply ramp.
+
 ```
+en ──► enable ──pd, pd_b──► bias, head switch, gate and vout pull-downs
 vdd ──► bias ──ib_ea───► ea ──gate──┬──► follower (native) ──► vout ──► load
           │      vref ──► inp        │        ▲ drain            │   0.5 to 10 mA,
           │        fb ──► inn      cgate      │                  │   200 pF via 1 ohm
-          ├──ib_casc──► cbias ──vcasc──► cascode (native, drain at vdd)
+          ├──ib_casc──► cbias ──vcasc──► cascode (native) ◄── vdd_sw ◄── head switch ◄── vdd
           │                 ▲                                    │
           │                 └── catch-up (native, gate on gate)  │
-          └──ib_bleed─► bleed (100 uA sink at vout)    fbdiv: vout ──► fb = 2/3 vout
+          └──ib_bleed─► bleed (50 uA sink at vout)     fbdiv: vout ──► fb = 2/3 vout
 ```
 
 ## Results
 
-The figures below come from `bash .ci/run` in a fresh clone of commit 8801e7c
+The figures below come from `bash .ci/run` in a fresh clone of commit 4d5c826
 with an empty HOME, on 2026-12-25, which ran `signoff run` on
-signoff/atarail.toml and signoff/atarail_core.toml and took 14 min 55 s on
-8 cores. In every regulator run the core (amplifier, pass arrays, gate
-capacitor and vcasc filter) is the netlist extracted from its layout, with
-capacitance only, and the bias cell, divider and bleed are their xschem
-schematics. signoff labels these rows "met on the schematic" because those
-three cells have no layout. Each row runs at tt, ss and ff, over 3.0 and 3.6 V
-and -40 and 85 C, except quiescent (tt only), function_typical (tt at -40, 27
-and 85 C), headroom (3.0 V) and startup_windup (ff, 3.6 V). The worst value is
-given with the place where it fell. The model_droop row compares the loop
-model with the transistors at tt, ss and ff, each at its own supply and
-temperature, and its figure is the model's droop error. The model's other
-figures are in doc/model.rst and the datasheet.
+signoff/atarail.toml and signoff/atarail_core.toml and took 17 min 6 s on 8
+cores. Both configurations ended SIGNOFF PASS.
+
+What that pass covers: signoff/atarail_core.toml signs off the drawn core
+(amplifier, head switch, pass arrays, gate capacitor and vcasc filter), its
+DRC, LVS, extraction, offset row and planted layout fault. In every run of
+the whole regulator the core is the netlist extracted from that layout, with
+capacitance only, but the enable, the bias cell, the divider and the bleed
+are their xschem schematics, and the wiring outside the core is estimated:
+netlist/atarail.spice adds 0.28 ohm from the vdd pin to the cascode drains
+(the core's hand figure) and 0.31 ohm from the follower to the vout pin (a
+trial extraction of the core with wire resistance, above the hand figure of
+0.22 ohm).
+signoff labels these rows "met on the schematic" because those four cells and
+the top level have no layout. The regulator as a whole is not drawn, so its
+pass is not a sign-off of a drawn regulator.
+
+Each row runs at tt, ss and ff, over 3.0 and 3.6 V and -40 and 85 C, except
+quiescent (tt only), quiescent_nominal (tt, 3.3 V, 27 C), function_typical (tt
+at -40, 27 and 85 C), headroom (3.0 V), startup_windup (ff, 3.6 V), off_current
+(tt, 27 C, 3.6 V) and off_current_hot (ff, 85 C, 3.6 V). The benches with a
+load current run at 0.5 and 10 mA. The worst value is given with the place
+where it fell. The model_droop row compares the loop model with the
+transistors at tt, ss and ff, each at its own supply and temperature, and its
+figure is the model's droop error. The model's other figures are in
+doc/model.rst and the datasheet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| accuracy | -1.5 to 1.5 % | -0.170 % (range -0.170 to +0.114) | tt, 85 C, 3.0 V, mismatch sample 4 of 20 | met, extracted core |
-| droop | at most 250 mV | 165.2 mV | ss, 85 C, 3.0 V | met, extracted core |
-| phase_margin | at least 50 deg | 75.4 deg | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
-| psrr (1 MHz) | at least 30 dB | 41.0 dB | tt, 85 C, 3.0 V | met, extracted core |
-| psrr_10mhz (stretch) | at least 30 dB | 34.9 dB | ff, 85 C, 3.0 V | met, extracted core |
-| quiescent | at most 300 uA | 257.9 uA | tt | met, extracted core |
-| startup_time | at most 20 us | 8.14 us | ss, -40 C, 3.0 V, 10 mA | met, extracted core |
-| startup_overshoot | at most 5 % | 1.36 % | ss, -40 C, 3.0 V, 0.5 mA | met, extracted core |
-| noise | at most 150 uVrms | 40.1 uVrms | ss, 85 C, 3.6 V, 0.5 mA | met, extracted core |
-| function_typical | at most 1.5 % | 0.0075 % | tt, 85 C | met, extracted core |
-| function | at most 1.5 % | 0.0122 % | ss, 85 C, 3.6 V | met, extracted core |
-| headroom | at least 0 mV | 633 mV | ss, 85 C, 3.0 V | met, extracted core |
-| bias_startup | at most 2 us | 0 us | every corner and ramp | met, schematic bias cell with schematic loads |
-| model_droop | at most 15 % | 3.36 % (range 1.11 to 3.36) | ss, 3.0 V, -40 C | met, model against the extracted core |
-| release (stretch) | at most 250 mV | 155.8 mV | ss, 85 C, 3.0 V | met, extracted core |
-| peak (stretch) | at most 1.95 V | 1.956 V | ss, 85 C, 3.0 V | missed, listed as open |
-| startup_windup | at most 5 % | 0.43 % | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
-| offset (atarail_core.toml) | -5 to 5 mV | +1.67 mV (range -1.55 to +1.67) | ff, mismatch sample 16 of 20 | met, extracted core |
+| accuracy | -1.5 to 1.5 % | -0.223 % (range -0.223 to +0.187) | ss, -40 C, 3.0 V, mismatch sample 7 of 20 | met, extracted core |
+| droop | at most 250 mV | 172.0 mV | ss, 85 C, 3.0 V | met, extracted core |
+| phase_margin | at least 50 deg | 70.1 deg | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| psrr (1 MHz) | at least 30 dB | 45.7 dB | ss, -40 C, 3.6 V | met, extracted core |
+| psrr_10mhz (stretch) | at least 30 dB | 33.5 dB | ff, 85 C, 3.0 V | met, extracted core |
+| quiescent | at most 300 uA | 230.6 uA (range 158.6 to 230.6) | tt, 85 C, 3.6 V | met, extracted core |
+| quiescent_nominal (stretch) | at most 210 uA | 198.7 uA | tt, 3.3 V, 27 C | met, extracted core |
+| quiescent_corners (stretch) | at most 300 uA | 270.4 uA (range 140.0 to 270.4) | ff, 85 C, 3.6 V | met, extracted core |
+| startup_time | at most 20 us | 12.07 us | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
+| startup_overshoot | at most 5 % | 0.54 % | ss, -40 C, 3.0 V, 10 mA | met, extracted core |
+| noise | at most 150 uVrms | 50.4 uVrms | ss, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| function_typical | at most 1.5 % | 0.0051 % | tt, -40 C | met, extracted core |
+| function | at most 1.5 % | 0.0103 % | ss, -40 C, 3.0 V | met, extracted core |
+| headroom | at least 0 mV | 626 mV | ss, 85 C, 3.0 V | met, extracted core |
+| bias_startup | at most 2 us | 0 us | every corner and ramp | met, schematic bias cell and enable with schematic loads |
+| model_droop | at most 15 % | 2.17 % (range 0.02 to 2.17) | ss, 3.0 V, -40 C | met, model against the extracted core |
+| release (stretch) | at most 250 mV | 163.7 mV | ss, 85 C, 3.0 V | met, extracted core |
+| peak (stretch) | at most 1.95 V | 1.964 V | ss, 85 C, 3.0 V | missed, listed as open |
+| startup_windup | at most 5 % | 0.23 % | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
+| wake_time | at most 10 us | 4.58 us (range 1.73 to 4.58) | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
+| wake_overshoot | at most 5 % | 0.35 % | ss, -40 C, 3.0 V, 10 mA | met, extracted core |
+| wake_vds | at most 3.3 V | 2.23 V | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| rewake | at most 10 us | 4.51 us | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
+| rewake_vds | at most 3.3 V | 2.34 V | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
+| off_current | at most 1 uA | 0.0425 uA | tt, 27 C, 3.6 V | met, extracted core |
+| off_current_hot (stretch) | at most 1 uA | 0.0527 uA | ff, 85 C, 3.6 V | met, extracted core |
+| off_output | at most 0.1 V | 8.8 mV | ss, 85 C, 3.6 V, dvdd absent | met, extracted core |
+| off_dvdd_loss | at most 0.1 V | 20.7 mV | ss, 85 C, 3.0 V | met, extracted core |
+| offset (atarail_core.toml) | -5 to 5 mV | +2.42 mV (range -2.29 to +2.42) | ff, mismatch sample 17 of 20 | met, extracted core |
+
+Before the power-down the quiescent current at tt, 3.6 V, 85 C was 297.8 uA
+(Design review of the plan, finding 13). With the bleed at 1:10 and the
+divider in 60 kohm units it is 230.6 uA, the enable's own draw (at most
+2.2 uA when on, on its block bench with the schematic) included. The currents
+that need no constant gm (bleed, vcasc filter) keep the bias cell's
+temperature coefficient: the 210 and 245 uA targets were met without a
+change there.
 
 The drawn core passes DRC in KLayout's deck and Magic's full rules and matches
 its schematic in LVS in the same run. The planted fault open_startup, which
 disconnects the reference's start-up device, is caught by bias_startup. The
 planted fault bleed_ratio, the bleed mirror typed 1:40, is caught by quiescent
-(370.8 uA) and moves the model's droop at tt from 127.3 to 121.9 mV. The
-planted layout fault swapped_pair, which cross-connects one finger pair of
-the input pair's drains, is caught by LVS. Everything still open is listed in
-signoff/pending, including four budget targets missed at the corner crossings
-(doc/crossings.rst), which CI does not run.
+(430.9 uA at tt, 85 C, 3.6 V). The planted fault startup_kick, the
+reference's start-up device sized for a supply ramp (2/1 um in place of
+0.42/10 um), is caught by wake_overshoot (23.2 % at ff, 85 C, 3.0 V, 10 mA;
+17 of 24 runs above 5 %). The planted layout fault swapped_pair, which
+cross-connects one finger pair of the input pair's drains, is caught by LVS.
+Everything still open is listed in signoff/pending: the peak stretch row, and
+four budget targets missed at the corner crossings (doc/crossings.rst), which
+CI does not run and which were not rerun after the power-down was added.
 
 ## Using it
 
@@ -109,15 +156,43 @@ under netlist/.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| atarail_bias | vdd vss ib_ea ib_bleed ib_casc | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt |
+| atarail_enable | vdd dvdd vss en pd pd_b | weak pull-down on en, level shifter to the vdd domain in g5v0d10v5 devices; pd high means off |
+| atarail_bias | vdd vss ib_ea ib_bleed ib_casc pd pd_b | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt; off switches on pb, nb and the start-up chain |
 | atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 40 uA |
-| atarail_pass | vdd vcasc gate vout vss | native cascode and follower arrays Mc[16:1] and Mf[16:1], 125 um each at L = 0.5 um, and the start-up catch-up device |
-| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from vdd and 33 pF of MIM (C[20:1]), which make vcasc |
+| atarail_pass | vdd vdd_sw vcasc gate vout vss pd pd_b | head switch Ms[16:1] (pfet_g5v0d10v5, 2000 um at L = 0.5 um) with its soft-start gate drive, native cascode and follower arrays Mc[16:1] and Mf[16:1], 125 um each at L = 0.5 um, the start-up catch-up device, the vcasc precharge diode and the gate and vout pull-downs |
+| atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from its vdd (the switched rail) and 33 pF of MIM (C[20:1]), which make vcasc |
 | atarail_cgate | gate vss | 14 MIM units (C[14:1]), 25 pF, top plate on gate |
-| atarail_fbdiv | vout fb vss | three 30 kohm res_high_po units and two dummies |
-| atarail_bleed | vout vss ib | 1:20 NMOS mirror (Mi and Mo[4:1]), 100 uA at vout |
-| atarail_core | vdd vss vref fb gate vcasc vout ib | atarail_ea, atarail_pass, atarail_cgate and atarail_cbias, drawn as one cell |
-| atarail | vdd vss vref vout | every block, with estimated wire loads outside the core |
+| atarail_fbdiv | vout fb vss | three 60 kohm res_high_po units and two dummies |
+| atarail_bleed | vout vss ib | 1:10 NMOS mirror (Mi and Mo[4:1]), 50 uA at vout |
+| atarail_core | vdd vss vref fb gate vcasc vout ib pd pd_b | atarail_ea, atarail_pass, atarail_cgate and atarail_cbias, drawn as one cell |
+| atarail | vdd vss dvdd en vref vout | every block, with estimated wire loads outside the core |
+
+The core's ports join the rest of the regulator as below. Only the gate is
+left open, and vcasc must reach the bias cell: with vcasc open it sits at the
+rail, the cascode falls into triode, and 1 MHz rejection at 3.0 V, 85 C fell
+from 41.3 to 29.5 dB at ff in a run of the earlier core (Design review of the
+plan, finding 11).
+
+| atarail_core port | Joins |
+|---|---|
+| vdd | the rail, through the pass cell's own vdd bus (carries the load current) |
+| vss | ground |
+| vref | the 1.2 V reference |
+| fb | atarail_fbdiv's fb |
+| gate | nothing: a probe of the held gate, to stay unconnected |
+| vcasc | atarail_bias's ib_casc, which sinks the filter's 1.5 uA |
+| vout | the output pin and atarail_fbdiv's and atarail_bleed's vout |
+| ib | atarail_bias's ib_ea |
+| pd, pd_b | atarail_enable's pd and pd_b |
+
+| atarail pin | Function |
+|---|---|
+| vdd | 3.0 to 3.6 V rail |
+| vss | ground |
+| dvdd | 1.62 to 1.98 V logic supply of the enable input |
+| en | enable, dvdd logic, high is on; a weak pull-down holds an open pin off |
+| vref | 1.2 V reference |
+| vout | 1.5 vref, 0.5 to 10 mA |
 
 The top level is written as atarail_split, whose feedback node is brought out
 on two ports, and atarail, which joins them. The loop bench opens the loop
@@ -143,35 +218,47 @@ an ABBA array of eight fingers a side with a dummy at each end, the folding
 PMOS and the NMOS mirror are interdigitated between dummies, and a p-tap ring
 and an n-well ring enclose the NMOS and PMOS. The 16 cascode and 16 follower
 units stand in two rows inside their own p-tap ring, with the middle node
-between them and the catch-up device at the right. Both MIM arrays have their
-bottom plates on vss and a vss shield on metal5.
+between them and the catch-up device at the right. The head switch's 16
+units stand in a third row above the cascodes, in their own n-well and n-tap
+ring, between the vdd bus and the vdd_sw plate that feeds the cascode drains.
+Its gate pull-up Msw_off shares that well, the soft-start sink Msw_ramp stands
+upright outside the arrays' ring, and the vcasc precharge diode sits beside the
+catch-up device. Both MIM arrays have their bottom plates on vss and a vss
+shield on metal5.
 
 | Figure | Value | From |
 |---|---|---|
-| size | 447.3 x 147.1 um, 65,784 um2 | `make layout`, signoff's area figure |
-| wiring capacitance, whole cell | 7.01 pF, the metal5 shields included | signoff's atarail_core.wiring_fF |
-| gate net wiring, in all | 2.47 pF, of which 2.21 pF to vss, 122 fF to vout and 118 fF to the middle node | extracted netlist |
-| gate to vdd | 1.3 fF (limit 0.2 pF) | extracted netlist |
-| vcasc to vdd | 89 fF (limit 0.25 pF beyond the cascode's own), nearly all the cascode's drain stripes beside its gate fingers | extracted netlist |
-| vdd pin to cascode drains | 0.22 ohm fed at one end, 0.03 ohm landed along the bus | hand figure in layout/atarail_pass.tcl |
+| size | 455.9 x 147.1 um, 67,046 um2 | signoff's area figure |
+| wiring capacitance, whole cell | 7.92 pF, the metal5 shields included | signoff's atarail_core.wiring_fF |
+| gate net wiring, in all | 2.46 pF, of which 2.21 pF to vss, 122 fF to vout and 118 fF to the middle node | extracted netlist |
+| gate to vdd, vdd_sw and the switch's gate | 1.25 fF (limit 0.2 pF) | extracted netlist |
+| vcasc to vdd, vdd_sw and the switch's gate | 89.5 fF (limit 0.25 pF), nearly all the cascode's drain stripes (vdd_sw) beside its gate fingers | extracted netlist |
+| vdd pin to cascode drains | 0.28 ohm through the head switch's straps and the vdd_sw plate | hand figure in layout/atarail_pass.tcl |
+| follower sources to the vout pin | 0.22 ohm by hand; 0.31 ohm on average in a trial extraction with wire resistance, which the top level takes | hand figure and comment in layout/atarail_pass.tcl |
 
-Every figure of the table but the hand figure comes from the run of
+Every figure of the table but the hand figures comes from the run of
 signoff/atarail_core.toml in the CI run behind the results above, the net
-capacitances by summing the extracted netlist's capacitors on each net.
+capacitances by summing the extracted netlist's capacitors on each net
+(build/signoff/atarail_core/netlists/atarail_core.spice).
 
 For the integrator, vdd and vout are the pass cell's own buses (metal2 to
-metal4, 151.5 x 8 um each, at the top and bottom of the arrays) and are
+metal4, 159 x 8 um each, at the top and bottom of the pass cell) and are
 reached from metal5 over the pass cell, where 10 mA needs no extra strap. vss is
 the metal4 bus along the bottom and up the right side. vref, fb and ib enter at
-the amplifier's left edge on metal2. The gate and vcasc ports are for probing
-only and must stay unconnected, because every femtofarad from vdd to the gate
-costs supply rejection.
+the amplifier's left edge on metal2, and pd and pd_b at the top edge between
+the arrays and the filter. The gate is for probing only and must stay
+unconnected, because every femtofarad from vdd to the gate costs supply
+rejection. vcasc must be joined to the bias cell's ib_casc (see the port table
+under Cells).
 
 ## Benches
 
 Every bench is a plain ngspice deck under bench/. The supply comes through
 1 ohm, the reference through 10 kohm, and the output drives the load block (a
-current sink, or a resistor through start-up, with 200 pF through 1 ohm). The
+current sink, or a resistor through start-up, with 200 pF through 1 ohm).
+dvdd comes from the corner's logic supply, and en from a dvdd-level source
+through 1 kohm with 1 ns edges. Every bench but wake, rewake and off holds en
+high from the start, so the start-up rows ramp vdd with en already high. The
 decks write their waveforms to the run folder and bench/post.py turns them
 into figures. It prints no figure, and says why, when the circuit is not doing
 its job (output more than 2% off target, bias under half of nominal, or for
@@ -194,8 +281,11 @@ and doc/crossings.rst records its run.
 | noise | .noise at vout, reference resistor noiseless | vn_uvrms (10 Hz to 1 MHz) |
 | quiescent | transient at 0.5 mA, idle | iq_ua |
 | headroom | 10 mA, vref swept 1.2 to 1.8 V at 3.0 V | margin_mv |
-| accuracy | DC load sweep 0.5 to 10 mA, 20 mismatch samples | error_pct (worst high, worst low) |
-| bias_startup | bias cell with its real loads, 10 us and 1 ms ramps | late_us |
+| accuracy | DC load sweep 0.5 to 10 mA in five points, 20 mismatch samples | error_pct (worst high, worst low) |
+| bias_startup | bias cell with the enable and its real loads, 10 us and 1 ms ramps | late_us |
+| wake | en rises with the rail up, resistive load | wake_us, overshoot_pct, max_vds_v |
+| rewake | as wake, with en low for 1 us during the wake | rewake_us, overshoot_pct, max_vds_v |
+| off | 100 kohm load; 10 us supply ramp with en low, dvdd present or absent; with dvdd present a wake at 20 us, power-down at 40 us, a wake at 80 us and dvdd lost at 95 us with en high | off_output_v, off_current_ua (70 to 80 us), dvdd_lost_v (125 to 130 us) |
 | offset (atarail_core.toml) | the extracted core as a unity-gain buffer at 10 mA, 20 mismatch samples | offset_mv |
 | model | command `python3 -m model.bench`: block runs at the corner feed the Python model, then the transient bench runs on the transistors | droop_error_pct, transistor_droop_mv and model_* figures |
 
@@ -219,10 +309,13 @@ doc/design_review.rst keeps the review of the plan and the test that covers
 each finding. doc/failures.rst keeps the design failures met on the way.
 doc/schematic_redraw.rst records the check that the wired schematics netlist
 to the same devices as the typed-out ones they replaced. doc/crossings.rst
-records the run at the corner crossings and the rows it missed.
+records the run at the corner crossings and the rows it missed; that run is
+older than the power-down, and the enable and the new switches have no rows
+there.
 doc/supply_rejection.rst records how the 1 MHz figure was raised before the
 core was drawn.
 doc/model.rst describes the loop model and sets its figures beside the
-transistors' at tt. doc/datasheet.rst is the datasheet for integrators. Its characteristics table
-and plots are made by doc/datasheet.py from a run folder of
-signoff/atarail.toml.
+transistors' at tt. doc/datasheet.rst is the datasheet for integrators, with the pins, the
+power-down and the layout. Its characteristics table and plots are made by
+doc/datasheet.py from the run folder of signoff/atarail.toml in the CI run
+above.
