@@ -261,6 +261,19 @@ def wake_figures(time, vout, vref, en, dvdd, vds, vgd, rises=1, name="wake_us"):
     }
 
 
+WAKE_NATIVES = ("cascode", "follower", "catchup")
+
+
+def read_wake(path):
+    """Columns of a wake or rewake run, with each native's VDS and VGD gathered into tuples."""
+    data = read_columns(path, ["time", "vout", "vref", "en", "dvdd"]
+                        + [f"vds_{device}" for device in WAKE_NATIVES]
+                        + [f"vgd_{device}" for device in WAKE_NATIVES])
+    vds = tuple(data[f"vds_{device}"] for device in WAKE_NATIVES)
+    vgd = tuple(data[f"vgd_{device}"] for device in WAKE_NATIVES)
+    return data, vds, vgd
+
+
 def off_figures(time, supply, vdd, vout, vref, en, dvdd, current):
     """Output through a supply ramp with en low, current after a power-down, output after dvdd is lost.
 
@@ -470,11 +483,7 @@ def run(bench, folder):
         return list(startup_figures(data["time"], data["vout"], data["vref"],
                                     data["vds_cascode"], data["vds_follower"]).items())
     if bench in ("wake", "rewake"):
-        natives = ("cascode", "follower", "catchup")
-        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "en", "dvdd"]
-                            + [f"vds_{device}" for device in natives] + [f"vgd_{device}" for device in natives])
-        vds = tuple(data[f"vds_{device}"] for device in natives)
-        vgd = tuple(data[f"vgd_{device}"] for device in natives)
+        data, vds, vgd = read_wake(path("tran.txt"))
         rises, name = (1, "wake_us") if bench == "wake" else (2, "rewake_us")
         return list(wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"],
                                  vds, vgd, rises, name).items())

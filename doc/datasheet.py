@@ -450,12 +450,8 @@ def startup_wave(run, entry):
 def wake_wave(run, entry):
     """vout and en against the time from en's rise through dvdd/2, and the wake time."""
     folder = run_folder(run, "wake", entry["where"])
-    natives = ("cascode", "follower", "catchup")
-    data = post.read_columns(os.path.join(folder, "tran.txt"), ["time", "vout", "vref", "en", "dvdd"]
-                             + [f"vds_{device}" for device in natives] + [f"vgd_{device}" for device in natives])
-    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"],
-                                tuple(data[f"vds_{device}"] for device in natives),
-                                tuple(data[f"vgd_{device}"] for device in natives))
+    data, vds, vgd = post.read_wake(os.path.join(folder, "tran.txt"))
+    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"], vds, vgd)
     rise = float(post.rising_crossings(data["time"], data["en"] - data["dvdd"] / 2)[-1])
     return data["time"] - rise, data["vout"], data["en"], figures["wake_us"]
 
