@@ -51,16 +51,20 @@ configurations in signoff/, so it never runs this one.
 Run
 ---
 
-Every figure below comes from one run, on 2026-12-25 at 13:05 UTC, of
+Every figure below comes from one run, on 2026-12-25 at 21:47 UTC in a clone
+of commit 9aeae77, with the power-down (enable, bias cell off switches, head
+switch and pull-downs) in every netlist, of
 
 .. code-block:: bash
 
    make crossings    # signoff run -j 2 bench/crossings.toml
 
-on the schematic netlists and benches committed with this record, with the
-amplifier biased at 10 uA, the vcasc filter at 33 pF and the amplifier's
-mirror at 10/8. It took 53 s on two cores and ended in ``SIGNOFF FAIL``, with
-17 of 21 rows met and the stretch row met. No figure comes from an extracted
+on the schematic netlists and benches of that commit, with the amplifier
+biased at 10 uA, the vcasc filter at 33 pF and the amplifier's mirror at
+10/8. It took 77 s and ended in ``SIGNOFF OPEN``, with 17 of 21 rows met, the
+stretch row met and the four misses on the open list. An earlier run at
+13:05 UTC, before the power-down, missed the same four rows; the figures
+below replace its figures. No figure comes from an extracted
 layout, and no mismatch sample was run. ``make crossings`` leaves every
 crossing's value in build/signoff/crossings/spec/values.csv.
 
@@ -69,8 +73,8 @@ Block                   Figure                                  Limit (source)  
 ======================= ======================================= ========================== ================ ========== ======
 Current reference       bias_op.ib_ea_ua                        5 to 20 uA (A1)            ff_rc_high_cold  6.76 uA    met
 Current reference       bias_op.ib_ea_2v25_ua                   >= 5 uA (A2)               ff_rc_high_cold  6.60 uA    met
-Current reference       bias_op.startup_na                      <= 100 nA (A1)             ff_rc_high_hot   0.017 nA   met
-Current reference       bias_op.startup_max_na                  <= 100 nA (A1)             ff_rc_high_hot   0.018 nA   met
+Current reference       bias_op.startup_na                      <= 100 nA (A1)             ff_rc_high_hot   0.00001 nA met
+Current reference       bias_op.startup_max_na                  <= 100 nA (A1)             ff_rc_high_hot   0.00001 nA met
 Current reference       bias_startup.late_us                    <= 2 us (L)                every one        0 us       met
 Current reference       bias_loop.gm_db                         >= 0 dB (N)                ss_rc_low_hot    8.74 dB    met
 Current reference       bias_loop.peak_db                       <= 0 dB (N)                ss_rc_low_hot    -8.74 dB   met
@@ -80,15 +84,15 @@ Error amplifier         ea_open_loop.out_min_v                  <= 0.85 V (A4)  
 Error amplifier         ea_open_loop.offset_uv                  -18 to 18 mV (S1)          fast_hot_low     -32.9 uV   met
 Error amplifier         ea_open_loop.vn_reg_out_uvrms           <= 150 uV (S7)             ss_rc_low_hot    31.1 uV    met
 Pass cell               pass_op.gate_light                      1.45 to 1.95 V (A5)        fast_hot_low     1.501 V    met
-Pass cell               pass_op.gate_full                       1.45 to 1.95 V (A5)        slow_cold        1.955 V    missed
-Pass cell               pass_op.sat_f_mv_full                   >= 0 mV (A6)               slow_cold        462 mV     met
-Pass cell               pass_op.sat_c_mv_full                   >= 0 mV (A6)               fast_hot_low     260 mV     met
-Pass cell               pass_op.droop_mv                        <= 250 mV (S2)             ss_rc_low_hot    169.9 mV   met
+Pass cell               pass_op.gate_full                       1.45 to 1.95 V (A5)        slow_cold        1.959 V    missed
+Pass cell               pass_op.sat_f_mv_full                   >= 0 mV (A6)               slow_cold        428 mV     met
+Pass cell               pass_op.sat_c_mv_full                   >= 0 mV (A6)               fast_hot_low     259 mV     met
+Pass cell               pass_op.droop_mv                        <= 250 mV (S2)             ss_rc_low_hot    171.3 mV   met
 Pass cell               pass_op.out_pole_mhz_light              >= 12 MHz (A7)             ff_rc_high_hot   10.97 MHz  missed
 Divider                 passives.fb_ratio                       0.65667 to 0.67667 (S1)    every one        0.66667    met
-Regulator               loop.pm_deg                             >= 50 deg (S3)             fast_hot_low     74.9 deg   met
-Regulator               psrr.psrr_1mhz_db                       >= 30 dB (S4)              ff_rc_high_hot   40.0 dB    met
-Regulator (stretch)     psrr.psrr_10mhz_db                      >= 30 dB (S)               fast_hot_low     34.7 dB    met
+Regulator               loop.pm_deg                             >= 50 deg (S3)             fast_hot_low     69.7 deg   met
+Regulator               psrr.psrr_1mhz_db                       >= 30 dB (S4)              ff_rc_high_hot   45.0 dB    met
+Regulator (stretch)     psrr.psrr_10mhz_db                      >= 30 dB (S)               fast_hot_low     33.7 dB    met
 ======================= ======================================= ========================== ================ ========== ======
 
 The sources are the specification's rows (S1 accuracy, S2 droop, S3 phase
@@ -114,21 +118,21 @@ Figures in bold miss their limit. The gate columns are the follower's gate at
 Crossing        out max V out min V gate 0.6 mA  gate 10 mA   pole MHz
 Limit           >= 2.55   <= 0.85   1.45 to 1.95 1.45 to 1.95 >= 12
 =============== ========= ========= ============ ============ =========
-slow_cold       **2.30**  0.80      1.839        **1.955**    17.23
-fast_hot_low    **2.10**  **1.05**  1.501        1.666        **11.05**
-ss_rc_low_cold  **2.30**  0.80      1.834        1.945        17.44
-ss_rc_low_hot   **2.10**  **1.05**  1.627        1.799        **11.22**
-ff_rc_high_cold **2.30**  0.80      1.738        1.850        16.95
-ff_rc_high_hot  **2.10**  **1.05**  1.507        1.678        **10.97**
-tt_rc_high_cold **2.30**  0.80      1.789        1.903        17.11
-tt_rc_high_hot  **2.10**  **1.05**  1.572        1.746        **11.04**
-tt_rc_low_cold  **2.30**  0.80      1.784        1.893        17.31
-tt_rc_low_hot   **2.10**  **1.05**  1.565        1.734        **11.14**
+slow_cold       **2.30**  0.80      1.839        **1.959**    17.21
+fast_hot_low    **2.10**  **1.05**  1.501        1.670        **11.05**
+ss_rc_low_cold  **2.30**  0.80      1.834        1.948        17.43
+ss_rc_low_hot   **2.10**  **1.05**  1.627        1.804        **11.22**
+ff_rc_high_cold **2.30**  0.80      1.738        1.852        16.96
+ff_rc_high_hot  **2.10**  **1.05**  1.507        1.682        **10.96**
+tt_rc_high_cold **2.30**  0.80      1.789        1.906        17.12
+tt_rc_high_hot  **2.10**  **1.05**  1.572        1.751        **11.04**
+tt_rc_low_cold  **2.30**  0.80      1.784        1.896        17.32
+tt_rc_low_hot   **2.10**  **1.05**  1.565        1.738        **11.14**
 =============== ========= ========= ============ ============ =========
 
 At every crossing the gate's whole operating span lies inside the range where
-the amplifier keeps 60 dB of gain, with at least 0.35 V to spare at the top
-(slow_cold, 2.30 against 1.955 V) and 0.45 V at the bottom (fast_hot_low, 1.05
+the amplifier keeps 60 dB of gain, with at least 0.34 V to spare at the top
+(slow_cold, 2.30 against 1.959 V) and 0.45 V at the bottom (fast_hot_low, 1.05
 against 1.50 V). The budget asked for 0.6 V on each side.
 
 The bias cell's own loop
@@ -177,13 +181,14 @@ EA output range, top (ea_open_loop.out_max_v)
    raised it by 50 mV and cost 8 dB of gain, because the folding PMOS, now at
    40 uA, need more of the rail than before. The bare gate range is covered
    with 0.35 V to spare, and the locked headroom row, which raises the target
-   at 10 mA until the output drops, keeps 633 mV of margin at ss, 85 C,
-   3.0 V.
+   at 10 mA until the output drops, keeps 626 mV of margin at ss, 85 C,
+   3.0 V (CI run of commit 4d5c826).
 
 Follower gate at 10 mA (pass_op.gate_full)
-   At slow_cold the gate must sit at 1.955 V to hold 1.8 V at 10 mA, 5 mV
-   above the 1.95 V top of the budget's gate range. The follower's VGS there is
-   +0.155 V against the budget's +0.11 V estimate. This is the process and
+   At slow_cold the gate must sit at 1.959 V to hold 1.8 V at 10 mA, 9 mV
+   above the 1.95 V top of the budget's gate range (1.955 V before the head
+   switch, whose drop lowers the follower's drain). The follower's VGS there
+   is about +0.16 V against the budget's +0.11 V estimate. This is the process and
    temperature of the locked ss corner, not an effect of the passives. The
    amplifier reaches 2.30 V at slow_cold, so the regulator still holds its
    output. No attempt was made, since the budget's range is an estimate from
@@ -191,11 +196,11 @@ Follower gate at 10 mA (pass_op.gate_full)
 
 Output pole at 0.6 mA (pass_op.out_pole_mhz_light)
    At every 85 C crossing the follower's (gm + gmb) / (2 pi 200 pF) at 0.6 mA
-   is 10.97 to 11.22 MHz, against the budget's 12 MHz. The follower is in weak
+   is 10.96 to 11.22 MHz, against the budget's 12 MHz. The follower is in weak
    inversion there, and gm / Id is 22 /V, close to the weak-inversion ceiling
    of 1 / (n kT/q) at 85 C, so a wider follower would buy little. 12 MHz would
    need about 25 /V. The regulator's phase margin at the same crossings is
-   74.9 deg or more. No attempt was made.
+   69.7 deg or more (fast_hot_low, 0.5 mA). No attempt was made.
 
 Not run
 -------

@@ -119,7 +119,8 @@ reference's start-up device sized for a supply ramp (2/1 um in place of
 cross-connects one finger pair of the input pair's drains, is caught by LVS.
 Everything still open is listed in signoff/pending: the peak stretch row, and
 four budget targets missed at the corner crossings (doc/crossings.rst), which
-CI does not run and which were not rerun after the power-down was added.
+CI does not run; `make crossings` on commit 9aeae77, with the power-down in
+every netlist, missed the same four and met the other 17 rows.
 
 ## Using it
 
@@ -309,8 +310,8 @@ doc/design_review.rst keeps the review of the plan and the test that covers
 each finding. doc/failures.rst keeps the design failures met on the way.
 doc/schematic_redraw.rst records the check that the wired schematics netlist
 to the same devices as the typed-out ones they replaced. doc/crossings.rst
-records the run at the corner crossings and the rows it missed; that run is
-older than the power-down, and the enable and the new switches have no rows
+records the run at the corner crossings and the rows it missed, on the
+power-down design; the enable and the new switches have no rows of their own
 there.
 doc/supply_rejection.rst records how the 1 MHz figure was raised before the
 core was drawn.
