@@ -67,14 +67,17 @@ Pins
    * - dvdd
      - supply
      - 1.62 to 1.98 V
-     - Logic supply of the enable input. It carries about a microamp while
-       the regulator is on. With dvdd absent the regulator is off whatever
-       en does.
+     - Logic supply of the enable input. It carries only the enable's
+       switching current. With dvdd absent the regulator is off whatever en
+       does.
    * - en
      - input
      - 0 or dvdd
      - Enable, high is on. A weak pull-down of two 0.42/20 um NMOS holds an
-       open pin off. Every bench drives it through 1 kohm with 1 ns edges.
+       open pin off, and draws 0.22 to 0.65 uA from a high en (the enable's
+       block bench, schematic, at ss, tt and ff, each at its own supply and
+       temperature, commit 6520fa5). Every bench drives it through 1 kohm
+       with 1 ns edges.
    * - vref
      - input
      - 1.2 V
@@ -303,8 +306,9 @@ switched off; the follower's gate and vout are pulled to vss through small
 NMOS; and the divider and the bleed, which hang from vout, draw nothing.
 
 On a wake the head switch's gate falls through a long NMOS (0.42/20 um), so
-the switch closes on its Miller plateau over about half a microsecond and
-the rail's inrush into the output capacitance stays small. The reference's
+the switch closes slowly on its Miller plateau rather than at once, which
+keeps the whole rail off the native cascode while vcasc is still low. In the
+plot below vout starts to move about 0.5 us after en's rise. The reference's
 start-up branch is re-armed by the power-down and starts the bias again, and
 the amplifier then brings the gate up as on a supply ramp. The wake-up time
 runs from en's mid-point to the moment after which vout stays within 2% of

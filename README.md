@@ -22,9 +22,10 @@ VGS = 0, so power-down cuts the rail: a pfet_g5v0d10v5 head switch sits
 between vdd and the cascode drains, and the vcasc filter and the catch-up
 device hang from its drain (vdd_sw). With en low the switch is open, the bias
 cell is off, and the follower's gate and vout are pulled to vss, so the
-divider and bleed draw nothing. On a wake the switch closes on its Miller
-plateau over about half a microsecond, the reference starts again, and the
-amplifier brings the gate up as it would on a supply ramp.
+divider and bleed draw nothing. On a wake the switch's gate is released through a
+long NMOS, so the switch closes slowly on its Miller plateau rather than at
+once, the reference starts again, and the amplifier brings the gate up as it
+would on a supply ramp.
 
 ```
 en ──► enable ──pd, pd_b──► bias, head switch, gate and vout pull-downs
@@ -102,8 +103,10 @@ doc/model.rst and the datasheet.
 
 Before the power-down the quiescent current at tt, 3.6 V, 85 C was 297.8 uA
 (Design review of the plan, finding 13). With the bleed at 1:10 and the
-divider in 60 kohm units it is 230.6 uA, the enable's own draw (at most
-2.2 uA when on, on its block bench with the schematic) included. The currents
+divider in 60 kohm units it is 230.6 uA, the enable's own draw included:
+on its block bench with the schematic, run by hand at ff, 85 C, 3.6 V with
+dvdd at 1.98 V on commit 6520fa5, it takes 1.0 uA from vdd and 0.65 uA from
+the en driver into the pull-down while on. The currents
 that need no constant gm (bleed, vcasc filter) keep the bias cell's
 temperature coefficient: the 210 and 245 uA targets were met without a
 change there.
