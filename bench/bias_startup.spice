@@ -5,12 +5,13 @@
 .include $ROOT/build/netlist/atarail_ea.spice
 .include $ROOT/build/netlist/atarail_cgate.spice
 .include $ROOT/build/netlist/atarail_cbias.spice
+.include $ROOT/build/netlist/atarail_cgate_cp.spice
 
 * supply ramp through 1 ohm
 vsup supply 0 pwl(0 0 {ramp} {vdd})
 rsup supply vdd 1
 
-xdut vdd 0 ib_ea ib_bleed ib_casc pd pd_b atarail_bias
+xdut vdd 0 ib_ea ib_bleed ib_casc pd pd_b ib_ea_cp ib_bleed_cp atarail_bias
 
 * enable with en high from the start, so pd follows the ramp low
 xenable vdd dvdd 0 en pd pd_b atarail_enable
@@ -25,10 +26,18 @@ rinp ref inp 10k
 rinn ref inn 10k
 xcgate gate 0 atarail_cgate
 
+* the charge pump's amplifier on the same reference
+xea_cp vdd 0 inp_cp inn_cp gate_cp ib_ea_cp atarail_ea
+rinp_cp ref inp_cp 10k
+rinn_cp ref inn_cp 10k
+xcgate_cp gate_cp 0 atarail_cgate_cp
+
 * bleed with its output held at 1.8 V
 xbleed held 0 ib_bleed atarail_bleed
 vheld held_source 0 1.8
 rheld held_source held 1
+xbleed_cp held_cp 0 ib_bleed_cp atarail_bleed
+rheld_cp held_source held_cp 1
 
 * cascode bias filter
 xcbias vdd ib_casc 0 atarail_cbias

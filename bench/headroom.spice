@@ -13,12 +13,17 @@ Vlogic dvdd 0 {dvdd}
 Venable enable_drive 0 {dvdd}
 Renable enable_drive en 1k
 
-Xreg vdd 0 dvdd en vref vout atarail
+Xreg vdd 0 dvdd en vref vout vcp atarail
 
 * Load block
 Iload vout 0 10m
 Resr vout load_cap 1
 Cload load_cap 0 200p
+
+* Charge-pump load block at 2 mA
+Iload_cp vcp 0 2m
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
 
 .control
 set wr_singlescale
@@ -27,10 +32,12 @@ op
 let vout = v(vout)
 let vref = v(vref)
 let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
-print vout vref ib_ea > op.txt
+let vcp = v(vcp)
+print vout vref ib_ea vcp > op.txt
 dc Vreference 1.2 1.8 5m
 let vref_sweep = v(vref)
 let vout = v(vout)
-wrdata dc.txt vref_sweep vout
+let vcp = v(vcp)
+wrdata dc.txt vref_sweep vout vcp
 .endc
 .end

@@ -14,7 +14,7 @@ Vlogic dvdd 0 {dvdd}
 Venable enable_drive 0 {dvdd}
 Renable enable_drive en 1k
 
-Xreg vdd 0 dvdd en vref vout fb_return fb_forward atarail_split
+Xreg vdd 0 dvdd en vref vout vcp fb_return fb_forward fb_cp fb_cp atarail_split
 Vbreak fb_forward fb_return dc 0 ac 1
 Iinject 0 fb_return dc 0 ac 0
 
@@ -23,6 +23,12 @@ Iload vout 0 {iload}
 Resr vout load_cap 1
 Cload load_cap 0 200p
 
+* Charge-pump load block, at the same end of its 0.5 to 2 mA range as the main load
+.param iload_cp = {0.5m + (iload - 0.5m) * 1.5 / 9.5}
+Iload_cp vcp 0 {iload_cp}
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,7 +36,8 @@ op
 let vout = v(vout)
 let vref = v(vref)
 let ib_ea = @m.xreg.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
-print vout vref ib_ea > op.txt
+let vcp = v(vcp)
+print vout vref ib_ea vcp > op.txt
 
 * voltage injection, then current injection
 ac dec 40 10 1g

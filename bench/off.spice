@@ -16,12 +16,17 @@ Vlogic dvdd 0 pwl(0 {dvdd * logic} 95u {dvdd * logic} 96u 0)
 Venable enable_drive 0 pwl(0 0 20u 0 20.001u {dvdd} 40u {dvdd} 40.001u 0 80u 0 80.001u {dvdd})
 Renable enable_drive en 1k
 
-Xreg vdd 0 dvdd en vref vout atarail
+Xreg vdd 0 dvdd en vref vout vcp atarail
 
 * Load block
 Rload vout 0 100k
 Resr vout load_cap 1
 Cload load_cap 0 200p
+
+* Charge-pump load block
+Rload_cp vcp 0 100k
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
 
 .control
 set wr_singlescale
@@ -34,6 +39,7 @@ let vref = v(reference)
 let en = v(en)
 let dvdd = v(dvdd)
 let i_off = -i(Vsupply) - i(Vlogic) - i(Venable)
-wrdata tran.txt supply vdd vout vref en dvdd i_off
+let vcp = v(vcp)
+wrdata tran.txt supply vdd vout vref en dvdd i_off vcp
 .endc
 .end

@@ -4,6 +4,7 @@
 Usage: post.py BENCH [RUN_FOLDER]  (the folder defaults to $SIGNOFF_DIR)
 """
 
+import itertools
 import math
 import os
 import sys
@@ -13,6 +14,7 @@ import numpy as np
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 NOMINAL_BIAS = 10e-6
+NOMINAL_BIAS_CP = 2.5e-6
 TARGET_GAIN = 1.5
 REGULATION_BAND = 0.02
 
@@ -22,6 +24,12 @@ STEP_OFF = 40e-6
 RUN_END = 50e-6
 SETTLED_WINDOWS = ((27e-6, 30e-6), (37e-6, 40e-6), (47e-6, 50e-6))
 LEVEL_WINDOW = 0.5e-6
+
+# cp_step deck timing: from the operating point, 0.5 to 2 mA at 5 us, back at 12 us
+CP_STEP_ON = 5e-6
+CP_STEP_OFF = 12e-6
+CP_RUN_END = 20e-6
+CP_SETTLED_WINDOWS = ((4e-6, 5e-6), (11e-6, 12e-6), (19e-6, 20e-6))
 
 # settling: final value over the run's last microsecond
 FINAL_WINDOW = 1e-6
@@ -152,10 +160,18 @@ def check_operating_point(values):
     check_bias(values)
 
 
-def check_bias(values):
-    current = abs(values["ib_ea"])
-    if current < 0.5 * NOMINAL_BIAS:
-        raise NoFigure(f"operating point: bias current {1e6 * current:.3f} uA is under half of nominal")
+def check_bias(values, name="ib_ea", nominal=NOMINAL_BIAS):
+    current = abs(values[name])
+    if current < 0.5 * nominal:
+        raise NoFigure(f"operating point: bias current {name} {1e6 * current:.3f} uA is under half of nominal")
+
+
+def check_cp_output(values):
+    """Raise NoFigure unless the charge-pump output is on target."""
+    target = TARGET_GAIN * values["vref"]
+    error = values["vcp"] / target - 1
+    if abs(error) > REGULATION_BAND:
+        raise NoFigure(f"operating point: vcp {values['vcp']:.4f} V is {100 * error:+.2f}% from {target:.4f} V")
 
 
 def settling(time, vout, vref, cause):
@@ -203,34 +219,50 @@ def interpolate_log(frequency, value, at):
 # Figures
 
 def transient_figures(time, vout, vref):
+    return step_figures(time, vout, vref, STEP_ON, STEP_OFF, RUN_END, SETTLED_WINDOWS)
+
+
+def step_figures(time, vout, vref, step_on, step_off, run_end, windows):
+    """Settled error, droop, release and peak of a load step and its release."""
     target = TARGET_GAIN * vref
     error = np.abs(vout / target - 1) * 100
     settled = np.zeros_like(time, dtype=bool)
-    for start, stop in SETTLED_WINDOWS:
+    for start, stop in windows:
         settled |= window_mask(time, start, stop)
     figures = {"error_pct": float(error[settled].max())}
 
-    before_step = window_mean(time, vout, STEP_ON - LEVEL_WINDOW, STEP_ON)
-    level_error = before_step / window_mean(time, target, STEP_ON - LEVEL_WINDOW, STEP_ON) - 1
+    before_step = window_mean(time, vout, step_on - LEVEL_WINDOW, step_on)
+    level_error = before_step / window_mean(time, target, step_on - LEVEL_WINDOW, step_on) - 1
     if abs(level_error) > REGULATION_BAND:
-        raise NoFigure(f"vout before the step is {100 * level_error:+.2f}% from target",
-                       figures)
-    after_step = window_mask(time, STEP_ON, STEP_OFF)
-    figures["droop_mv"] = 1000 * (before_step - float(vout[after_step].min()))
-
-    before_release = window_mean(time, vout, STEP_OFF - LEVEL_WINDOW, STEP_OFF)
-    after_release = window_mask(time, STEP_OFF, RUN_END)
-    figures["release_mv"] = 1000 * (float(vout[after_release].max()) - before_release)
+        raise NoFigure(f"output before the step is {100 * level_error:+.2f}% from target", figures)
+    figures["droop_mv"] = 1000 * (before_step - float(vout[window_mask(time, step_on, step_off)].min()))
+    before_release = window_mean(time, vout, step_off - LEVEL_WINDOW, step_off)
+    figures["release_mv"] = 1000 * (float(vout[window_mask(time, step_off, run_end)].max()) - before_release)
     figures["peak_v"] = float(vout.max())
     return figures
 
 
-def startup_figures(time, vout, vref, vds_cascode, vds_follower):
+def crosstalk(time, quiet, vref, start, stop):
+    """Largest move, either way, of an output that carries no step, from its level just before start.
+
+    The output must sit on target then, so that a dead output can't pass as a quiet one.
+    """
+    level = window_mean(time, quiet, start - LEVEL_WINDOW, start)
+    target = TARGET_GAIN * window_mean(time, vref, start - LEVEL_WINDOW, start)
+    if abs(level / target - 1) > REGULATION_BAND:
+        raise NoFigure(f"the quiet output sits {100 * (level / target - 1):+.2f}% from target before the step")
+    return 1000 * float(np.abs(quiet[window_mask(time, start, stop)] - level).max())
+
+
+def startup_figures(time, vout, vref, vds_cascode, vds_follower, vcp):
     final, settle = settling(time, vout, vref, "the supply ramp did not reach the regulator")
+    final_cp, settle_cp = settling(time, vcp, vref, "the supply ramp did not reach the charge-pump output")
     return {
         "settle_us": 1e6 * settle,
         "overshoot_pct": overshoot(vout, final),
         "max_vds_v": float(max(vds_cascode.max(), vds_follower.max())),
+        "cp_settle_us": 1e6 * settle_cp,
+        "cp_overshoot_pct": overshoot(vcp, final_cp),
     }
 
 
@@ -247,26 +279,33 @@ def wake_settling(time, vout, vref, en, dvdd, rises):
     return final, settle - rise
 
 
-def wake_figures(time, vout, vref, en, dvdd, vds, vgd, rises=1, name="wake_us"):
+def wake_figures(time, vout, vref, en, dvdd, vds, vgd, rises=1, name="wake_us", vcp=None):
     """Wake time after en's last rise, overshoot, and the largest VDS and VGD of any native device.
 
     Both voltages are taken in magnitude, since a native can be stressed either way round.
+    With vcp the charge-pump output's wake time and overshoot come too, under cp_ names.
     """
     final, wake = wake_settling(time, vout, vref, en, dvdd, rises)
-    return {
+    figures = {
         name: 1e6 * wake,
         "overshoot_pct": overshoot(vout, final),
         "max_vds_v": float(max(np.abs(value).max() for value in vds)),
         "max_vgd_v": float(max(np.abs(value).max() for value in vgd)),
     }
+    if vcp is not None:
+        final_cp, wake_cp = wake_settling(time, vcp, vref, en, dvdd, rises)
+        figures[f"cp_{name}"] = 1e6 * wake_cp
+        figures["cp_overshoot_pct"] = overshoot(vcp, final_cp)
+    return figures
 
 
-WAKE_NATIVES = ("cascode", "follower", "catchup")
+# the native devices of both pass cells
+WAKE_NATIVES = ("cascode", "follower", "catchup", "cascode_cp", "follower_cp", "catchup_cp")
 
 
 def read_wake(path):
     """Columns of a wake or rewake run, with each native's VDS and VGD gathered into tuples."""
-    data = read_columns(path, ["time", "vout", "vref", "en", "dvdd"]
+    data = read_columns(path, ["time", "vout", "vref", "en", "dvdd", "vcp"]
                         + [f"vds_{device}" for device in WAKE_NATIVES]
                         + [f"vgd_{device}" for device in WAKE_NATIVES])
     vds = tuple(data[f"vds_{device}"] for device in WAKE_NATIVES)
@@ -274,11 +313,11 @@ def read_wake(path):
     return data, vds, vgd
 
 
-def off_figures(time, supply, vdd, vout, vref, en, dvdd, current):
-    """Output through a supply ramp with en low, current after a power-down, output after dvdd is lost.
+def off_figures(time, supply, vdd, vout, vref, en, dvdd, current, vcp):
+    """Outputs through a supply ramp with en low, current after a power-down, outputs after dvdd is lost.
 
-    With dvdd present the regulator must have woken in both of its on windows,
-    so that the power-down and the loss of dvdd start from a working output.
+    With dvdd present both outputs must have woken in both of the on windows,
+    so that the power-down and the loss of dvdd start from working outputs.
     """
     setting = float(supply[-1])
     late = window_mask(time, *OFF_WINDOW)
@@ -290,18 +329,21 @@ def off_figures(time, supply, vdd, vout, vref, en, dvdd, current):
         raise NoFigure(f"en reached {float(en[ramp].max()):.3f} V during the ramp, so the regulator was not held off")
     if dvdd.max() >= DVDD_PRESENT:
         target = TARGET_GAIN * window_mean(time, vref, *OFF_WINDOW)
-        for start, stop in ON_WINDOWS:
-            level = window_mean(time, vout, start, stop)
+        for (start, stop), (output, wave) in itertools.product(ON_WINDOWS, (("vout", vout), ("vcp", vcp))):
+            level = window_mean(time, wave, start, stop)
             if abs(level / target - 1) > REGULATION_BAND:
-                raise NoFigure(f"vout {level:.4f} V from {1e6 * start:g} to {1e6 * stop:g} us is not on target, "
+                raise NoFigure(f"{output} {level:.4f} V from {1e6 * start:g} to {1e6 * stop:g} us is not on target, "
                                "so the power-down did not start from a working output")
         lost = window_mask(time, *DVDD_LOST_WINDOW)
         if dvdd[lost].max() >= EN_LOW:
             raise NoFigure("dvdd is still up at the end of the run, so its loss was not tested")
+    lost = window_mask(time, *DVDD_LOST_WINDOW)
     return {
         "off_output_v": float(vout[ramp].max()),
         "off_current_ua": 1e6 * window_mean(time, current, *OFF_WINDOW),
-        "dvdd_lost_v": float(vout[window_mask(time, *DVDD_LOST_WINDOW)].max()),
+        "dvdd_lost_v": float(vout[lost].max()),
+        "cp_off_output_v": float(vcp[ramp].max()),
+        "cp_dvdd_lost_v": float(vcp[lost].max()),
     }
 
 
@@ -411,12 +453,13 @@ def noise_figures(frequency, density, low=10.0, high=1e6):
     return {"vn_uvrms": 1e6 * math.sqrt(power)}
 
 
-def quiescent_figures(time, rail, load, vout, vref):
+def quiescent_figures(time, rail, load, vout, vref, vcp):
     start, stop = IDLE_WINDOW
     target = TARGET_GAIN * window_mean(time, vref, start, stop)
-    level = window_mean(time, vout, start, stop)
-    if abs(level / target - 1) > REGULATION_BAND:
-        raise NoFigure(f"idle vout {level:.4f} V is {100 * (level / target - 1):+.2f}% from target")
+    for name, wave in (("vout", vout), ("vcp", vcp)):
+        level = window_mean(time, wave, start, stop)
+        if abs(level / target - 1) > REGULATION_BAND:
+            raise NoFigure(f"idle {name} {level:.4f} V is {100 * (level / target - 1):+.2f}% from target")
     return {"iq_ua": 1e6 * window_mean(time, rail - load, start, stop)}
 
 
@@ -457,9 +500,9 @@ def bias_startup_figures(time, current, startup_current, ramp_end):
     return {"late_us": max(0.0, 1e6 * float(crossing - ramp_end))}
 
 
-def accuracy_figures(vout, vref):
+def accuracy_figures(vout, vref, name="error_pct"):
     error = 100 * (vout / (TARGET_GAIN * vref) - 1)
-    return [("error_pct", float(error.max())), ("error_pct", float(error.min()))]
+    return [(name, float(error.max())), (name, float(error.min()))]
 
 
 def offset_figures(values):
@@ -476,23 +519,37 @@ def offset_figures(values):
 def run(bench, folder):
     path = lambda name: os.path.join(folder, name)
     if bench == "transient":
-        data = read_columns(path("tran.txt"), ["time", "vout", "vref"])
-        return list(transient_figures(data["time"], data["vout"], data["vref"]).items())
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vcp"])
+        figures = transient_figures(data["time"], data["vout"], data["vref"])
+        figures["crosstalk_mv"] = crosstalk(data["time"], data["vcp"], data["vref"], STEP_ON, RUN_END)
+        return list(figures.items())
+    if bench == "cp_step":
+        data = read_columns(path("tran.txt"), ["time", "vcp", "vref", "vout"])
+        figures = step_figures(data["time"], data["vcp"], data["vref"], CP_STEP_ON, CP_STEP_OFF, CP_RUN_END,
+                               CP_SETTLED_WINDOWS)
+        figures = {f"cp_{name}": value for name, value in figures.items()}
+        figures["crosstalk_mv"] = crosstalk(data["time"], data["vout"], data["vref"], CP_STEP_ON, CP_RUN_END)
+        return list(figures.items())
     if bench == "startup":
-        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vds_cascode", "vds_follower"])
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vds_cascode", "vds_follower", "vcp"])
         return list(startup_figures(data["time"], data["vout"], data["vref"],
-                                    data["vds_cascode"], data["vds_follower"]).items())
+                                    data["vds_cascode"], data["vds_follower"], data["vcp"]).items())
     if bench in ("wake", "rewake"):
         data, vds, vgd = read_wake(path("tran.txt"))
         rises, name = (1, "wake_us") if bench == "wake" else (2, "rewake_us")
         return list(wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"],
-                                 vds, vgd, rises, name).items())
+                                 vds, vgd, rises, name, data["vcp"]).items())
     if bench == "off":
-        data = read_columns(path("tran.txt"), ["time", "supply", "vdd", "vout", "vref", "en", "dvdd", "i_off"])
+        data = read_columns(path("tran.txt"), ["time", "supply", "vdd", "vout", "vref", "en", "dvdd", "i_off",
+                                               "vcp"])
         return list(off_figures(data["time"], data["supply"], data["vdd"], data["vout"], data["vref"],
-                                data["en"], data["dvdd"], data["i_off"]).items())
-    if bench == "loop":
-        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
+                                data["en"], data["dvdd"], data["i_off"], data["vcp"]).items())
+    if bench in ("loop", "cp_loop"):
+        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
+        check_operating_point(values)
+        check_cp_output(values)
+        if bench == "cp_loop":
+            check_bias(read_values(path("op.txt"), ["ib_ea_cp"]), "ib_ea_cp", NOMINAL_BIAS_CP)
         voltage = read_complex(path("ac_voltage.txt"), ["fb_return", "fb_forward"])
         current = read_complex(path("ac_current.txt"), ["i_break"])
         if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
@@ -513,28 +570,47 @@ def run(bench, folder):
             print(f"note: {note}")
         return list(figures.items())
     if bench == "psrr":
-        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
-        data = read_complex(path("ac.txt"), ["vout", "vdd"])
-        return list(psrr_figures(data["frequency"], data["vout"], data["vdd"]).items())
+        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
+        check_operating_point(values)
+        check_cp_output(values)
+        data = read_complex(path("ac.txt"), ["vout", "vdd", "vcp"])
+        figures = psrr_figures(data["frequency"], data["vout"], data["vdd"])
+        figures.update({f"cp_{name}": value for name, value in
+                        psrr_figures(data["frequency"], data["vcp"], data["vdd"]).items()})
+        return list(figures.items())
     if bench == "noise":
-        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
+        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
+        check_operating_point(values)
+        check_cp_output(values)
         data = read_columns(path("noise.txt"), ["frequency", "onoise_spectrum"])
-        return list(noise_figures(data["frequency"], data["onoise_spectrum"]).items())
+        data_cp = read_columns(path("noise_cp.txt"), ["frequency", "onoise_spectrum"])
+        figures = noise_figures(data["frequency"], data["onoise_spectrum"])
+        figures["cp_vn_uvrms"] = noise_figures(data_cp["frequency"], data_cp["onoise_spectrum"])["vn_uvrms"]
+        return list(figures.items())
     if bench == "quiescent":
-        data = read_columns(path("tran.txt"), ["time", "i_rail", "i_load", "vout", "vref"])
+        data = read_columns(path("tran.txt"), ["time", "i_rail", "i_load", "vout", "vref", "vcp"])
         return list(quiescent_figures(data["time"], data["i_rail"], data["i_load"],
-                                      data["vout"], data["vref"]).items())
+                                      data["vout"], data["vref"], data["vcp"]).items())
     if bench == "headroom":
-        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
-        data = read_columns(path("dc.txt"), ["vref_sweep", "vout"])
+        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
+        check_operating_point(values)
+        check_cp_output(values)
+        data = read_columns(path("dc.txt"), ["vref_sweep", "vout", "vcp"])
         figures, note = headroom_figures(data["vref_sweep"], data["vout"])
         if note:
             print(f"note: {note}")
+        figures_cp, note = headroom_figures(data["vref_sweep"], data["vcp"])
+        if note:
+            print(f"note: charge-pump output: {note}")
+        figures["cp_margin_mv"] = figures_cp["margin_mv"]
         return list(figures.items())
     if bench == "accuracy":
-        check_operating_point(read_values(path("op.txt"), ["vout", "vref", "ib_ea"]))
-        data = read_columns(path("dc.txt"), ["vout", "vref"])
-        return accuracy_figures(data["vout"], data["vref"])
+        values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
+        check_operating_point(values)
+        check_cp_output(values)
+        data = read_columns(path("dc.txt"), ["vout", "vref", "vcp"])
+        return accuracy_figures(data["vout"], data["vref"]) + accuracy_figures(data["vcp"], data["vref"],
+                                                                              "cp_error_pct")
     if bench == "bias_startup":
         ramp = read_values(path("ramp.txt"), ["ramp_end"])["ramp_end"]
         data = read_columns(path("tran.txt"), ["time", "ib_ea", "i_startup"])

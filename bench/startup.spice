@@ -13,12 +13,18 @@ Vlogic dvdd 0 {dvdd}
 Venable enable_drive 0 pwl(0 0 1n {dvdd})
 Renable enable_drive en 1k
 
-Xreg vdd 0 dvdd en vref vout atarail
+Xreg vdd 0 dvdd en vref vout vcp atarail
 
 * Load block
 Rload vout 0 {1.8/iload}
 Resr vout load_cap 1
 Cload load_cap 0 200p
+
+* Charge-pump load block, at the same end of its 0.5 to 2 mA range as the main load
+.param iload_cp = {0.5m + (iload - 0.5m) * 1.5 / 9.5}
+Rload_cp vcp 0 {1.8 / iload_cp}
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
 
 .control
 set wr_singlescale
@@ -28,6 +34,7 @@ let vref = v(reference)
 let vout = v(vout)
 let vds_cascode = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.xcore.xpass_mid)
 let vds_follower = v(xreg.xregulator.xcore.xpass_mid) - v(xreg.xregulator.vout_core)
-wrdata tran.txt vout vref vds_cascode vds_follower
+let vcp = v(vcp)
+wrdata tran.txt vout vref vds_cascode vds_follower vcp
 .endc
 .end

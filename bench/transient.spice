@@ -13,7 +13,7 @@ Vlogic dvdd 0 {dvdd}
 Venable enable_drive 0 pwl(0 0 1n {dvdd})
 Renable enable_drive en 1k
 
-Xreg vdd 0 dvdd en vref vout atarail
+Xreg vdd 0 dvdd en vref vout vcp atarail
 
 * Load block
 * The 3.6 kohm resistor carries the 0.5 mA base load through start-up, where a
@@ -23,12 +23,18 @@ Istep vout 0 pwl(0 0 30u 0 30.01u 9.5m 40u 9.5m 40.01u 0)
 Resr vout load_cap 1
 Cload load_cap 0 200p
 
+* Charge-pump load block, 0.5 mA held through the main output's step
+Rbase_cp vcp 0 3.6k
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
+
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5n 50u
 let vref = v(reference)
 let vout = v(vout)
-wrdata tran.txt vout vref
+let vcp = v(vcp)
+wrdata tran.txt vout vref vcp
 .endc
 .end

@@ -1,14 +1,16 @@
-* Atarail top level: capless 1.8 V regulator
+* Atarail top level: capless 1.8 V regulator with a second output for the charge pump
 
-* Every block with the feedback node brought out on two ports, so the loop
-* bench can break the loop at fb without a probe inside the product.
-.subckt atarail_split vdd vss dvdd en vref vout fb_divider fb_amplifier
+.include $ROOT/netlist/atarail_core_cp.spice
+
+* Every block with each output's feedback node brought out on two ports, so
+* the loop benches can break either loop without a probe inside the product.
+.subckt atarail_split vdd vss dvdd en vref vout vcp fb_divider fb_amplifier fb_cp_divider fb_cp_amplifier
 
 * Enable and level shifter
 Xenable vdd_bias dvdd vss en pd pd_b atarail_enable
 
 * Current reference
-Xbias vdd_bias vss ib_ea ib_bleed vcasc pd pd_b atarail_bias
+Xbias vdd_bias vss ib_ea ib_bleed vcasc pd pd_b ib_ea_cp ib_bleed_cp atarail_bias
 
 * Core: amplifier, pass cell with head switch, gate capacitor and vcasc filter
 Xcore vdd_core vss vref fb_amplifier gate vcasc vout_core ib_ea pd pd_b atarail_core
@@ -16,6 +18,12 @@ Xcore vdd_core vss vref fb_amplifier gate vcasc vout_core ib_ea pd pd_b atarail_
 * Feedback divider and bleed
 Xfbdiv vout fb_divider vss atarail_fbdiv
 Xbleed vout vss ib_bleed atarail_bleed
+
+* Charge-pump output
+* Its own amplifier, pass cell and gate capacitor, on the main output's vcasc
+Xcore_cp vdd_core_cp vss vref fb_cp_amplifier gate_cp vcasc vcp_core ib_ea_cp pd pd_b atarail_core_cp
+Xfbdiv_cp vcp fb_cp_divider vss atarail_fbdiv
+Xbleed_cp vcp vss ib_bleed_cp atarail_bleed
 
 * Estimated wiring outside the drawn core
 * The 10 mA path gets the core's own strap figures, which its capacitance-only
@@ -37,8 +45,23 @@ Cpd_route pd vss 30f
 Cpd_b_route pd_b vss 15f
 Cen_route en vss 15f
 
+* Estimated wiring of the charge-pump output, which is not drawn yet
+* Its 2 mA straps are a quarter of the main ones in width, so four times the
+* resistance. vcasc runs over to its cascode gates beside vss.
+Rvdd_strap_cp vdd vdd_core_cp 1.1
+Rvcp_strap vcp_core vcp 1.2
+Cvcp_route vcp vss 0.3p
+Cfb_cp_route fb_cp_divider vss 20f
+Cgate_cp_route gate_cp vss 50f
+Cgate_cp_vdd gate_cp vdd 10f
+Cib_ea_cp_route ib_ea_cp vss 15f
+Cib_bleed_cp_route ib_bleed_cp vss 15f
+Cvcasc_cp_route vcasc vss 50f
+Cvcasc_cp_vdd vcasc vdd 5f
+Cvref_cp_route vref vss 30f
+
 .ends atarail_split
 
-.subckt atarail vdd vss dvdd en vref vout
-Xregulator vdd vss dvdd en vref vout fb fb atarail_split
+.subckt atarail vdd vss dvdd en vref vout vcp
+Xregulator vdd vss dvdd en vref vout vcp fb fb fb_cp fb_cp atarail_split
 .ends atarail

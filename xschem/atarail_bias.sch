@@ -45,6 +45,11 @@ amplifier 10 uA for its gm at 1 MHz.
 Mout_bleed gives 5 uA, the size of MP2} 1700 -570 0 0 0.2 0.2 {}
 T {Mout_casc is 0.292 of MN1
 and sinks 1.5 uA} 1840 -130 0 0 0.2 0.2 {}
+T {Charge-pump output} 2280 -1060 0 0 0.4 0.4 {}
+T {Mout_ea_cp, half of MP2, gives the
+charge pump's amplifier 2.5 uA.
+Mout_bleed_cp gives 1 uA
+for its 10 uA bleed} 2300 -500 0 0 0.2 0.2 {}
 N -100 -960 2100 -960 {lab=vdd}
 N -100 0 2100 0 {lab=vss}
 N 120 -910 120 -960 {lab=vdd}
@@ -107,6 +112,15 @@ N 900 -880 920 -880 {lab=pd_b}
 N 980 -160 980 -200 {lab=nb}
 N 980 -100 980 0 {lab=vss}
 N 920 -130 940 -130 {lab=pd}
+N 2100 -960 2720 -960 {lab=vdd}
+N 1880 -800 2280 -800 {lab=pb}
+N 2280 -800 2480 -800 {lab=pb}
+N 2320 -830 2320 -960 {lab=vdd}
+N 2520 -830 2520 -960 {lab=vdd}
+N 2320 -770 2320 -580 {lab=ib_ea_cp}
+N 2320 -580 2720 -580 {lab=ib_ea_cp}
+N 2520 -770 2520 -680 {lab=ib_bleed_cp}
+N 2520 -680 2720 -680 {lab=ib_bleed_cp}
 C {devices/iopin.sym} -100 -960 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 0 0 1 {name=p2 lab=vss}
 C {devices/opin.sym} 2100 -600 0 0 {name=p3 lab=ib_ea}
@@ -440,5 +454,37 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/opin.sym} 2720 -580 0 0 {name=p8 lab=ib_ea_cp}
+C {devices/opin.sym} 2720 -680 0 0 {name=p9 lab=ib_bleed_cp}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2300 -800 0 0 {name=Mout_ea_cp
+L=4
+W=5
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2500 -800 0 0 {name=Mout_bleed_cp
+L=4
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
