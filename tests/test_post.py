@@ -21,6 +21,42 @@ def write_columns(path, names, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def write_values(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} = {value:.9e}\n")
+
+
+def write_complex(path, frequency, vectors):
+    """An AC file as wrdata writes it, each vector as a real and an imaginary column."""
+    names = ["frequency"] + [name for name in vectors for _ in range(2)]
+    columns = [frequency]
+    for value in vectors.values():
+        columns += [np.real(value), np.imag(value)]
+    write_columns(path, names, columns)
+
+
+def printed(capsys):
+    """The figures that main printed, in order, as (name, value) pairs."""
+    figures = []
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures.append((name, float(value)))
+    return figures
+
+
+def quiet_wave(time, moves, level=1.8, ramp=0.0):
+    """An output that ramps up to level and then carries half-sine moves of 0.2 us, each (start, height)."""
+    quiet = np.full_like(time, level)
+    if ramp:
+        quiet[time < ramp] = level * time[time < ramp] / ramp
+    for start, height in moves:
+        bump = (time > start) & (time < start + 0.2e-6)
+        quiet[bump] += height * np.sin(np.pi * (time[bump] - start) / 0.2e-6)
+    return quiet
+
+
 # Transient
 
 def transient_wave(offset_low=0.0, offset_high=0.0, droop=0.12, release=0.08):
@@ -58,30 +94,186 @@ def test_transient_gives_no_droop_when_off_target():
     assert caught.value.args[1]["error_pct"] == pytest.approx(5, rel=1e-6)
 
 
+# Crosstalk
+
+@pytest.mark.parametrize("first, second", [(1.5e-3, -0.9e-3), (-0.9e-3, 1.5e-3),
+                                           (-1.5e-3, 0.9e-3), (0.9e-3, -1.5e-3)])
+def test_crosstalk_takes_the_larger_move_either_way(first, second):
+    time, _, vref = transient_wave()
+    # the level before the step sits 10 mV over target, and a 5 mV move before the step must not count
+    vcp = quiet_wave(time, [(20e-6, 5e-3), (30.5e-6, first), (40.5e-6, second)], level=1.81, ramp=10e-6)
+    assert post.crosstalk(time, vcp, vref, post.STEP_ON, post.RUN_END) == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("level", [1.70, 1.90, 0.0])
+def test_crosstalk_refuses_a_quiet_output_off_target(level):
+    time, _, vref = transient_wave()
+    vcp = quiet_wave(time, [(30.5e-6, 1e-3)], level=level, ramp=10e-6)
+    with pytest.raises(post.NoFigure, match="quiet output"):
+        post.crosstalk(time, vcp, vref, post.STEP_ON, post.RUN_END)
+
+
+def test_transient_bench_prints_no_figure_for_a_dead_charge_pump_output(tmp_path, capsys):
+    time, vout, vref = transient_wave()
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref", "vcp"], [time, vout, vref, np.zeros_like(time)])
+    assert post.main(["post.py", "transient", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("no figure: the quiet output")
+    assert "crosstalk_mv" not in output
+
+
+def test_transient_bench_needs_vcp(tmp_path, capsys):
+    time, vout, vref = transient_wave()
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref"], [time, vout, vref])
+    assert post.main(["post.py", "transient", str(tmp_path)]) == 1
+    assert "no column vcp" in capsys.readouterr().err
+
+
+# Charge-pump load step
+
+def cp_step_wave(offset_low=0.0, offset_high=0.0, droop=0.06, release=0.04):
+    """vcp from the operating point: 0.5 to 2 mA at 5 us and back at 12 us, to 20 us."""
+    time = np.linspace(0, 20e-6, 20001)
+    vcp = np.full_like(time, 1.8 * (1 + offset_low))
+    high_load = (time > 5e-6) & (time <= 12e-6)
+    vcp[high_load] = 1.8 * (1 + offset_high)
+    dip = (time > 5e-6) & (time < 5.2e-6)
+    vcp[dip] -= droop * np.sin(np.pi * (time[dip] - 5e-6) / 0.2e-6)
+    bump = (time > 12e-6) & (time < 12.2e-6)
+    vcp[bump] += release * np.sin(np.pi * (time[bump] - 12e-6) / 0.2e-6)
+    return time, vcp, np.full_like(time, 1.2)
+
+
+CP_STEP_COLUMNS = ["time", "vcp", "vref", "vout"]
+
+
+def test_step_figures_at_the_charge_pump_timing():
+    time, vcp, vref = cp_step_wave()
+    windows = ((4e-6, 5e-6), (11e-6, 12e-6), (19e-6, 20e-6))
+    figures = post.step_figures(time, vcp, vref, 5e-6, 12e-6, 20e-6, windows)
+    assert figures["droop_mv"] == pytest.approx(60, abs=0.5)
+    assert figures["release_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["peak_v"] == pytest.approx(1.84, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_cp_step_bench_prints_known_figures(tmp_path, capsys):
+    time, vcp, vref = cp_step_wave()
+    vout = quiet_wave(time, [(5.1e-6, -1.2e-3), (12.1e-6, 0.7e-3)])
+    write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, vout])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["cp_error_pct", "cp_droop_mv", "cp_release_mv", "cp_peak_v",
+                                             "crosstalk_mv"]
+    figures = dict(figures)
+    assert figures["cp_droop_mv"] == pytest.approx(60, abs=0.5)
+    assert figures["cp_release_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["cp_peak_v"] == pytest.approx(1.84, abs=1e-3)
+    assert figures["crosstalk_mv"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_cp_step_release_counts_from_the_level_under_load(tmp_path, capsys):
+    # Under load vcp sits 0.4% low at 1.7928 V, and the release bump to 1.84 V is measured from there.
+    time, vcp, vref = cp_step_wave(offset_high=-0.004)
+    write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
+    figures = dict(printed(capsys))
+    assert figures["cp_droop_mv"] == pytest.approx(67.2, abs=0.5)
+    assert figures["cp_release_mv"] == pytest.approx(47.2, abs=0.5)
+    assert figures["crosstalk_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.003, -0.006), (-0.006, 0.003)])
+def test_cp_step_error_takes_the_worst_window_in_either_order(tmp_path, capsys, low, high):
+    time, vcp, vref = cp_step_wave(offset_low=low, offset_high=high)
+    write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
+    assert dict(printed(capsys))["cp_error_pct"] == pytest.approx(0.6, rel=1e-5)
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_cp_step_prints_no_droop_when_vcp_is_off_target(tmp_path, capsys, offset):
+    time, vcp, vref = cp_step_wave(offset_low=offset)
+    write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("no figure: output before the step")
+    assert "droop_mv" not in output and "crosstalk_mv" not in output
+
+
+@pytest.mark.xfail(strict=True, reason="the cp_step bench renames its figures to cp_ only when they all come, "
+                                       "so the settled error printed with a refusal carries the main output's name")
+def test_cp_step_refusal_prints_the_settled_error_under_its_own_name(tmp_path, capsys):
+    time, vcp, vref = cp_step_wave(offset_low=0.05)
+    write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
+    assert printed(capsys) == [("cp_error_pct", pytest.approx(5, rel=1e-5))]
+
+
+@pytest.mark.parametrize("level", [1.70, 1.90])
+def test_cp_step_prints_no_crosstalk_when_the_main_output_is_off_target(tmp_path, capsys, level):
+    time, vcp, vref = cp_step_wave()
+    write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, level)])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.startswith("no figure: the quiet output")
+
+
+def test_cp_step_bench_needs_the_main_output(tmp_path, capsys):
+    time, vcp, vref = cp_step_wave()
+    write_columns(tmp_path / "tran.txt", ["time", "vcp", "vref"], [time, vcp, vref])
+    assert post.main(["post.py", "cp_step", str(tmp_path)]) == 1
+    assert "no column vout" in capsys.readouterr().err
+
+
 # Start-up
 
-def startup_wave(bump=0.0):
+def startup_wave(bump=0.0, tau=1e-6):
     time = np.linspace(0, 30e-6, 30001)
     rising = np.clip(time - 5e-6, 0, None)
-    vout = 1.8 * (1 - np.exp(-rising / 1e-6))
+    vout = 1.8 * (1 - np.exp(-rising / tau))
     vout += bump * np.exp(-((time - 12e-6) / 0.3e-6) ** 2)
     return time, vout, np.full_like(time, 1.2)
 
 
+def startup_overshoot(bump, tau=1e-6):
+    """Overshoot of startup_wave, whose bump sits on the exponential 7 us in."""
+    return 100 * (1.8 * (1 - math.exp(-7e-6 / tau)) + bump - 1.8) / 1.8
+
+
+def healthy_vcp():
+    return startup_wave(tau=1.5e-6)[1]
+
+
 def test_startup_settle_time_of_an_exponential():
     time, vout, vref = startup_wave()
-    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time))
+    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
     assert figures["settle_us"] == pytest.approx(5 + math.log(50), abs=2e-3)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def test_startup_cp_settle_time_of_a_slower_exponential():
+    time, vout, vref = startup_wave()
+    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
+    assert figures["cp_settle_us"] == pytest.approx(5 + 1.5 * math.log(50), abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(5 + math.log(50), abs=2e-3)
+    assert figures["cp_overshoot_pct"] == pytest.approx(0, abs=1e-4)
+
+
 def test_startup_overshoot_and_late_settling():
     time, vout, vref = startup_wave(bump=0.09)
-    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time))
-    # the bump sits on the exponential 7 time constants in
-    expected = 100 * (1.8 * (1 - math.exp(-7)) + 0.09 - 1.8) / 1.8
-    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.01)
+    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
+    assert figures["overshoot_pct"] == pytest.approx(startup_overshoot(0.09), abs=0.01)
     assert figures["settle_us"] > 12
+
+
+@pytest.mark.parametrize("bump, bump_cp", [(0.09, 0.045), (0.045, 0.09)])
+def test_startup_overshoot_of_each_output(bump, bump_cp):
+    time, vout, vref = startup_wave(bump=bump)
+    vcp = startup_wave(bump=bump_cp)[1]
+    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), vcp)
+    assert figures["overshoot_pct"] == pytest.approx(startup_overshoot(bump), abs=0.01)
+    assert figures["cp_overshoot_pct"] == pytest.approx(startup_overshoot(bump_cp), abs=0.01)
+    assert figures["cp_settle_us"] > 12
 
 
 @pytest.mark.parametrize("cascode_peak, follower_peak", [(3.1, 2.2), (2.2, 3.1)])
@@ -89,7 +281,7 @@ def test_startup_max_vds_in_either_order(cascode_peak, follower_peak):
     time, vout, vref = startup_wave()
     cascode = cascode_peak * np.exp(-((time - 6e-6) / 1e-6) ** 2)
     follower = follower_peak * np.exp(-((time - 7e-6) / 1e-6) ** 2)
-    figures = post.startup_figures(time, vout, vref, cascode, follower)
+    figures = post.startup_figures(time, vout, vref, cascode, follower, healthy_vcp())
     assert figures["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
 
 
@@ -97,13 +289,58 @@ def test_startup_refuses_an_output_still_ringing_at_the_end():
     time, vout, vref = startup_wave()
     vout = vout * (1 + 0.03 * np.sin(2 * np.pi * time / 0.5e-6))
     with pytest.raises(post.NoFigure, match="at the end"):
-        post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time))
+        post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
 
 
 def test_startup_refuses_a_dead_regulator():
     time, vout, vref = startup_wave()
     with pytest.raises(post.NoFigure):
-        post.startup_figures(time, 0.06 * vout, vref, vout, vout)
+        post.startup_figures(time, 0.06 * vout, vref, vout, vout, healthy_vcp())
+
+
+@pytest.mark.parametrize("fault", ["low", "dead", "ringing"])
+def test_startup_refuses_a_charge_pump_output_that_does_not_settle(fault):
+    time, vout, vref = startup_wave()
+    vcp = {"low": 0.06 * healthy_vcp(),
+           "dead": np.zeros_like(time),
+           "ringing": healthy_vcp() * (1 + 0.03 * np.sin(2 * np.pi * time / 0.5e-6))}[fault]
+    with pytest.raises(post.NoFigure):
+        post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), vcp)
+
+
+STARTUP_COLUMNS = ["time", "vout", "vref", "vds_cascode", "vds_follower", "vcp"]
+
+
+def test_startup_bench_prints_both_outputs(tmp_path, capsys):
+    time, vout, vref = startup_wave()
+    stress = 2.6 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
+    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS, [time, vout, vref, stress, 0.5 * stress, healthy_vcp()])
+    assert post.main(["post.py", "startup", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["settle_us", "overshoot_pct", "max_vds_v", "cp_settle_us",
+                                             "cp_overshoot_pct"]
+    assert dict(figures)["cp_settle_us"] == pytest.approx(5 + 1.5 * math.log(50), abs=2e-3)
+    assert dict(figures)["max_vds_v"] == pytest.approx(2.6, abs=1e-5)
+
+
+def test_startup_bench_needs_vcp(tmp_path, capsys):
+    time, vout, vref = startup_wave()
+    zero = np.zeros_like(time)
+    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS[:-1], [time, vout, vref, zero, zero])
+    assert post.main(["post.py", "startup", str(tmp_path)]) == 1
+    assert "no column vcp" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason="the startup bench takes max_vds_v over the main cell's cascode and follower "
+                                       "only, so the charge-pump cell's natives are never read")
+def test_startup_max_vds_covers_the_charge_pump_natives(tmp_path, capsys):
+    time, vout, vref = startup_wave()
+    main_stress = 2.2 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
+    cp_stress = 3.4 * np.exp(-((time - 7e-6) / 1e-6) ** 2)
+    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS + ["vds_cascode_cp", "vds_follower_cp"],
+                  [time, vout, vref, main_stress, main_stress, healthy_vcp(), 0.5 * cp_stress, cp_stress])
+    assert post.main(["post.py", "startup", str(tmp_path)]) == 0
+    assert dict(printed(capsys))["max_vds_v"] == pytest.approx(3.4, abs=1e-5)
 
 
 # Wake and rewake
@@ -126,8 +363,19 @@ def wake_wave(starts, delay=0.5e-6, tau=0.4e-6, final=1.8):
     return time, vout, np.full_like(time, 1.2)
 
 
+def cp_wake_wave(starts, final=1.8):
+    """vcp waking later and slower than vout: 1 us after each start with a 0.6 us time constant."""
+    return wake_wave(starts, delay=1e-6, tau=0.6e-6, final=final)[1]
+
+
+# en's mid-point comes 0.5 us after its start, so vcp settles 0.5 us + 0.6 us * ln(50) after it
+CP_WAKE_US = 0.5 + 0.6 * math.log(50)
+
+NATIVES = ["cascode", "follower", "catchup", "cascode_cp", "follower_cp", "catchup_cp"]
+
+
 def no_vds(time):
-    return (np.zeros_like(time),) * 3
+    return (np.zeros_like(time),) * 6
 
 
 def test_wake_time_of_an_exponential_from_the_mid_point_of_en():
@@ -139,6 +387,16 @@ def test_wake_time_of_an_exponential_from_the_mid_point_of_en():
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def test_wake_time_of_each_output():
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), vcp=cp_wake_wave([2e-6]))
+    assert list(figures) == ["wake_us", "overshoot_pct", "max_vds_v", "max_vgd_v", "cp_wake_us", "cp_overshoot_pct"]
+    assert figures["wake_us"] == pytest.approx(0.4 * math.log(50), abs=2e-3)
+    assert figures["cp_wake_us"] == pytest.approx(CP_WAKE_US, abs=2e-3)
+    assert figures["cp_overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_rewake_counts_from_the_last_rise():
     # en high at 2 us, low again from 3.5 to 4.5 us; vout restarts after the second rise
     time, vout, vref = wake_wave([2e-6, 4.5e-6])
@@ -146,6 +404,16 @@ def test_rewake_counts_from_the_last_rise():
     figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), rises=2, name="rewake_us")
     assert list(figures) == ["rewake_us", "overshoot_pct", "max_vds_v", "max_vgd_v"]
     assert figures["rewake_us"] == pytest.approx(0.4 * math.log(50), abs=2e-3)
+
+
+def test_cp_rewake_counts_from_the_last_rise():
+    # vcp reaches 1.77 V before it restarts at 5.5 us, and counting from the first rise would give 2.5 us more
+    time, vout, vref = wake_wave([2e-6, 4.5e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 3.5e-6), (4.5e-6, 1.0)])
+    figures = post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), rises=2, name="rewake_us",
+                                vcp=cp_wake_wave([2e-6, 4.5e-6]))
+    assert figures["cp_rewake_us"] == pytest.approx(CP_WAKE_US, abs=2e-3)
+    assert "cp_wake_us" not in figures
 
 
 def test_wake_overshoot_above_the_final_value():
@@ -158,10 +426,23 @@ def test_wake_overshoot_above_the_final_value():
     assert figures["wake_us"] > 2.5
 
 
-@pytest.mark.parametrize("peaks", [(3.1, 2.2, 1.4), (1.4, 3.1, 2.2), (2.2, 1.4, 3.1)])
-def test_wake_max_vds_over_the_three_natives(peaks):
+@pytest.mark.parametrize("bump, bump_cp", [(0.09, 0.045), (0.045, 0.09)])
+def test_wake_overshoot_of_each_output(bump, bump_cp):
+    # both bumps at 8 us, where vout is 5.5 us and vcp 5 us into its rise
+    time, vout, vref = wake_wave([2e-6])
+    bump_shape = np.exp(-((time - 8e-6) / 0.2e-6) ** 2)
+    vcp = cp_wake_wave([2e-6]) + bump_cp * bump_shape
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    figures = post.wake_figures(time, vout + bump * bump_shape, vref, en, dvdd, no_vds(time), no_vds(time), vcp=vcp)
+    assert figures["overshoot_pct"] == pytest.approx(100 * (bump - 1.8 * math.exp(-5.5 / 0.4)) / 1.8, abs=0.01)
+    assert figures["cp_overshoot_pct"] == pytest.approx(100 * (bump_cp - 1.8 * math.exp(-5 / 0.6)) / 1.8, abs=0.01)
+
+
+@pytest.mark.parametrize("peak_at", range(6))
+def test_wake_max_vds_over_the_six_natives(peak_at):
     time, vout, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    peaks = np.roll([3.1, 2.2, 1.4, 2.9, 1.1, 2.6], peak_at)
     vds = tuple(peak * np.exp(-((time - (3 + index) * 1e-6) / 1e-6) ** 2) for index, peak in enumerate(peaks))
     figures = post.wake_figures(time, vout, vref, en, dvdd, vds, no_vds(time))
     assert figures["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
@@ -173,7 +454,8 @@ def test_wake_max_vds_over_the_three_natives(peaks):
 def test_wake_stress_counts_either_polarity():
     time, vout, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
-    vds = (np.full_like(time, 1.0), -3.4 * np.exp(-((time - 3e-6) / 1e-6) ** 2), np.full_like(time, 2.0))
+    vds = (np.full_like(time, 1.0), np.full_like(time, -2.0), np.full_like(time, 2.0),
+           np.full_like(time, 1.5), -3.4 * np.exp(-((time - 3e-6) / 1e-6) ** 2), np.full_like(time, 2.4))
     figures = post.wake_figures(time, vout, vref, en, dvdd, vds, vds)
     assert figures["max_vds_v"] == pytest.approx(3.4, abs=1e-6)
     assert figures["max_vgd_v"] == pytest.approx(3.4, abs=1e-6)
@@ -216,27 +498,90 @@ def test_rewake_refuses_a_single_rise():
         post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), rises=2, name="rewake_us")
 
 
-def wake_columns(time, vout, vref, en, dvdd):
-    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup",
-             "vgd_cascode", "vgd_follower", "vgd_catchup"]
-    return names, [time, vout, vref, en, dvdd, *no_vds(time), *no_vds(time)]
+@pytest.mark.parametrize("fault, match", [("dead", "final"), ("never off", "never left"),
+                                          ("up early", "not off"), ("ringing", "at the end")])
+def test_wake_refuses_a_charge_pump_output_that_did_not_wake(fault, match):
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    vcp = {"dead": cp_wake_wave([2e-6], final=0.0),
+           "never off": np.full_like(time, 1.8),
+           "up early": cp_wake_wave([-1e-6]),
+           "ringing": cp_wake_wave([2e-6]) * (1 + 0.05 * np.sin(2 * np.pi * time / 0.3e-6))}[fault]
+    with pytest.raises(post.NoFigure, match=match):
+        post.wake_figures(time, vout, vref, en, dvdd, no_vds(time), no_vds(time), vcp=vcp)
+
+
+def wake_columns(time, vout, vref, en, dvdd, vcp, vds=None, vgd=None):
+    """Columns in the wake deck's order, the main cell's natives before vcp and the charge pump's after it."""
+    vds = vds or no_vds(time)
+    vgd = vgd or no_vds(time)
+    names = (["time", "vout", "vref", "en", "dvdd"] + [f"vds_{device}" for device in NATIVES[:3]]
+             + [f"vgd_{device}" for device in NATIVES[:3]] + ["vcp"]
+             + [f"vds_{device}" for device in NATIVES[3:]] + [f"vgd_{device}" for device in NATIVES[3:]])
+    return names, [time, vout, vref, en, dvdd, *vds[:3], *vgd[:3], vcp, *vds[3:], *vgd[3:]]
 
 
 def test_wake_bench_prints_no_figure_when_nothing_woke(tmp_path, capsys):
     time, vout, vref = wake_wave([2e-6], final=0.0)
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
-    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd))
+    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd, cp_wake_wave([2e-6], final=0.0)))
     assert post.main(["post.py", "wake", str(tmp_path)]) == 0
     assert capsys.readouterr().out.startswith("no figure: final vout")
+
+
+def test_wake_bench_prints_no_figure_when_vcp_did_not_wake(tmp_path, capsys):
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd, cp_wake_wave([2e-6], final=0.0)))
+    assert post.main(["post.py", "wake", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("no figure")
+    assert "wake_us" not in output
+
+
+@pytest.mark.xfail(strict=True, reason="settling and wake_settling name vout in every reason, "
+                                       "so a dead vcp is reported as a dead main output")
+@pytest.mark.parametrize("bench", ["startup", "wake"])
+def test_refusal_for_a_dead_vcp_names_vcp(tmp_path, capsys, bench):
+    if bench == "startup":
+        time, vout, vref = startup_wave()
+        zero = np.zeros_like(time)
+        write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS, [time, vout, vref, zero, zero, 0.06 * healthy_vcp()])
+    else:
+        time, vout, vref = wake_wave([2e-6])
+        en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+        write_columns(tmp_path / "tran.txt",
+                      *wake_columns(time, vout, vref, en, dvdd, cp_wake_wave([2e-6], final=0.0)))
+    assert post.main(["post.py", bench, str(tmp_path)]) == 0
+    reason = capsys.readouterr().out.splitlines()[0]
+    assert reason.startswith("no figure")
+    assert "vcp" in reason and "vout" not in reason
 
 
 def test_rewake_bench_prints_its_figures(tmp_path, capsys):
     time, vout, vref = wake_wave([2e-6, 4.5e-6])
     en, dvdd = enable_wave(time, [(2e-6, 3.5e-6), (4.5e-6, 1.0)])
-    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd))
+    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd, cp_wake_wave([2e-6, 4.5e-6])))
     assert post.main(["post.py", "rewake", str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["rewake_us", "overshoot_pct", "max_vds_v", "max_vgd_v"]
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["rewake_us", "overshoot_pct", "max_vds_v", "max_vgd_v",
+                                             "cp_rewake_us", "cp_overshoot_pct"]
+    assert dict(figures)["cp_rewake_us"] == pytest.approx(CP_WAKE_US, abs=2e-3)
+
+
+@pytest.mark.parametrize("device", NATIVES)
+def test_wake_bench_reads_every_native_by_name(tmp_path, capsys, device):
+    # each column gets its own peak, so a column read under another device's name shows
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    peak = 3.2 * np.exp(-((time - 3e-6) / 1e-6) ** 2)
+    vds = tuple(peak if name == device else np.full_like(time, 0.1 * (index + 1)) for index, name in enumerate(NATIVES))
+    vgd = tuple(-stress for stress in vds)
+    write_columns(tmp_path / "tran.txt", *wake_columns(time, vout, vref, en, dvdd, cp_wake_wave([2e-6]), vds, vgd))
+    assert post.main(["post.py", "wake", str(tmp_path)]) == 0
+    figures = dict(printed(capsys))
+    assert figures["max_vds_v"] == pytest.approx(3.2, abs=1e-5)
+    assert figures["max_vgd_v"] == pytest.approx(3.2, abs=1e-5)
 
 
 def test_wake_needs_every_native(capsys):
@@ -244,21 +589,39 @@ def test_wake_needs_every_native(capsys):
     assert "no column vds_catchup" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("missing", ["vcp"] + [f"{kind}_{device}" for kind in ("vds", "vgd") for device in NATIVES[3:]])
+def test_wake_needs_vcp_and_the_charge_pump_natives(tmp_path, capsys, missing):
+    time, vout, vref = wake_wave([2e-6])
+    en, dvdd = enable_wave(time, [(2e-6, 1.0)])
+    names, columns = wake_columns(time, vout, vref, en, dvdd, cp_wake_wave([2e-6]))
+    index = names.index(missing)
+    write_columns(tmp_path / "tran.txt", names[:index] + names[index + 1:], columns[:index] + columns[index + 1:])
+    assert post.main(["post.py", "wake", str(tmp_path)]) == 1
+    assert f"no column {missing}" in capsys.readouterr().err
+
+
 # Held off
 
-def off_wave(vdd=3.3, logic=1.0, en_peak=0.0, woke=True, current=0.4e-6):
-    """The off deck's timeline: ramp with en low, on 20 to 40 us, off, on from 80 us, dvdd lost at 95 us."""
+def off_wave(vdd=3.3, logic=1.0, en_peak=0.0, woke=True, current=0.4e-6, cp_woke=(True, True)):
+    """The off deck's timeline: ramp with en low, on 20 to 40 us, off, on from 80 us, dvdd lost at 95 us.
+
+    vcp has its own bumps, 70 mV in the ramp and 40 mV after dvdd is lost, against vout's 50 and 30 mV.
+    """
     time = np.linspace(0, 130e-6, 13001)
     supply = vdd * np.clip(time / 10e-6, 0, 1)
-    on = ((time > 22e-6) & (time < 40e-6)) | ((time > 82e-6) & (time < 96e-6))
+    first, second = (time > 22e-6) & (time < 40e-6), (time > 82e-6) & (time < 96e-6)
+    on = first | second
     vout = 0.05 * np.exp(-((time - 6e-6) / 1e-6) ** 2) + (1.8 * on if woke and logic else 0.0)
     vout = vout + 0.03 * np.exp(-((time - 127e-6) / 1e-6) ** 2)
+    cp_on = (first & cp_woke[0]) | (second & cp_woke[1])
+    vcp = 0.07 * np.exp(-((time - 7e-6) / 1e-6) ** 2) + (1.8 * cp_on if woke and logic else 0.0)
+    vcp = vcp + 0.04 * np.exp(-((time - 128e-6) / 1e-6) ** 2)
     vref = np.full_like(time, 1.2)
     en = 1.8 * (((time >= 20e-6) & (time < 40e-6)) | (time >= 80e-6)) + en_peak * np.exp(-((time - 15e-6) / 1e-6) ** 2)
     dvdd = 1.8 * logic * (time < 95.5e-6)
     # the ramp's charging current and the on windows' load die out before the late window
     rail = current + 50e-6 * (time < 10e-6) + 20e-6 * on + 2e-6 * ((time > 72e-6) & (time < 76e-6))
-    return time, supply, supply - 1.0 * rail, vout, vref, en, dvdd, rail
+    return time, supply, supply - 1.0 * rail, vout, vref, en, dvdd, rail, vcp
 
 
 @pytest.mark.parametrize("logic", [1.0, 0.0])
@@ -268,14 +631,16 @@ def test_off_figures_of_a_known_wave(logic):
     # 2 uA from 72 to 76 us over the 10 us window adds 0.8 uA
     assert figures["off_current_ua"] == pytest.approx(0.4 + 0.8, abs=5e-3)
     assert figures["dvdd_lost_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["cp_off_output_v"] == pytest.approx(0.07, abs=1e-6)
+    assert figures["cp_dvdd_lost_v"] == pytest.approx(0.04, abs=1e-6)
 
 
 def test_off_refuses_a_supply_short_of_its_setting():
-    time, supply, vdd, vout, vref, en, dvdd, rail = off_wave()
+    time, supply, vdd, vout, vref, en, dvdd, rail, vcp = off_wave()
     with pytest.raises(post.NoFigure, match="never reached"):
-        post.off_figures(time, supply, 0.9 * vdd, vout, vref, en, dvdd, rail)
+        post.off_figures(time, supply, 0.9 * vdd, vout, vref, en, dvdd, rail, vcp)
     with pytest.raises(post.NoFigure, match="never reached"):
-        post.off_figures(time, np.minimum(supply, 3.3 * time / 78e-6), vdd, vout, vref, en, dvdd, rail)
+        post.off_figures(time, np.minimum(supply, 3.3 * time / 78e-6), vdd, vout, vref, en, dvdd, rail, vcp)
 
 
 def test_off_refuses_an_enable_not_held_low_through_the_ramp():
@@ -288,23 +653,50 @@ def test_off_refuses_a_power_down_that_never_started_from_on():
         post.off_figures(*off_wave(woke=False))
 
 
+@pytest.mark.parametrize("cp_woke", [(False, True), (True, False)])
+def test_off_refuses_a_charge_pump_output_that_missed_an_on_window(cp_woke):
+    with pytest.raises(post.NoFigure, match="^vcp .* did not start from a working output"):
+        post.off_figures(*off_wave(cp_woke=cp_woke))
+
+
 def test_off_without_dvdd_needs_no_wake():
     figures = post.off_figures(*off_wave(logic=0.0, woke=False))
     assert figures["dvdd_lost_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["cp_dvdd_lost_v"] == pytest.approx(0.04, abs=1e-6)
 
 
 def test_off_refuses_a_dvdd_that_never_fell():
-    time, supply, vdd, vout, vref, en, dvdd, rail = off_wave()
+    time, supply, vdd, vout, vref, en, dvdd, rail, vcp = off_wave()
     with pytest.raises(post.NoFigure, match="its loss was not tested"):
-        post.off_figures(time, supply, vdd, vout, vref, en, np.full_like(time, 1.8), rail)
+        post.off_figures(time, supply, vdd, vout, vref, en, np.full_like(time, 1.8), rail, vcp)
 
 
 def test_off_output_is_taken_in_the_ramp_phase_only():
-    time, supply, vdd, vout, vref, en, dvdd, rail = off_wave()
-    figures = post.off_figures(time, supply, vdd, vout, vref, en, dvdd, rail)
-    # the on windows reach 1.8 V, and only the ramp's 50 mV bump counts
+    figures = post.off_figures(*off_wave())
+    # the on windows reach 1.8 V, and only the ramp's bumps count
     assert figures["off_output_v"] < 0.1
     assert figures["dvdd_lost_v"] < 0.1
+    assert figures["cp_off_output_v"] < 0.1
+    assert figures["cp_dvdd_lost_v"] < 0.1
+
+
+OFF_COLUMNS = ["time", "supply", "vdd", "vout", "vref", "en", "dvdd", "i_off", "vcp"]
+
+
+def test_off_bench_prints_both_outputs(tmp_path, capsys):
+    write_columns(tmp_path / "tran.txt", OFF_COLUMNS, off_wave())
+    assert post.main(["post.py", "off", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["off_output_v", "off_current_ua", "dvdd_lost_v",
+                                             "cp_off_output_v", "cp_dvdd_lost_v"]
+    assert dict(figures)["cp_off_output_v"] == pytest.approx(0.07, abs=1e-5)
+    assert dict(figures)["cp_dvdd_lost_v"] == pytest.approx(0.04, abs=1e-5)
+
+
+def test_off_bench_needs_vcp(tmp_path, capsys):
+    write_columns(tmp_path / "tran.txt", OFF_COLUMNS[:-1], off_wave()[:-1])
+    assert post.main(["post.py", "off", str(tmp_path)]) == 1
+    assert "no column vcp" in capsys.readouterr().err
 
 
 def test_off_bench_fails_on_a_garbled_file(capsys):
@@ -410,6 +802,145 @@ def test_tian_on_a_known_loop(tmp_path):
     assert np.real(gain) == pytest.approx(1000 * (1 / (1 / 10e3 + 1 / 1e3)) / (10e3 + 1 / (1 / 10e3 + 1 / 1e3)), rel=1e-6)
 
 
+# Operating point and AC runs of the benches
+
+OPERATING_POINT = {"vout": 1.8, "vref": 1.2, "ib_ea": -post.NOMINAL_BIAS, "vcp": 1.8}
+AC_FREQUENCY = np.logspace(1, 9, 321)
+CP_LOOP_INPUT = 1e6
+CP_LOOP_OUTPUT = 2e3
+
+
+def cp_loop_gain(frequency):
+    return two_pole(frequency, dc_gain=300.0, first=2e3, second=1.5e6)
+
+
+def write_tian_runs(folder, frequency, gain):
+    """Both injections at a break between an amplifier's output resistance and its input resistance.
+
+    The amplifier's gain is scaled so that the loop gain, A Zi / (Zi + Zo), is exactly gain.
+    """
+    zi, zo = CP_LOOP_INPUT, CP_LOOP_OUTPUT
+    amplifier = gain * (zi + zo) / zi
+    v_forward = 1 / (1 + amplifier + zo / zi)
+    write_complex(os.path.join(folder, "ac_voltage.txt"), frequency,
+                  {"fb_return": v_forward - 1, "fb_forward": v_forward})
+    # 1 A into the return node with the break shorted; ngspice's current runs from forward to return
+    shorted = 1 / (1 / zi + (1 + amplifier) / zo)
+    write_complex(os.path.join(folder, "ac_current.txt"), frequency, {"i_break": -shorted / zi})
+
+
+def write_bench(folder, bench, **changes):
+    """A run folder of a bench that reads op.txt, with a working operating point unless changes say otherwise."""
+    values = dict(OPERATING_POINT)
+    if bench == "cp_loop":
+        values["ib_ea_cp"] = -post.NOMINAL_BIAS_CP
+    values.update(changes)
+    write_values(os.path.join(folder, "op.txt"), {name: value for name, value in values.items() if value is not None})
+    if bench in ("loop", "cp_loop"):
+        write_tian_runs(folder, AC_FREQUENCY, cp_loop_gain(AC_FREQUENCY))
+    elif bench == "psrr":
+        frequency = np.logspace(3, 8, 501)
+        write_complex(os.path.join(folder, "ac.txt"), frequency,
+                      {"vout": 0.01 * np.sqrt(frequency / 1e6) + 0j, "vdd": np.ones_like(frequency, dtype=complex),
+                       "vcp": 0.02 * np.sqrt(frequency / 1e6) + 0j})
+    elif bench == "noise":
+        frequency = np.logspace(1, 6, 201)
+        write_columns(os.path.join(folder, "noise.txt"), ["frequency", "onoise_spectrum"],
+                      [frequency, np.full_like(frequency, 100e-9)])
+        write_columns(os.path.join(folder, "noise_cp.txt"), ["frequency", "onoise_spectrum"],
+                      [frequency, np.full_like(frequency, 40e-9)])
+    elif bench == "headroom":
+        vref = np.arange(1.2, 1.8001, 0.005)
+        write_columns(os.path.join(folder, "dc.txt"), ["vref_sweep", "vout", "vcp"],
+                      [vref, np.minimum(1.5 * vref, 2.4), np.minimum(1.5 * vref, 2.25)])
+    elif bench == "accuracy":
+        vref = np.full(5, 1.2)
+        write_columns(os.path.join(folder, "dc.txt"), ["vout", "vref", "vcp"], [1.8 * vref / 1.2, vref, 1.8 * vref / 1.2])
+
+
+OP_BENCHES = ["loop", "cp_loop", "psrr", "noise", "headroom", "accuracy"]
+
+
+@pytest.mark.parametrize("vcp", [1.70, 1.90])
+@pytest.mark.parametrize("bench", OP_BENCHES)
+def test_benches_refuse_an_off_target_vcp(tmp_path, capsys, bench, vcp):
+    write_bench(tmp_path, bench, vcp=vcp)
+    assert post.main(["post.py", bench, str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("no figure: operating point: vcp")
+    assert " = " not in output
+
+
+@pytest.mark.parametrize("bench", OP_BENCHES)
+def test_benches_give_figures_from_a_working_operating_point(tmp_path, capsys, bench):
+    write_bench(tmp_path, bench, vcp=1.83)
+    assert post.main(["post.py", bench, str(tmp_path)]) == 0
+    assert printed(capsys)
+
+
+@pytest.mark.parametrize("bench", OP_BENCHES)
+def test_benches_need_vcp_in_the_operating_point(tmp_path, capsys, bench):
+    write_bench(tmp_path, bench, vcp=None)
+    assert post.main(["post.py", bench, str(tmp_path)]) == 1
+    assert "no value vcp" in capsys.readouterr().err
+
+
+def test_charge_pump_output_check():
+    post.check_cp_output({"vcp": 1.83, "vref": 1.2})
+    post.check_cp_output({"vcp": 1.77, "vref": 1.2})
+    for vcp in (1.70, 1.90, 0.0):
+        with pytest.raises(post.NoFigure, match="vcp"):
+            post.check_cp_output({"vcp": vcp, "vref": 1.2})
+
+
+def test_tian_runs_of_the_test_give_back_their_loop_gain(tmp_path):
+    write_tian_runs(tmp_path, AC_FREQUENCY, cp_loop_gain(AC_FREQUENCY))
+    voltage = post.read_complex(str(tmp_path / "ac_voltage.txt"), ["fb_return", "fb_forward"])
+    current = post.read_complex(str(tmp_path / "ac_current.txt"), ["i_break"])
+    gain = post.loop_gain((voltage["fb_return"], voltage["fb_forward"]), current["i_break"])
+    assert gain == pytest.approx(cp_loop_gain(AC_FREQUENCY), rel=1e-6)
+
+
+def test_cp_loop_phase_margin_of_a_known_loop(tmp_path, capsys):
+    write_bench(tmp_path, "cp_loop")
+    assert post.main(["post.py", "cp_loop", str(tmp_path)]) == 0
+    figures = dict(printed(capsys))
+    # |T| = 1 solved on a dense grid, independently of the interpolation
+    dense = np.logspace(4, 7, 300001)
+    index = np.argmin(np.abs(np.abs(cp_loop_gain(dense)) - 1))
+    assert figures["ugf_hz"] == pytest.approx(dense[index], rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(cp_loop_gain(dense[index]))), abs=0.1)
+
+
+@pytest.mark.parametrize("changes", [{"vcp": 1.70}, {"vcp": 1.90}, {"vout": 1.70},
+                                     {"ib_ea_cp": -1.2e-6}, {"ib_ea_cp": 1.2e-6}, {"ib_ea": -4e-6}])
+def test_cp_loop_refuses_a_broken_operating_point(tmp_path, capsys, changes):
+    write_bench(tmp_path, "cp_loop", **changes)
+    assert post.main(["post.py", "cp_loop", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.startswith("no figure: operating point")
+
+
+@pytest.mark.parametrize("current", [-1.3e-6, 1.3e-6])
+def test_cp_loop_holds_its_bias_to_its_own_nominal(tmp_path, capsys, current):
+    # 1.3 uA is just over half of the charge pump's 2.5 uA, and far under half of the main 10 uA
+    write_bench(tmp_path, "cp_loop", ib_ea_cp=current)
+    assert post.main(["post.py", "cp_loop", str(tmp_path)]) == 0
+    assert "pm_deg" in dict(printed(capsys))
+
+
+@pytest.mark.parametrize("value", [None, float("nan")])
+def test_cp_loop_needs_its_bias_current(tmp_path, capsys, value):
+    write_bench(tmp_path, "cp_loop", ib_ea_cp=value)
+    assert post.main(["post.py", "cp_loop", str(tmp_path)]) == 1
+    assert "ib_ea_cp" in capsys.readouterr().err
+
+
+def test_loop_bench_does_not_ask_for_the_charge_pump_bias(tmp_path, capsys):
+    write_bench(tmp_path, "loop")
+    assert post.main(["post.py", "loop", str(tmp_path)]) == 0
+    assert [name for name, _ in printed(capsys)] == ["pm_deg", "ugf_hz"]
+
+
 # Supply rejection, noise, quiescent current
 
 def test_psrr_known_attenuation_at_both_frequencies():
@@ -419,6 +950,28 @@ def test_psrr_known_attenuation_at_both_frequencies():
     figures = post.psrr_figures(frequency, vout, vdd)
     assert figures["psrr_1mhz_db"] == pytest.approx(40, abs=0.01)
     assert figures["psrr_10mhz_db"] == pytest.approx(30, abs=0.01)
+
+
+def test_psrr_bench_prints_both_outputs(tmp_path, capsys):
+    # vcp carries twice the ripple of vout, 6 dB less rejection
+    write_bench(tmp_path, "psrr")
+    assert post.main(["post.py", "psrr", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["psrr_1mhz_db", "psrr_10mhz_db", "cp_psrr_1mhz_db", "cp_psrr_10mhz_db"]
+    figures = dict(figures)
+    assert figures["psrr_1mhz_db"] == pytest.approx(40, abs=0.01)
+    assert figures["psrr_10mhz_db"] == pytest.approx(30, abs=0.01)
+    assert figures["cp_psrr_1mhz_db"] == pytest.approx(40 - 20 * math.log10(2), abs=0.01)
+    assert figures["cp_psrr_10mhz_db"] == pytest.approx(30 - 20 * math.log10(2), abs=0.01)
+
+
+def test_psrr_bench_needs_the_charge_pump_ripple(tmp_path, capsys):
+    write_bench(tmp_path, "psrr")
+    frequency = np.logspace(3, 8, 501)
+    write_complex(tmp_path / "ac.txt", frequency, {"vout": 0.01 * np.ones_like(frequency, dtype=complex),
+                                                   "vdd": np.ones_like(frequency, dtype=complex)})
+    assert post.main(["post.py", "psrr", str(tmp_path)]) == 1
+    assert "no vector vcp" in capsys.readouterr().err
 
 
 def test_noise_of_a_white_density():
@@ -434,11 +987,70 @@ def test_noise_refuses_a_short_sweep():
         post.noise_figures(frequency, np.ones_like(frequency))
 
 
-def test_quiescent_current_is_rail_less_load():
+def test_noise_bench_reads_vcp_noise_from_its_own_file(tmp_path, capsys):
+    # 100 nV/rtHz on vout and 40 nV/rtHz on vcp
+    write_bench(tmp_path, "noise")
+    assert post.main(["post.py", "noise", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["vn_uvrms", "cp_vn_uvrms"]
+    figures = dict(figures)
+    assert figures["vn_uvrms"] == pytest.approx(100e-9 * math.sqrt(1e6 - 10) * 1e6, rel=1e-5)
+    assert figures["cp_vn_uvrms"] == pytest.approx(40e-9 * math.sqrt(1e6 - 10) * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("fault, message", [("missing", "missing"), ("short", "does not span"),
+                                            ("garbled", "unparsed value")])
+def test_noise_bench_fails_on_a_bad_charge_pump_file(tmp_path, capsys, fault, message):
+    write_bench(tmp_path, "noise")
+    path = tmp_path / "noise_cp.txt"
+    if fault == "missing":
+        path.unlink()
+    elif fault == "short":
+        frequency = np.logspace(2, 6, 101)
+        write_columns(path, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 40e-9)])
+    else:
+        path.write_text(path.read_text().replace("4.000000000000e-08", "4.0e-08x", 1))
+    assert post.main(["post.py", "noise", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def quiescent_wave(vout=1.8, vcp=1.8):
     time = np.linspace(0, 50e-6, 5001)
-    figures = post.quiescent_figures(time, np.full_like(time, 700e-6), np.full_like(time, 500e-6),
-                                     np.full_like(time, 1.8), np.full_like(time, 1.2))
+    return (time, np.full_like(time, 700e-6), np.full_like(time, 500e-6), np.full_like(time, vout),
+            np.full_like(time, 1.2), np.full_like(time, vcp))
+
+
+def test_quiescent_current_is_rail_less_load():
+    figures = post.quiescent_figures(*quiescent_wave())
     assert figures["iq_ua"] == pytest.approx(200, rel=1e-9)
+
+
+@pytest.mark.parametrize("output", ["vout", "vcp"])
+@pytest.mark.parametrize("level", [1.70, 1.90, 0.0])
+def test_quiescent_refuses_an_idle_output_off_target(output, level):
+    with pytest.raises(post.NoFigure, match=f"idle {output}"):
+        post.quiescent_figures(*quiescent_wave(**{output: level}))
+
+
+def test_quiescent_takes_vcp_over_the_idle_window():
+    # vcp is off target only before 40 us, outside the idle window
+    time, rail, load, vout, vref, vcp = quiescent_wave()
+    vcp[time < 39e-6] = 0.0
+    assert post.quiescent_figures(time, rail, load, vout, vref, vcp)["iq_ua"] == pytest.approx(200, rel=1e-9)
+    vcp[time > 45e-6] = 1.70
+    with pytest.raises(post.NoFigure, match="idle vcp"):
+        post.quiescent_figures(time, rail, load, vout, vref, vcp)
+
+
+def test_quiescent_bench_needs_vcp(tmp_path, capsys):
+    time, rail, load, vout, vref, vcp = quiescent_wave()
+    write_columns(tmp_path / "tran.txt", ["time", "i_rail", "i_load", "vout", "vref", "vcp"],
+                  [time, rail, load, vout, vref, vcp])
+    assert post.main(["post.py", "quiescent", str(tmp_path)]) == 0
+    assert printed(capsys) == [("iq_ua", pytest.approx(200, rel=1e-5))]
+    write_columns(tmp_path / "tran.txt", ["time", "i_rail", "i_load", "vout", "vref"], [time, rail, load, vout, vref])
+    assert post.main(["post.py", "quiescent", str(tmp_path)]) == 1
+    assert "no column vcp" in capsys.readouterr().err
 
 
 # Headroom and accuracy
@@ -458,12 +1070,68 @@ def test_headroom_refuses_an_output_already_low():
         post.headroom_figures(vref, np.full_like(vref, 1.7))
 
 
+def test_headroom_bench_prints_the_margin_of_each_output(tmp_path, capsys):
+    # vout is clipped at 2.4 V and vcp at 2.25 V
+    write_bench(tmp_path, "headroom")
+    assert post.main(["post.py", "headroom", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["margin_mv", "cp_margin_mv"]
+    figures = dict(figures)
+    assert figures["margin_mv"] == pytest.approx(1500 * (2.4 / (1.5 * 0.995) - 1.2), abs=0.5)
+    assert figures["cp_margin_mv"] == pytest.approx(1500 * (2.25 / (1.5 * 0.995) - 1.2), abs=0.5)
+
+
+def test_headroom_bench_notes_a_charge_pump_output_without_dropout(tmp_path, capsys):
+    write_bench(tmp_path, "headroom")
+    vref = np.arange(1.2, 1.8001, 0.005)
+    write_columns(tmp_path / "dc.txt", ["vref_sweep", "vout", "vcp"], [vref, np.minimum(1.5 * vref, 2.4), 1.5 * vref])
+    assert post.main(["post.py", "headroom", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "note: charge-pump output: no dropout up to 1.8 V" in output
+    assert "cp_margin_mv = 900" in output
+
+
+def test_headroom_bench_refuses_a_charge_pump_output_already_low(tmp_path, capsys):
+    write_bench(tmp_path, "headroom")
+    vref = np.arange(1.2, 1.8001, 0.005)
+    write_columns(tmp_path / "dc.txt", ["vref_sweep", "vout", "vcp"],
+                  [vref, np.minimum(1.5 * vref, 2.4), np.full_like(vref, 1.7)])
+    assert post.main(["post.py", "headroom", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("no figure")
+    assert "margin_mv" not in output
+
+
 @pytest.mark.parametrize("errors", [(0.2, -0.4), (-0.4, 0.2)])
 def test_accuracy_prints_worst_high_then_worst_low(errors):
     vref = np.full(2, 1.2)
     vout = 1.8 * (1 + np.array(errors) / 100)
     figures = post.accuracy_figures(vout, vref)
     assert figures == [("error_pct", pytest.approx(0.2)), ("error_pct", pytest.approx(-0.4))]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_accuracy_bench_prints_each_output_worst_high_then_worst_low(tmp_path, capsys, reverse):
+    write_bench(tmp_path, "accuracy")
+    errors = np.array([0.2, -0.1, 0.05, -0.4, 0.0])
+    errors_cp = np.array([-0.7, 0.3, 0.9, -0.2, 0.1])
+    if reverse:
+        errors, errors_cp = errors[::-1], errors_cp[::-1]
+    vref = np.array([1.19, 1.2, 1.21, 1.2, 1.2])
+    write_columns(tmp_path / "dc.txt", ["vout", "vref", "vcp"],
+                  [1.5 * vref * (1 + errors / 100), vref, 1.5 * vref * (1 + errors_cp / 100)])
+    assert post.main(["post.py", "accuracy", str(tmp_path)]) == 0
+    assert printed(capsys) == [("error_pct", pytest.approx(0.2, abs=1e-5)),
+                               ("error_pct", pytest.approx(-0.4, abs=1e-5)),
+                               ("cp_error_pct", pytest.approx(0.9, abs=1e-5)),
+                               ("cp_error_pct", pytest.approx(-0.7, abs=1e-5))]
+
+
+def test_accuracy_bench_needs_the_charge_pump_sweep(tmp_path, capsys):
+    write_bench(tmp_path, "accuracy")
+    write_columns(tmp_path / "dc.txt", ["vout", "vref"], [np.full(5, 1.8), np.full(5, 1.2)])
+    assert post.main(["post.py", "accuracy", str(tmp_path)]) == 1
+    assert "no column vcp" in capsys.readouterr().err
 
 
 def test_operating_point_checks():
@@ -566,7 +1234,9 @@ def test_unknown_bench_fails(tmp_path):
 
 def test_main_prints_figures(tmp_path, capsys):
     time, vout, vref = transient_wave()
-    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref"], [time, vout, vref])
+    vcp = quiet_wave(time, [(30.5e-6, -1.1e-3), (40.5e-6, 0.6e-3)], ramp=10e-6)
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref", "vcp"], [time, vout, vref, vcp])
     assert post.main(["post.py", "transient", str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["error_pct", "droop_mv", "release_mv", "peak_v"]
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == ["error_pct", "droop_mv", "release_mv", "peak_v", "crosstalk_mv"]
+    assert dict(figures)["crosstalk_mv"] == pytest.approx(1.1, abs=1e-3)
