@@ -173,7 +173,7 @@ def test_cp_step_bench_prints_known_figures(tmp_path, capsys):
 
 
 def test_cp_step_release_counts_from_the_level_under_load(tmp_path, capsys):
-    # Under load vcp sits 0.4% low at 1.7928 V, and the release bump to 1.84 V is measured from there.
+    # under load vcp sits 0.4% low, at 1.7928 V, and the release bump to 1.84 V counts from there
     time, vcp, vref = cp_step_wave(offset_high=-0.004)
     write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
     assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
@@ -571,7 +571,7 @@ def test_rewake_bench_prints_its_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("device", NATIVES)
 def test_wake_bench_reads_every_native_by_name(tmp_path, capsys, device):
-    # each column gets its own peak, so a column read under another device's name shows
+    # the peak sits on one native at a time, so a column left out of the maximum shows
     time, vout, vref = wake_wave([2e-6])
     en, dvdd = enable_wave(time, [(2e-6, 1.0)])
     peak = 3.2 * np.exp(-((time - 3e-6) / 1e-6) ** 2)
@@ -855,7 +855,7 @@ def write_bench(folder, bench, **changes):
                       [vref, np.minimum(1.5 * vref, 2.4), np.minimum(1.5 * vref, 2.25)])
     elif bench == "accuracy":
         vref = np.full(5, 1.2)
-        write_columns(os.path.join(folder, "dc.txt"), ["vout", "vref", "vcp"], [1.8 * vref / 1.2, vref, 1.8 * vref / 1.2])
+        write_columns(os.path.join(folder, "dc.txt"), ["vout", "vref", "vcp"], [1.5 * vref, vref, 1.5 * vref])
 
 
 OP_BENCHES = ["loop", "cp_loop", "psrr", "noise", "headroom", "accuracy"]
