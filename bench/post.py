@@ -22,6 +22,8 @@ STEP_OFF = 40e-6
 RUN_END = 50e-6
 SETTLED_WINDOWS = ((27e-6, 30e-6), (37e-6, 40e-6), (47e-6, 50e-6))
 LEVEL_WINDOW = 0.5e-6
+# recovery after the step: vout back within this of its level before the release
+RECOVERY_BAND = 10e-3
 
 # settling: final value over the run's last microsecond
 FINAL_WINDOW = 1e-6
@@ -223,6 +225,33 @@ def transient_figures(time, vout, vref):
     figures["release_mv"] = 1000 * (float(vout[after_release].max()) - before_release)
     figures["peak_v"] = float(vout.max())
     return figures
+
+
+def recovery_figures(time, vout, vref, band=RECOVERY_BAND):
+    """Time from the step's start until vout stays within band of its settled level before the release.
+
+    The level is the mean over the last LEVEL_WINDOW before the release, and
+    vout must be inside the band all through that window.
+    """
+    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(vref))):
+        raise MeasureError("a value of vout or vref is not finite")
+    level = window_mean(time, vout, STEP_OFF - LEVEL_WINDOW, STEP_OFF)
+    target = TARGET_GAIN * window_mean(time, vref, STEP_OFF - LEVEL_WINDOW, STEP_OFF)
+    if abs(level / target - 1) > REGULATION_BAND:
+        raise NoFigure(f"vout before the release is {100 * (level / target - 1):+.2f}% from target")
+    during = window_mask(time, STEP_ON, STEP_OFF)
+    time, vout = time[during], vout[during]
+    outside = np.abs(vout - level) >= band
+    if not outside.any():
+        raise NoFigure(f"vout never left {1000 * band:g} mV of its level, so the step did not reach the output")
+    last = int(np.flatnonzero(outside)[-1])
+    if time[last] >= STEP_OFF - LEVEL_WINDOW or last == len(time) - 1:
+        raise NoFigure(f"vout is still more than {1000 * band:g} mV from its level just before the release")
+    # crossing of the band edge between the last outside sample and the next one
+    edge = level + band * np.sign(vout[last] - level)
+    fraction = (edge - vout[last]) / (vout[last + 1] - vout[last])
+    recovered = time[last] + min(max(fraction, 0.0), 1.0) * (time[last + 1] - time[last])
+    return {"recovery_us": 1e6 * float(recovered - STEP_ON)}
 
 
 def startup_figures(time, vout, vref, vds_cascode, vds_follower):

@@ -570,3 +570,72 @@ def test_main_prints_figures(tmp_path, capsys):
     assert post.main(["post.py", "transient", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["error_pct", "droop_mv", "release_mv", "peak_v"]
+
+
+# Recovery after the load step
+
+def recovery_wave(amplitude=0.12, tau=0.3e-6, level=1.79, bumps=()):
+    """vout settling to level from the step as an exponential, with (time, height, width) bumps on it."""
+    time = np.linspace(0, 50e-6, 50001)
+    vout = np.full_like(time, 1.8)
+    after = time >= 30e-6
+    vout[after] = level - amplitude * np.exp(-(time[after] - 30e-6) / tau)
+    for start, height, width in bumps:
+        vout[(time >= start) & (time < start + width)] += height
+    return time, vout, np.full_like(time, 1.2)
+
+
+@pytest.mark.parametrize("amplitude", [0.12, -0.12])
+def test_recovery_of_an_exponential_from_below_and_above(amplitude):
+    time, vout, vref = recovery_wave(amplitude=amplitude)
+    # 120 mV falls to 10 mV after tau ln 12
+    assert post.recovery_figures(time, vout, vref)["recovery_us"] == pytest.approx(0.3 * math.log(12), abs=2e-3)
+
+
+def test_recovery_doubles_with_the_time_constant():
+    short = post.recovery_figures(*recovery_wave(tau=0.3e-6))["recovery_us"]
+    long = post.recovery_figures(*recovery_wave(tau=0.6e-6))["recovery_us"]
+    assert long / short == pytest.approx(2, rel=5e-3)
+
+
+@pytest.mark.parametrize("height", [0.015, -0.015])
+def test_recovery_counts_from_the_last_excursion(height):
+    time, vout, vref = recovery_wave(bumps=[(35e-6, height, 0.1e-6)])
+    assert post.recovery_figures(time, vout, vref)["recovery_us"] == pytest.approx(5.1, abs=2e-3)
+
+
+def test_recovery_ignores_the_release():
+    time, vout, vref = recovery_wave(bumps=[(40.001e-6, 0.1, 0.2e-6)])
+    assert post.recovery_figures(time, vout, vref)["recovery_us"] == pytest.approx(0.3 * math.log(12), abs=2e-3)
+
+
+def test_recovery_refuses_an_output_still_out_before_the_release():
+    # a 30 mV bump 0.3 us before the release lies inside the level's own window
+    with pytest.raises(post.NoFigure, match="before the release"):
+        post.recovery_figures(*recovery_wave(bumps=[(39.7e-6, 0.03, 0.1e-6)]))
+
+
+def test_recovery_of_a_slow_drift_is_taken_against_the_level_it_reached():
+    # 120 mV with a 5 us time constant: 18 mV off its end value at 39.5 us, but within 10 mV of the
+    # mean over the last 0.5 us from tau ln(120 mV / (10 mV + 18.9 mV)) on
+    time, vout, vref = recovery_wave(tau=5e-6)
+    level = 1.79 - 0.12 * np.mean(np.exp(-(time[(time >= 39.5e-6) & (time <= 40e-6)] - 30e-6) / 5e-6))
+    expected = 5 * math.log(0.12 / (1.79 - level + 0.01))
+    assert post.recovery_figures(time, vout, vref)["recovery_us"] == pytest.approx(expected, abs=5e-3)
+
+
+def test_recovery_refuses_a_step_that_never_reached_the_output():
+    with pytest.raises(post.NoFigure, match="never left"):
+        post.recovery_figures(*recovery_wave(amplitude=0.005))
+
+
+def test_recovery_refuses_an_output_off_target():
+    with pytest.raises(post.NoFigure, match="from target"):
+        post.recovery_figures(*recovery_wave(level=1.7))
+
+
+def test_recovery_refuses_a_value_that_is_not_finite():
+    time, vout, vref = recovery_wave()
+    vout[35000] = np.nan
+    with pytest.raises(post.MeasureError, match="not finite"):
+        post.recovery_figures(time, vout, vref)
