@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 
 from model import spice
 from model.loop import C_FB_ROUTE, C_LOAD, R_ESR, R_STRAP, divider_resistance
@@ -57,6 +58,28 @@ def derivatives(blocks, time, state, scale=1.0, step=STEP):
     d_amplifier = (amplifier_current(blocks, fb) - amplifier) / tau
     d_fb = (blocks.beta * pin - fb) / (divider_resistance(blocks) * (point["c_fb"] + C_FB_ROUTE))
     return [d_gate, d_out, d_cap, d_amplifier, d_fb]
+
+
+def held_gate_drop(blocks, step=STEP):
+    """The pin's drop when the follower alone carries the step with its gate held at its settled light-load value.
+
+    Only the follower's table, the strap and the load block enter: I_f(v_g0, v_o) = v_p / R_base + step
+    + G_div v_p + I_bleed with v_p = v_o - R_strap I_f. What the droop adds to it, the loop sets.
+    """
+    gate, out = operating_point(blocks, None, resistance=R_BASE)
+
+    def pin(out):
+        return out - R_STRAP * blocks.follower_current(gate, out)
+
+    def residual(out):
+        level = pin(out)
+        return blocks.follower_current(gate, out) - (level / R_BASE + step + blocks.g_divider * level + blocks.bleed)
+
+    low, high = blocks.out_range
+    if not residual(low) > 0 > residual(high):
+        raise spice.MeasureError(f"the follower's table from {low:.3f} to {high:.3f} V can't carry the step "
+                                 f"with its gate held at {gate:.3f} V")
+    return pin(out) - pin(brentq(residual, low, high, xtol=1e-9))
 
 
 def load_step(blocks, scale=1.0, step=STEP):

@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 
 from model import bench, errors, loop, noise, psrr, spice, steady, step  # noqa: E402
 from model.blocks import Blocks, Point, read_amplifier, read_blocks, read_follower, read_point  # noqa: E402
-from post import transient_figures  # noqa: E402
+from post import recovery_figures, transient_figures  # noqa: E402
 
 # Synthetic core
 SLOPE = 1.3
@@ -190,6 +190,82 @@ def test_droop_check_fails_with_twice_the_slope_factor():
     droop = transient_figures(time, pin, np.full_like(time, VREF))["droop_mv"]
     assert droop != pytest.approx(1000 * expected, rel=0.03)
     assert droop / (1000 * expected) == pytest.approx(2, rel=0.05)
+
+
+def linear_amplifier(blocks, transconductance):
+    """The amplifier's table made a straight line through vref, so that it never slews."""
+    blocks.ea_table = -transconductance * (blocks.fb_table - VREF)
+    return blocks
+
+
+def step_figures(blocks):
+    time, pin = step.load_step(blocks)
+    reference = np.full_like(time, VREF)
+    return transient_figures(time, pin, reference)["droop_mv"], recovery_figures(time, pin, reference)["recovery_us"]
+
+
+@pytest.mark.parametrize("transconductance, c_gate", [(20e-6, 20e-12), (40e-6, 20e-12), (60e-6, 40e-12)])
+def test_recovery_of_a_linear_amplifier_on_the_held_gate(transconductance, c_gate):
+    """With the follower carrying the full load, the output follows the gate, which
+
+    (C_gate - Cgs) dvg/dt = -G beta e takes back as exp(-t / tau), tau = (C_gate - Cgs) / (G beta),
+    so the droop falls to 10 mV after tau ln(droop / 10 mV).
+    """
+    c_gs = 5e-12
+    blocks = linear_amplifier(synthetic_blocks(c_gate=c_gate, c_gs=c_gs), transconductance)
+    droop, recovery = step_figures(blocks)
+    tau = (c_gate - c_gs) / (transconductance * BETA)
+    assert recovery == pytest.approx(1e6 * tau * math.log(droop / 10), rel=0.01)
+
+
+def test_recovery_doubles_with_half_the_amplifier():
+    fast = step_figures(linear_amplifier(synthetic_blocks(c_gate=20e-12, c_gs=5e-12), 40e-6))
+    slow = step_figures(linear_amplifier(synthetic_blocks(c_gate=20e-12, c_gs=5e-12), 20e-6))
+    assert slow[0] == pytest.approx(fast[0], rel=0.01)
+    assert slow[1] / fast[1] == pytest.approx(2, rel=0.01)
+
+
+def held_drop_of_the_exponential_law(blocks, slope=SLOPE):
+    """n UT ln(I_full / I_light) + R_strap (I_full - I_light), the full current found by fixed-point iteration."""
+    gate, out = steady.operating_point(blocks, None, resistance=step.R_BASE)
+    light = blocks.follower_current(gate, out)
+    drop = 0.0
+    for _ in range(50):
+        pin = out - loop.R_STRAP * light - drop
+        full = pin / step.R_BASE + step.STEP + blocks.g_divider * pin + blocks.bleed
+        drop = slope * THERMAL * math.log(full / light) + loop.R_STRAP * (full - light)
+    return drop
+
+
+@pytest.mark.parametrize("slope", [SLOPE, 2 * SLOPE])
+def test_held_gate_drop_of_an_exponential_follower(slope):
+    blocks = synthetic_blocks(slope=slope)
+    expected = held_drop_of_the_exponential_law(blocks, slope)
+    assert step.held_gate_drop(blocks) == pytest.approx(expected, rel=2e-3)
+    # about n UT ln 20 and the strap's 3 mV, so twice the slope gives nearly twice the drop
+    assert expected == pytest.approx(slope * THERMAL * math.log(20) + loop.R_STRAP * step.STEP, rel=0.01)
+
+
+def test_held_gate_drop_is_nothing_without_a_step():
+    assert step.held_gate_drop(synthetic_blocks(), step=0.0) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_held_gate_drop_is_under_the_droop_by_the_gate_coupling():
+    # with a slow amplifier the droop is the held drop with the gate pulled down by Cgs / C_gate
+    blocks = synthetic_blocks(c_gate=20e-12, c_gs=5e-12)
+    time, pin = step.load_step(linear_amplifier(blocks, 0.2e-6))
+    droop = transient_figures(time, pin, np.full_like(time, VREF))["droop_mv"]
+    held = step.held_gate_drop(blocks)
+    assert 1000 * (held - loop.R_STRAP * step.STEP) / (1 - 5 / 20) + 1000 * loop.R_STRAP * step.STEP == \
+        pytest.approx(droop, rel=0.03)
+
+
+def test_held_gate_drop_refuses_a_step_beyond_the_table():
+    # with the output no lower than 1.75 V the held gate gives at most about 2.2 mA
+    blocks = synthetic_blocks()
+    blocks.out_range = (1.75, blocks.out_range[1])
+    with pytest.raises(spice.MeasureError, match="can't carry"):
+        step.held_gate_drop(blocks)
 
 
 # Supply rejection
@@ -562,3 +638,4 @@ def test_amplifier_lag_cancels_between_the_two_sweeps(tmp_path):
     write_amplifier(path, lag=2e-3)
     fb, current = read_amplifier(path)
     np.testing.assert_allclose(current, -1e-4 * (fb - VREF), rtol=0, atol=1e-12)
+
