@@ -1,4 +1,8 @@
-"""Model bench: block simulations at the corner feed the model, whose droop is held to the transistors'."""
+"""Model bench: block simulations at the corner feed the model, which is held to the transistors' own benches.
+
+The model's droop, recovery, phase margin and supply rejection are set beside
+the transient, loop and psrr benches, each run here at the same corner.
+"""
 
 import math
 import os
@@ -8,11 +12,13 @@ import numpy as np
 
 from model import errors, loop, noise, psrr, spice, step
 from model.blocks import average_sweep, read_blocks
-from post import NoFigure, check_operating_point, noise_figures, transient_figures
+from post import NoFigure, check_operating_point, noise_figures, recovery_figures, transient_figures
+from post import run as bench_figures
 
 DECKS = os.path.join(spice.ROOT, "bench", "model")
 LOADS = (0.5e-3, 2e-3, 10e-3)
 SAMPLES = 12
+BENCHES = os.path.join(spice.ROOT, "bench")
 
 
 def deck(name, params=None, header_text=None):
@@ -95,32 +101,115 @@ def read_mismatch(folder, light):
     return offsets, betas
 
 
-def transistor_droop(folder):
-    """The regulator's own transient bench at this corner."""
+def transistor_transient(folder):
+    """The regulator's own transient bench at this corner: its figures and the recovery after the step."""
     where = os.path.join(folder, "transient")
-    spice.run(deck_path(os.path.join(spice.ROOT, "bench", "transient.spice")), where, "transient",
-              ["tran.txt"])
-    columns = spice.read_table(os.path.join(where, "tran.txt"))
-    header, rows = columns
+    spice.run(deck_path(os.path.join(BENCHES, "transient.spice")), where, "transient", ["tran.txt"])
+    header, rows = spice.read_table(os.path.join(where, "tran.txt"))
     if header[-2:] != ["vout", "vref"]:
         raise spice.SimulationError(f"{where}/tran.txt: no vout and vref columns")
-    return transient_figures(rows[:, 0], rows[:, -2], rows[:, -1])
+    figures = transient_figures(rows[:, 0], rows[:, -2], rows[:, -1])
+    figures.update(recovery_figures(rows[:, 0], rows[:, -2], rows[:, -1]))
+    return figures
 
 
-def deck_path(path):
-    return spice.compose(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+def loop_folder(folder, load):
+    return os.path.join(folder, f"loop_{1000 * load:g}ma")
+
+
+def transistor_loop(folder):
+    """The loop bench at each load of the phase margin row, read as the loop bench reads it."""
+    margins = {}
+    for load in LOADS:
+        where = loop_folder(folder, load)
+        spice.run(deck_path(os.path.join(BENCHES, "loop.spice"), {"iload": load}), where, "loop",
+                  ["op.txt", "ac_voltage.txt", "ac_current.txt"])
+        margins[load] = dict(bench_figures("loop", where))
+    return margins
+
+
+def transistor_psrr(folder):
+    """The psrr bench at its 10 mA, read as the psrr bench reads it."""
+    where = os.path.join(folder, "psrr")
+    spice.run(deck_path(os.path.join(BENCHES, "psrr.spice")), where, "psrr", ["op.txt", "ac.txt"])
+    return dict(bench_figures("psrr", where))
+
+
+def deck_path(path, params=None):
+    return spice.compose(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
+
+
+def _figure(figures, name, side):
+    """One figure of a side, which must be there and finite."""
+    if name not in figures:
+        raise spice.MeasureError(f"{side}: no figure {name}")
+    value = figures[name]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise spice.MeasureError(f"{side}: {name} = {value!r} is not a finite number")
+    return float(value)
+
+
+def phase_margin_agreement(model, transistors):
+    """The largest |model - transistors| phase margin over the loads, with the load and both margins there.
+
+    model and transistors: load in A to the margins of that load.
+    """
+    if not model or set(model) != set(transistors):
+        raise spice.MeasureError(f"phase margins at loads {sorted(model)} A for the model but "
+                                 f"{sorted(transistors)} A for the transistors")
+    worst = None
+    for load in sorted(model):
+        ours = _figure(model[load], "pm_deg", f"model at {load:g} A")
+        theirs = _figure(transistors[load], "pm_deg", f"loop bench at {load:g} A")
+        if worst is None or abs(ours - theirs) > worst[0]:
+            worst = (abs(ours - theirs), load, ours, theirs)
+    error, load, ours, theirs = worst
+    return {"pm_error_deg": error, "pm_error_load_ma": 1000 * load,
+            "model_pm_at_load_deg": ours, "transistor_pm_deg": theirs}
+
+
+def psrr_agreement(model, transistors):
+    """1 MHz supply rejection of both sides at 10 mA and their difference in dB."""
+    ours = _figure(model, "model_psrr_1mhz_db", "model")
+    theirs = _figure(transistors, "psrr_1mhz_db", "psrr bench")
+    return {"transistor_psrr_1mhz_db": theirs, "psrr_error_db": abs(ours - theirs)}
+
+
+def relative_error_pct(ours, theirs, name):
+    if not theirs > 0:
+        raise spice.MeasureError(f"the transistors' {name} {theirs!r} is not a positive number")
+    return abs(ours - theirs) / theirs * 100
+
+
+def transient_agreement(model, transistors):
+    """Droop and recovery of both sides, and the model's error on each in % of the transistors'."""
+    droop = _figure(transistors, "droop_mv", "transient bench")
+    recovery = _figure(transistors, "recovery_us", "transient bench")
+    return {
+        "transistor_droop_mv": droop,
+        "droop_error_pct": relative_error_pct(_figure(model, "model_droop_mv", "model"), droop, "droop"),
+        "transistor_recovery_us": recovery,
+        "recovery_error_pct": relative_error_pct(_figure(model, "model_recovery_us", "model"), recovery,
+                                                 "recovery"),
+    }
+
+
+def model_margins(blocks):
+    """The model's margins at each load of the phase margin row."""
+    return {load: loop.margins(loop.loop_gain(blocks, load)) for load in LOADS}
 
 
 def model_figures(blocks, temperature):
     figures = {}
     time, pin = step.load_step(blocks)
-    figures.update({f"model_{name}": value for name, value in
-                    transient_figures(time, pin, np.full_like(time, blocks.vref)).items()
+    reference = np.full_like(time, blocks.vref)
+    figures.update({f"model_{name}": value for name, value in transient_figures(time, pin, reference).items()
                     if name in ("droop_mv", "release_mv", "peak_v")})
+    figures["model_held_drop_mv"] = 1000 * step.held_gate_drop(blocks)
+    figures["model_recovery_us"] = recovery_figures(time, pin, reference)["recovery_us"]
 
     worst = None
-    for load in LOADS:
-        margin = loop.margins(loop.loop_gain(blocks, load))
+    for margin in model_margins(blocks).values():
         if worst is None or margin["pm_deg"] < worst["pm_deg"]:
             worst = margin
     figures["model_pm_deg"] = worst["pm_deg"]
@@ -144,14 +233,16 @@ def main():
     points = simulate_blocks(folder)
     blocks = read_run(folder)
     offsets, betas = simulate_mismatch(folder, points["light"])
-    transistors = transistor_droop(folder)
+    transient = transistor_transient(folder)
+    margins = transistor_loop(folder)
+    rejection = transistor_psrr(folder)
 
     figures = model_figures(blocks, temperature)
     figures.update({f"model_{name}": value for name, value in
                     errors.sigma_error_pct(offsets, betas, blocks.beta, blocks.vref).items()})
-    figures["transistor_droop_mv"] = transistors["droop_mv"]
-    figures["droop_error_pct"] = (abs(figures["model_droop_mv"] - transistors["droop_mv"])
-                                  / transistors["droop_mv"] * 100)
+    figures.update(transient_agreement(figures, transient))
+    figures.update(phase_margin_agreement(model_margins(blocks), margins))
+    figures.update(psrr_agreement(figures, rejection))
     for name, value in figures.items():
         if not math.isfinite(value):
             raise spice.MeasureError(f"{name} is not finite")

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import types
 
@@ -397,6 +398,8 @@ def bench_parts(monkeypatch):
     monkeypatch.setattr(step, "load_step", lambda blocks: (np.zeros(2), np.zeros(2)))
     monkeypatch.setattr(bench, "transient_figures",
                         lambda *args: {"droop_mv": 100.0, "release_mv": 90.0, "peak_v": 1.9, "error_pct": 0.1})
+    monkeypatch.setattr(bench, "recovery_figures", lambda *args: {"recovery_us": 0.4})
+    monkeypatch.setattr(step, "held_gate_drop", lambda blocks: 0.08)
     monkeypatch.setattr(loop, "loop_gain", lambda blocks, load: load)
     monkeypatch.setattr(loop, "margins", lambda load: margins[load])
     monkeypatch.setattr(psrr, "rejection_db", lambda blocks, load, frequency: 60 - 10 * np.log10(frequency))
@@ -639,3 +642,235 @@ def test_amplifier_lag_cancels_between_the_two_sweeps(tmp_path):
     fb, current = read_amplifier(path)
     np.testing.assert_allclose(current, -1e-4 * (fb - VREF), rtol=0, atol=1e-12)
 
+
+# Agreement with the transistors' benches
+
+def margins_of(*margins):
+    return {load: {"pm_deg": margin, "ugf_hz": 1e6} for load, margin in zip(bench.LOADS, margins)}
+
+
+@pytest.mark.parametrize("model, transistors, error, load_ma, theirs", [
+    ((75.0, 79.0, 80.0), (73.0, 77.5, 79.5), 2.0, 0.5, 73.0),
+    ((80.0, 79.0, 75.0), (79.5, 77.5, 73.0), 2.0, 10.0, 73.0),
+    ((70.0, 79.0, 80.0), (73.0, 77.5, 83.5), 3.5, 10.0, 83.5),
+    ((73.0, 75.0, 83.5), (70.0, 79.0, 80.0), 4.0, 2.0, 79.0),
+])
+def test_phase_margin_agreement_keeps_the_largest_difference_either_way(model, transistors, error, load_ma,
+                                                                        theirs):
+    figures = bench.phase_margin_agreement(margins_of(*model), margins_of(*transistors))
+    assert figures["pm_error_deg"] == pytest.approx(error, abs=1e-12)
+    assert figures["pm_error_load_ma"] == pytest.approx(load_ma, rel=1e-12)
+    assert figures["transistor_pm_deg"] == theirs
+    assert figures["model_pm_at_load_deg"] == model[[0.5, 2.0, 10.0].index(load_ma)]
+
+
+PM_GARBLES = {
+    "a load missing": (lambda margins: margins.pop(bench.LOADS[1]), "loads"),
+    "no margin": (lambda margins: margins[bench.LOADS[0]].pop("pm_deg"), "no figure pm_deg"),
+    "margin not finite": (lambda margins: margins[bench.LOADS[2]].update(pm_deg=math.nan), "not a finite"),
+    "margin not a number": (lambda margins: margins[bench.LOADS[2]].update(pm_deg="78"), "not a finite"),
+}
+
+
+@pytest.mark.parametrize("garbling, message", PM_GARBLES.values(), ids=PM_GARBLES.keys())
+@pytest.mark.parametrize("side", ["model", "transistors"])
+def test_phase_margin_agreement_refuses_garbled_margins(side, garbling, message):
+    sides = {"model": margins_of(75.0, 79.0, 80.0), "transistors": margins_of(73.0, 77.5, 79.5)}
+    garbling(sides[side])
+    with pytest.raises(spice.MeasureError, match=message):
+        bench.phase_margin_agreement(sides["model"], sides["transistors"])
+
+
+def test_phase_margin_agreement_refuses_no_loads():
+    with pytest.raises(spice.MeasureError):
+        bench.phase_margin_agreement({}, {})
+
+
+@pytest.mark.parametrize("ours, theirs", [(54.5, 53.9), (53.9, 54.5)])
+def test_psrr_agreement_either_way(ours, theirs):
+    figures = bench.psrr_agreement({"model_psrr_1mhz_db": ours}, {"psrr_1mhz_db": theirs, "psrr_10mhz_db": 37.0})
+    assert figures["psrr_error_db"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["transistor_psrr_1mhz_db"] == theirs
+
+
+@pytest.mark.parametrize("model, transistors, message", [
+    ({}, {"psrr_1mhz_db": 54.0}, "no figure model_psrr_1mhz_db"),
+    ({"model_psrr_1mhz_db": 54.0}, {"psrr_10mhz_db": 37.0}, "no figure psrr_1mhz_db"),
+    ({"model_psrr_1mhz_db": 54.0}, {"psrr_1mhz_db": math.inf}, "not a finite"),
+])
+def test_psrr_agreement_refuses_missing_figures(model, transistors, message):
+    with pytest.raises(spice.MeasureError, match=message):
+        bench.psrr_agreement(model, transistors)
+
+
+@pytest.mark.parametrize("ours, error", [(0.44, 10.0), (0.36, 10.0), (0.8, 100.0), (0.2, 50.0)])
+def test_transient_agreement_of_known_recoveries(ours, error):
+    figures = bench.transient_agreement({"model_droop_mv": 135.0, "model_recovery_us": ours},
+                                        {"droop_mv": 150.0, "recovery_us": 0.4, "release_mv": 120.0})
+    assert figures["recovery_error_pct"] == pytest.approx(error, rel=1e-9)
+    assert figures["transistor_recovery_us"] == 0.4
+    assert figures["droop_error_pct"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["transistor_droop_mv"] == 150.0
+
+
+@pytest.mark.parametrize("model, transistors, message", [
+    ({"model_droop_mv": 135.0}, {"droop_mv": 150.0, "recovery_us": 0.4}, "no figure model_recovery_us"),
+    ({"model_droop_mv": 135.0, "model_recovery_us": 0.4}, {"droop_mv": 150.0}, "no figure recovery_us"),
+    ({"model_droop_mv": 135.0, "model_recovery_us": 0.4}, {"droop_mv": 150.0, "recovery_us": 0.0}, "positive"),
+    ({"model_droop_mv": 135.0, "model_recovery_us": 0.4}, {"droop_mv": -1.0, "recovery_us": 0.4}, "positive"),
+    ({"model_droop_mv": math.nan, "model_recovery_us": 0.4}, {"droop_mv": 150.0, "recovery_us": 0.4}, "finite"),
+])
+def test_transient_agreement_refuses_missing_or_garbled_figures(model, transistors, message):
+    with pytest.raises(spice.MeasureError, match=message):
+        bench.transient_agreement(model, transistors)
+
+
+def test_bench_prints_the_held_drop_and_the_recovery_of_the_model_step(bench_parts):
+    blocks, margins = bench_parts
+    for load in bench.LOADS:
+        margins[load] = {"pm_deg": 70.0, "ugf_hz": 1e6}
+    figures = bench.model_figures(blocks, 27.0)
+    assert figures["model_held_drop_mv"] == pytest.approx(80.0, rel=1e-12)
+    assert figures["model_recovery_us"] == 0.4
+
+
+def test_bench_reads_the_recovery_of_its_own_step(bench_parts, monkeypatch):
+    blocks, margins = bench_parts
+    for load in bench.LOADS:
+        margins[load] = {"pm_deg": 70.0, "ugf_hz": 1e6}
+    time = np.linspace(29e-6, 50e-6, 21001)
+    pin = np.where(time < 30e-6, 1.8, 1.79 - 0.12 * np.exp(-(time - 30e-6) / 0.3e-6))
+    monkeypatch.setattr(step, "load_step", lambda blocks: (time, pin))
+    monkeypatch.setattr(bench, "recovery_figures", recovery_figures)
+    assert bench.model_figures(blocks, 27.0)["model_recovery_us"] == pytest.approx(0.3 * math.log(12), abs=2e-3)
+
+
+
+# The transistors' runs, each with spice.run replaced by a writer of known files
+
+LOOP_FREQUENCY = np.logspace(1, 9, 641)
+
+
+def write_complex(path, frequency, columns):
+    names, values = ["frequency"], [frequency]
+    for name, column in columns.items():
+        names += [name, name]
+        values += [np.real(column), np.imag(column)]
+    write_rows(path, names, values)
+
+
+def two_pole_loop(frequency, load):
+    """T = 1000 / ((1 + s/p1)(1 + s/p2)), p1 = 1 kHz and p2 = load x 1 GHz (0.5, 2 and 10 MHz)."""
+    s = 2j * math.pi * frequency
+    return 1000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * load * 1e9)))
+
+
+def two_pole_margin(load):
+    gain, first, second = 1000.0, 2 * math.pi * 1e3, 2 * math.pi * load * 1e9
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+def fake_run(vout=1.8, skip=()):
+    """A stand-in for spice.run that writes what the loop, psrr and transient decks would.
+
+    The loop deck's files give the two-pole loop of its .param iload by Tian's method, with an
+    amplifier input that draws no current: v_return = -T v_forward, and only 1e-12 A through the break.
+    """
+    calls = []
+
+    def run(text, folder, name, outputs):
+        calls.append((name, text))
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "op.txt"), "w") as handle:
+            handle.write(f"vout = {vout}\nvref = 1.2\nib_ea = -1e-5\n")
+        if name == "loop":
+            load = float(re.search(r"^\.param iload=(\S+)$", text, re.M).group(1))
+            gain = two_pole_loop(LOOP_FREQUENCY, load)
+            forward = 1 / (1 + gain)
+            write_complex(os.path.join(folder, "ac_voltage.txt"), LOOP_FREQUENCY,
+                          {"fb_return": -gain * forward, "fb_forward": forward})
+            write_complex(os.path.join(folder, "ac_current.txt"), LOOP_FREQUENCY,
+                          {"i_break": np.full(len(LOOP_FREQUENCY), -1e-12 + 0j)})
+        elif name == "psrr":
+            frequency = np.logspace(3, 8, 201)
+            write_complex(os.path.join(folder, "ac.txt"), frequency,
+                          {"vout": 0.01 * np.sqrt(frequency / 1e6) + 0j, "vdd": np.ones(len(frequency)) + 0j})
+        elif name == "transient":
+            time = np.linspace(0, 50e-6, 50001)
+            level = np.where(time < 30e-6, 1.8, 1.79 - 0.12 * np.exp(-(time - 30e-6) / 0.3e-6))
+            write_rows(os.path.join(folder, "tran.txt"), ["time", "vout", "vref"],
+                       [time, vout / 1.8 * level, np.full(len(time), 1.2)])
+        for output in skip:
+            os.remove(os.path.join(folder, output))
+
+    return run, calls
+
+
+@pytest.fixture
+def corner_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return str(tmp_path)
+
+
+def test_transistor_loop_at_each_load_of_its_own_deck(corner_environment, monkeypatch):
+    run, calls = fake_run()
+    monkeypatch.setattr(spice, "run", run)
+    margins = bench.transistor_loop(corner_environment)
+    assert sorted(margins) == sorted(bench.LOADS)
+    for load in bench.LOADS:
+        assert margins[load]["pm_deg"] == pytest.approx(two_pole_margin(load), abs=0.05)
+    # one run a load, each in its own folder and with its own load
+    assert [name for name, _ in calls] == ["loop"] * 3
+    for load, (_, text) in zip(bench.LOADS, calls):
+        assert f".param iload={load:.9g}" in text.splitlines()
+        assert "Iload vout 0 {iload}" in text.splitlines()
+    assert len({os.path.basename(bench.loop_folder(corner_environment, load)) for load in bench.LOADS}) == 3
+
+
+def test_transistor_loop_refuses_an_output_off_target(corner_environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(vout=1.7)[0])
+    with pytest.raises(bench.NoFigure, match="operating point"):
+        bench.transistor_loop(corner_environment)
+
+
+def test_transistor_loop_fails_without_its_current_run(corner_environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(skip=["ac_current.txt"])[0])
+    with pytest.raises(spice.MeasureError, match="missing"):
+        bench.transistor_loop(corner_environment)
+
+
+def test_transistor_psrr_of_a_known_attenuation(corner_environment, monkeypatch):
+    run, calls = fake_run()
+    monkeypatch.setattr(spice, "run", run)
+    figures = bench.transistor_psrr(corner_environment)
+    assert figures["psrr_1mhz_db"] == pytest.approx(40, abs=0.01)
+    assert figures["psrr_10mhz_db"] == pytest.approx(30, abs=0.01)
+    assert [name for name, _ in calls] == ["psrr"]
+
+
+def test_transistor_psrr_fails_with_a_garbled_run(corner_environment, monkeypatch):
+    run, _ = fake_run()
+
+    def garbled(text, folder, name, outputs):
+        run(text, folder, name, outputs)
+        garble(os.path.join(folder, "ac.txt"), 10, 1, "4.2e-3.1")
+
+    monkeypatch.setattr(spice, "run", garbled)
+    with pytest.raises(spice.MeasureError, match="unparsed"):
+        bench.transistor_psrr(corner_environment)
+
+
+def test_transistor_transient_gives_its_droop_and_recovery(corner_environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run()[0])
+    figures = bench.transistor_transient(corner_environment)
+    assert figures["droop_mv"] == pytest.approx(130, abs=0.5)
+    assert figures["recovery_us"] == pytest.approx(0.3 * math.log(12), abs=2e-3)
+
+
+def test_transistor_transient_refuses_an_output_off_target(corner_environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(vout=1.7)[0])
+    with pytest.raises(bench.NoFigure):
+        bench.transistor_transient(corner_environment)
