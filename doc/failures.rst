@@ -254,6 +254,16 @@ Port names and file names in the control language
    variable tag.txt. The operating-point deck sets the whole file name in a
    variable.
 
+Transistor decks run by hand outside signoff gave other figures
+   Before the model bench ran its own loop and psrr decks, a trial ran the
+   same composed decks by hand with ngspice, on the header and cells of a
+   model run at tt. They gave 76.91 degrees of phase margin at 2 mA and
+   53.88 dB at 1 MHz, where the same decks run by the model bench under
+   ``signoff sim`` gave 77.65 degrees and 54.30 dB: the hand run's log says
+   that no compatibility mode was selected, and signoff's runs select hs and
+   a. The rows' figures come only from the bench under signoff; a deck
+   tried by hand is compared only with another run by hand.
+
 Benches
 -------
 

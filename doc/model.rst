@@ -5,9 +5,13 @@ The loop model describes the regulator with a few lumped figures that block
 simulations of the transistors give at one corner. The command bench
 ``model`` of signoff/atarail.toml runs those block simulations on the
 extracted core, with the bias, divider and bleed as schematics, feeds the
-model, prints its figures and holds the model's droop to the regulator's own
-transient bench at the same corner (row model_droop, at most 15 %). The model
-is Python under model/ (numpy, scipy and control).
+model, prints its figures and holds them to the regulator's own benches, which
+it runs itself at the same corner: the droop (row model_droop, at most 15 %)
+and the recovery after the step (model_recovery, at most 15 %) to the
+transient bench, the phase margin at 0.5, 2 and 10 mA to the loop bench
+(model_phase_margin, at most 5 degrees apart) and the 1 MHz supply rejection
+at 10 mA to the psrr bench (model_psrr, at most 2 dB apart). The model is
+Python under model/ (numpy, scipy and control).
 
 The modules
 -----------
@@ -41,7 +45,11 @@ v_pin)/R_strap - I_f(v_g, v_o)``, ``C_L dv_c/dt = (v_pin - v_c)/R_esr``, and
 ``i_ea`` following ``I_ea(v_fb)`` through the amplifier's pole, with ``R_th
 C_fb dv_fb/dt = beta v_pin - v_fb``. It starts
 settled on the transient bench's 3.6 kohm base load and takes the bench's
-9.5 mA step with 10 ns edges, or any other step size.
+9.5 mA step with 10 ns edges, or any other step size. The held-gate drop is
+the pin's drop when the follower alone carries the step with its gate fixed
+at its settled light-load value, ``I_f(v_g0, v_o) = v_pin / R_base + I_step +
+G_div v_pin + I_bleed``, read from the follower's table: what the droop adds
+to it, the gate's coupling through Cgs and the loop set.
 
 **psrr.** The supply rejection is the pin's ripple with the loop broken at the
 amplifier's input, divided by ``1 + T``. The ripple comes from the currents
@@ -94,36 +102,119 @@ other blocks as schematics.
 How well it agrees
 ------------------
 
-The bench's own measure is the droop of the 0.5 to 10 mA step, against the
-transient bench at the same corner. The figures below come from ``signoff sim
-signoff/atarail.toml model --corner tt,ss,ff`` in the CI run of commit
-4d5c826, with the extracted core and the enable, bias, divider and bleed as
+At each corner, at the corner's own supply and temperature, the model bench
+runs its own copies of bench/transient.spice, of bench/loop.spice at 0.5, 2
+and 10 mA (the load given as ``.param iload``) and of bench/psrr.spice, each
+in its own folder under the run's (transient, loop_0.5ma, loop_2ma,
+loop_10ma, psrr), and reads them with bench/post.py's own reading of those
+benches. It prints these figures beside the model's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - What it is
+   * - droop_error_pct
+     - \|model_droop_mv - transistor_droop_mv\| in % of the transistors', row model_droop
+   * - recovery_error_pct
+     - \|model_recovery_us - transistor_recovery_us\| in % of the transistors', row model_recovery. The
+       recovery (post.py's recovery_figures) is the time from the step's start at 30 us until vout stays
+       within 10 mV of its level, the mean over the 0.5 us before the release at 40 us
+   * - pm_error_deg
+     - The largest \|model - transistors\| phase margin of the three loads, row model_phase_margin;
+       pm_error_load_ma is the load where it falls, model_pm_at_load_deg and transistor_pm_deg the two
+       margins there (model_pm_deg stays the model's least margin over the loads)
+   * - psrr_error_db
+     - \|model_psrr_1mhz_db - transistor_psrr_1mhz_db\| at 10 mA, row model_psrr
+   * - model_held_drop_mv
+     - The held-gate drop of the step (module step), printed beside model_droop_mv, no row
+
+The figures below come from ``signoff sim signoff/atarail.toml model --corner
+tt -j 2`` and ``--corner ss,ff -j 2`` on the tree of commit 0d3b8d9, the
+model against the extracted core, with the enable, bias, divider and bleed as
 schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 18 20 18
+   :widths: 22 13 13 13 13 13 13
 
-   * - Corner
-     - Supply and temperature
-     - Model droop (mV)
-     - Transistors' droop (mV)
-     - droop_error_pct
-   * - tt
+   * - Figure
+     - tt model
+     - tt transistors
+     - ss model
+     - ss transistors
+     - ff model
+     - ff transistors
+   * - Supply, temperature
      - 3.3 V, 27 C
+     -
+     - 3.0 V, -40 C
+     -
+     - 3.6 V, 85 C
+     -
+   * - Droop (mV)
      - 135.42
      - 135.40
-     - 0.02 %
-   * - ss
-     - 3.0 V, -40 C
      - 111.51
      - 113.99
-     - 2.17 %
-   * - ff
-     - 3.6 V, 85 C
      - 154.92
      - 154.00
-     - 0.60 %
+   * - Held-gate drop (mV)
+     - 127.19
+     -
+     - 105.03
+     -
+     - 145.05
+     -
+   * - Recovery (us)
+     - 0.342
+     - 0.339
+     - 0.407
+     - 0.415
+     - 0.277
+     - 0.270
+   * - Phase margin where the
+       difference is largest (deg)
+     - 79.10 at 2 mA
+     - 77.65
+     - 78.30 at 0.5 mA
+     - 76.91
+     - 77.09 at 2 mA
+     - 75.52
+   * - Supply rejection, 1 MHz,
+       10 mA (dB)
+     - 54.53
+     - 54.30
+     - 56.22
+     - 55.74
+     - 54.68
+     - 54.53
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - droop_error_pct (at most 15)
+     - recovery_error_pct (at most 15)
+     - pm_error_deg (at most 5)
+     - psrr_error_db (at most 2)
+   * - tt
+     - 0.02
+     - 0.91
+     - 1.44
+     - 0.23
+   * - ss
+     - 2.17
+     - 2.01
+     - 1.39
+     - 0.48
+   * - ff
+     - 0.60
+     - 2.58
+     - 1.57
+     - 0.16
 
 The model's droop is within 2.5 mV of the transistors'. On commit 6378202,
 before the power-down, it was 1.6 to 3.7 mV under them, and a review put
@@ -134,6 +225,52 @@ came within 0.3 % of the model. With the vcasc precharge diode of the
 power-down the filter starts nearer its final value; that was not measured
 on this commit. The bench's timing was kept, since its droop is the larger
 and so the conservative figure for the droop row.
+
+The held-gate drop is 94 % of the droop at every corner (127.2 of 135.4 mV
+at tt, 105.0 of 111.5 mV at ss, 145.1 of 154.9 mV at ff), so the droop says
+little about the loop, which is why a review (Design review of the plan,
+finding 12) asked for the other three rows. The recovery, the phase margin
+and the supply rejection are set by the amplifier, its pole and the gate
+capacitor. With the block files of the tt run above, changing the model alone
+gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Model changed
+     - droop_error_pct
+     - recovery_error_pct
+     - pm_error_deg
+     - psrr_error_db
+   * - none
+     - 0.02
+     - 0.9
+     - 1.4
+     - 0.2
+   * - amplifier's pole divided by 100
+     - 0.9
+     - 684
+     - 51.9
+     - 19.2
+   * - amplifier's current, table and pole times 10
+     - 6.9
+     - 74
+     - 57.2
+     - 15.2
+   * - amplifier's current and table halved
+     - 0.4
+     - 113
+     - 8.7
+     - 7.1
+   * - gate capacitance (C_gate) halved
+     - 7.3
+     - 59
+     - 14.6
+     - 9.5
+
+The droop row passes every one of these, and each of the new rows misses
+every one.
 
 Records at tt
 -------------
@@ -227,7 +364,8 @@ and the ripple that reaches fb and vref as a fourth supply path. The table
 above is the model after those changes.
 
 The remaining differences are these. Supply rejection at 10 MHz is 0.7 dB
-lower in the model. The phase margin is about 1.4 degrees higher, and a
+lower in the model. The phase margin is about 1.4 degrees higher at tt (1.4
+to 1.6 degrees at the three corners in the model bench's runs above), and a
 review put part of that on the divider's own capacitance at fb, which the model
 leaves out. The amplifier's transconductance pole is fitted as one pole up to
 20 MHz and reads about 4 degrees short at 30 MHz, so the model's gain margin
@@ -238,6 +376,6 @@ no transistor figure to meet, since the noise bench sweeps to 1 MHz only.
 
 The droop against the gate capacitance is the model's alone. It says that the
 droop hardly depends on the gate capacitor, since doubling it saves about
-4 mV. The output pulls the held gate down by only Cgs/C_gate, about 7 %, so the
+4 mV, while halving it cuts the recovery from 0.34 to 0.14 us at tt. The output pulls the held gate down by only Cgs/C_gate, about 7 %, so the
 droop is mostly the follower's own gate-source voltage rising to carry the
 step.
