@@ -291,7 +291,7 @@ and doc/crossings.rst records its run.
 | rewake | as wake, with en low for 1 us during the wake | rewake_us, overshoot_pct, max_vds_v |
 | off | 100 kohm load; 10 us supply ramp with en low, dvdd present or absent; with dvdd present a wake at 20 us, power-down at 40 us, a wake at 80 us and dvdd lost at 95 us with en high | off_output_v, off_current_ua (70 to 80 us), dvdd_lost_v (125 to 130 us) |
 | offset (atarail_core.toml) | the extracted core as a unity-gain buffer at 10 mA, 20 mismatch samples | offset_mv |
-| model | command `python3 -m model.bench`: block runs at the corner feed the Python model, then the transient bench runs on the transistors | droop_error_pct, transistor_droop_mv and model_* figures |
+| model | command `python3 -m model.bench`: block runs at the corner feed the Python model, then the transient, loop (0.5, 2 and 10 mA) and psrr benches run on the transistors | droop_error_pct, recovery_error_pct, pm_error_deg, psrr_error_db, their transistor_* figures and model_* figures |
 
 The bench model (model/bench.py) is one command. At each corner it finds the
 regulator's operating points at 0.5 and 10 mA, then runs the decks under
@@ -304,7 +304,10 @@ into the gate and output from the core's rail and the bias cell's, the
 amplifier's noise referred to fb, and the divider ratio, divider current,
 bleed and bias current. Twelve fixed-seed mismatch samples give the offset and
 divider ratio sigmas. The model in model/ takes only these figures. Its droop
-is then held to that of bench/transient.spice run at the same corner. The
+and its recovery after the step are then held to those of
+bench/transient.spice, its phase margin to bench/loop.spice at 0.5, 2 and
+10 mA and its 1 MHz supply rejection to bench/psrr.spice, each run by the
+model bench at the same corner. The
 model's equations and its agreement with the transistors are in doc/model.rst.
 
 ## Documents
