@@ -131,9 +131,10 @@ benches. It prints these figures beside the model's:
      - The held-gate drop of the step (module step), printed beside model_droop_mv, no row
 
 The figures below come from ``signoff sim signoff/atarail.toml model --corner
-tt -j 2`` and ``--corner ss,ff -j 2`` on the tree of commit 0d3b8d9, the
+tt -j 2``, then ``--corner ss`` and ``--corner ff``, on commit 2e36b44, the
 model against the extracted core, with the enable, bias, divider and bleed as
-schematics.
+schematics. A first run on the tree of commit 0d3b8d9 gave the same figures
+to the printed digits.
 
 .. list-table::
    :header-rows: 1
