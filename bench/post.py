@@ -176,10 +176,11 @@ def check_cp_output(values):
         raise NoFigure(f"operating point: vcp {values['vcp']:.4f} V is {100 * error:+.2f}% from {target:.4f} V")
 
 
-def settling(time, vout, vref, cause):
+def settling(time, vout, vref, cause, name="vout"):
     """Final vout and the time after which vout stays within 2% of it.
 
-    cause: why vout could have stayed in its band all along, for the message.
+    cause: why vout could have stayed in its band all along, for the message;
+    name: the output's name in the messages.
     """
     # The final value is a mean over the run's last microsecond, because a single
     # last sample would always sit inside its own band, even on an oscillating output.
@@ -187,13 +188,13 @@ def settling(time, vout, vref, cause):
     final = window_mean(time, vout, end - FINAL_WINDOW, end)
     target = TARGET_GAIN * float(vref[-1])
     if abs(final / target - 1) > REGULATION_BAND:
-        raise NoFigure(f"final vout {final:.4f} V is {100 * (final / target - 1):+.2f}% from {target:.4f} V")
+        raise NoFigure(f"final {name} {final:.4f} V is {100 * (final / target - 1):+.2f}% from {target:.4f} V")
     outside = np.abs(vout / final - 1) >= REGULATION_BAND
     if not outside.any():
-        raise NoFigure(f"vout never left the 2% band, so {cause}")
+        raise NoFigure(f"{name} never left the 2% band, so {cause}")
     last = int(np.flatnonzero(outside)[-1])
     if time[last] >= end - FINAL_WINDOW:
-        raise NoFigure("vout is outside its band at the end of the run")
+        raise NoFigure(f"{name} is outside its band at the end of the run")
     # crossing of the band edge between the last outside sample and the next one
     edge = final * (1 + REGULATION_BAND * np.sign(vout[last] - final))
     fraction = (edge - vout[last]) / (vout[last + 1] - vout[last])
@@ -224,7 +225,7 @@ def transient_figures(time, vout, vref):
     return step_figures(time, vout, vref, STEP_ON, STEP_OFF, RUN_END, SETTLED_WINDOWS)
 
 
-def step_figures(time, vout, vref, step_on, step_off, run_end, windows):
+def step_figures(time, vout, vref, step_on, step_off, run_end, windows, name="vout"):
     """Settled error, droop, release and peak of a load step and its release."""
     target = TARGET_GAIN * vref
     error = np.abs(vout / target - 1) * 100
@@ -236,7 +237,7 @@ def step_figures(time, vout, vref, step_on, step_off, run_end, windows):
     before_step = window_mean(time, vout, step_on - LEVEL_WINDOW, step_on)
     level_error = before_step / window_mean(time, target, step_on - LEVEL_WINDOW, step_on) - 1
     if abs(level_error) > REGULATION_BAND:
-        raise NoFigure(f"output before the step is {100 * level_error:+.2f}% from target", figures)
+        raise NoFigure(f"{name} before the step is {100 * level_error:+.2f}% from target", figures)
     figures["droop_mv"] = 1000 * (before_step - float(vout[window_mask(time, step_on, step_off)].min()))
     before_release = window_mean(time, vout, step_off - LEVEL_WINDOW, step_off)
     figures["release_mv"] = 1000 * (float(vout[window_mask(time, step_off, run_end)].max()) - before_release)
@@ -284,27 +285,28 @@ def recovery_figures(time, vout, vref, band=RECOVERY_BAND):
     return {"recovery_us": 1e6 * float(recovered - STEP_ON)}
 
 
-def startup_figures(time, vout, vref, vds_cascode, vds_follower, vcp):
+def startup_figures(time, vout, vref, vds, vcp):
+    """Settling and overshoot of both outputs, and the largest VDS, either way round, of any native."""
     final, settle = settling(time, vout, vref, "the supply ramp did not reach the regulator")
-    final_cp, settle_cp = settling(time, vcp, vref, "the supply ramp did not reach the charge-pump output")
+    final_cp, settle_cp = settling(time, vcp, vref, "the supply ramp did not reach the charge-pump output", "vcp")
     return {
         "settle_us": 1e6 * settle,
         "overshoot_pct": overshoot(vout, final),
-        "max_vds_v": float(max(vds_cascode.max(), vds_follower.max())),
+        "max_vds_v": float(max(np.abs(value).max() for value in vds)),
         "cp_settle_us": 1e6 * settle_cp,
         "cp_overshoot_pct": overshoot(vcp, final_cp),
     }
 
 
-def wake_settling(time, vout, vref, en, dvdd, rises):
+def wake_settling(time, vout, vref, en, dvdd, rises, name="vout"):
     """Final vout and its settling time from en's last rise through dvdd/2."""
     crossings = rising_crossings(time, en - dvdd / 2)
     if crossings.size != rises:
         raise NoFigure(f"en rose through dvdd/2 {crossings.size} times, not {rises}")
     rise = float(crossings[-1])
-    final, settle = settling(time, vout, vref, "the regulator never woke")
+    final, settle = settling(time, vout, vref, "the regulator never woke", name)
     if settle <= rise:
-        raise NoFigure(f"vout was within its band {1e6 * (rise - settle):.3g} us before en rose, "
+        raise NoFigure(f"{name} was within its band {1e6 * (rise - settle):.3g} us before en rose, "
                        "so the regulator was not off")
     return final, settle - rise
 
@@ -323,23 +325,23 @@ def wake_figures(time, vout, vref, en, dvdd, vds, vgd, rises=1, name="wake_us", 
         "max_vgd_v": float(max(np.abs(value).max() for value in vgd)),
     }
     if vcp is not None:
-        final_cp, wake_cp = wake_settling(time, vcp, vref, en, dvdd, rises)
+        final_cp, wake_cp = wake_settling(time, vcp, vref, en, dvdd, rises, "vcp")
         figures[f"cp_{name}"] = 1e6 * wake_cp
         figures["cp_overshoot_pct"] = overshoot(vcp, final_cp)
     return figures
 
 
 # the native devices of both pass cells
-WAKE_NATIVES = ("cascode", "follower", "catchup", "cascode_cp", "follower_cp", "catchup_cp")
+NATIVES = ("cascode", "follower", "catchup", "cascode_cp", "follower_cp", "catchup_cp")
 
 
 def read_wake(path):
     """Columns of a wake or rewake run, with each native's VDS and VGD gathered into tuples."""
     data = read_columns(path, ["time", "vout", "vref", "en", "dvdd", "vcp"]
-                        + [f"vds_{device}" for device in WAKE_NATIVES]
-                        + [f"vgd_{device}" for device in WAKE_NATIVES])
-    vds = tuple(data[f"vds_{device}"] for device in WAKE_NATIVES)
-    vgd = tuple(data[f"vgd_{device}"] for device in WAKE_NATIVES)
+                        + [f"vds_{device}" for device in NATIVES]
+                        + [f"vgd_{device}" for device in NATIVES])
+    vds = tuple(data[f"vds_{device}"] for device in NATIVES)
+    vgd = tuple(data[f"vgd_{device}"] for device in NATIVES)
     return data, vds, vgd
 
 
@@ -555,15 +557,19 @@ def run(bench, folder):
         return list(figures.items())
     if bench == "cp_step":
         data = read_columns(path("tran.txt"), ["time", "vcp", "vref", "vout"])
-        figures = step_figures(data["time"], data["vcp"], data["vref"], CP_STEP_ON, CP_STEP_OFF, CP_RUN_END,
-                               CP_SETTLED_WINDOWS)
+        try:
+            figures = step_figures(data["time"], data["vcp"], data["vref"], CP_STEP_ON, CP_STEP_OFF, CP_RUN_END,
+                                   CP_SETTLED_WINDOWS, "vcp")
+        except NoFigure as reason:
+            raise NoFigure(reason.args[0], {f"cp_{name}": value for name, value in reason.args[1].items()}) from None
         figures = {f"cp_{name}": value for name, value in figures.items()}
         figures["crosstalk_mv"] = crosstalk(data["time"], data["vout"], data["vref"], CP_STEP_ON, CP_RUN_END)
         return list(figures.items())
     if bench == "startup":
-        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vds_cascode", "vds_follower", "vcp"])
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vcp"]
+                            + [f"vds_{device}" for device in NATIVES])
         return list(startup_figures(data["time"], data["vout"], data["vref"],
-                                    data["vds_cascode"], data["vds_follower"], data["vcp"]).items())
+                                    tuple(data[f"vds_{device}"] for device in NATIVES), data["vcp"]).items())
     if bench in ("wake", "rewake"):
         data, vds, vgd = read_wake(path("tran.txt"))
         rises, name = (1, "wake_us") if bench == "wake" else (2, "rewake_us")

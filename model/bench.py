@@ -12,7 +12,7 @@ import numpy as np
 
 from model import errors, loop, noise, psrr, spice, step
 from model.blocks import average_sweep, read_blocks
-from post import NoFigure, check_operating_point, noise_figures, recovery_figures, transient_figures
+from post import NoFigure, check_operating_point, noise_figures, read_columns, recovery_figures, transient_figures
 from post import run as bench_figures
 
 DECKS = os.path.join(spice.ROOT, "bench", "model")
@@ -105,11 +105,9 @@ def transistor_transient(folder):
     """The regulator's own transient bench at this corner: its figures and the recovery after the step."""
     where = os.path.join(folder, "transient")
     spice.run(deck_path(os.path.join(BENCHES, "transient.spice")), where, "transient", ["tran.txt"])
-    header, rows = spice.read_table(os.path.join(where, "tran.txt"))
-    if header[-2:] != ["vout", "vref"]:
-        raise spice.SimulationError(f"{where}/tran.txt: no vout and vref columns")
-    figures = transient_figures(rows[:, 0], rows[:, -2], rows[:, -1])
-    figures.update(recovery_figures(rows[:, 0], rows[:, -2], rows[:, -1]))
+    data = read_columns(os.path.join(where, "tran.txt"), ["time", "vout", "vref"])
+    figures = transient_figures(data["time"], data["vout"], data["vref"])
+    figures.update(recovery_figures(data["time"], data["vout"], data["vref"]))
     return figures
 
 

@@ -784,7 +784,7 @@ def fake_run(vout=1.8, skip=()):
         calls.append((name, text))
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "op.txt"), "w") as handle:
-            handle.write(f"vout = {vout}\nvref = 1.2\nib_ea = -1e-5\n")
+            handle.write(f"vout = {vout}\nvref = 1.2\nib_ea = -1e-5\nvcp = 1.8\n")
         if name == "loop":
             load = float(re.search(r"^\.param iload=(\S+)$", text, re.M).group(1))
             gain = two_pole_loop(LOOP_FREQUENCY, load)
@@ -796,7 +796,8 @@ def fake_run(vout=1.8, skip=()):
         elif name == "psrr":
             frequency = np.logspace(3, 8, 201)
             write_complex(os.path.join(folder, "ac.txt"), frequency,
-                          {"vout": 0.01 * np.sqrt(frequency / 1e6) + 0j, "vdd": np.ones(len(frequency)) + 0j})
+                          {"vout": 0.01 * np.sqrt(frequency / 1e6) + 0j, "vdd": np.ones(len(frequency)) + 0j,
+                           "vcp": 0.02 * np.sqrt(frequency / 1e6) + 0j})
         elif name == "transient":
             time = np.linspace(0, 50e-6, 50001)
             level = np.where(time < 30e-6, 1.8, 1.79 - 0.12 * np.exp(-(time - 30e-6) / 0.3e-6))

@@ -197,12 +197,10 @@ def test_cp_step_prints_no_droop_when_vcp_is_off_target(tmp_path, capsys, offset
     write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
     assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
     output = capsys.readouterr().out
-    assert output.startswith("no figure: output before the step")
+    assert output.startswith("no figure: vcp before the step")
     assert "droop_mv" not in output and "crosstalk_mv" not in output
 
 
-@pytest.mark.xfail(strict=True, reason="the cp_step bench renames its figures to cp_ only when they all come, "
-                                       "so the settled error printed with a refusal carries the main output's name")
 def test_cp_step_refusal_prints_the_settled_error_under_its_own_name(tmp_path, capsys):
     time, vcp, vref = cp_step_wave(offset_low=0.05)
     write_columns(tmp_path / "tran.txt", CP_STEP_COLUMNS, [time, vcp, vref, np.full_like(time, 1.8)])
@@ -246,14 +244,14 @@ def healthy_vcp():
 
 def test_startup_settle_time_of_an_exponential():
     time, vout, vref = startup_wave()
-    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
+    figures = post.startup_figures(time, vout, vref, quiet_natives(time), healthy_vcp())
     assert figures["settle_us"] == pytest.approx(5 + math.log(50), abs=2e-3)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_startup_cp_settle_time_of_a_slower_exponential():
     time, vout, vref = startup_wave()
-    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
+    figures = post.startup_figures(time, vout, vref, quiet_natives(time), healthy_vcp())
     assert figures["cp_settle_us"] == pytest.approx(5 + 1.5 * math.log(50), abs=2e-3)
     assert figures["settle_us"] == pytest.approx(5 + math.log(50), abs=2e-3)
     assert figures["cp_overshoot_pct"] == pytest.approx(0, abs=1e-4)
@@ -261,7 +259,7 @@ def test_startup_cp_settle_time_of_a_slower_exponential():
 
 def test_startup_overshoot_and_late_settling():
     time, vout, vref = startup_wave(bump=0.09)
-    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
+    figures = post.startup_figures(time, vout, vref, quiet_natives(time), healthy_vcp())
     assert figures["overshoot_pct"] == pytest.approx(startup_overshoot(0.09), abs=0.01)
     assert figures["settle_us"] > 12
 
@@ -270,10 +268,14 @@ def test_startup_overshoot_and_late_settling():
 def test_startup_overshoot_of_each_output(bump, bump_cp):
     time, vout, vref = startup_wave(bump=bump)
     vcp = startup_wave(bump=bump_cp)[1]
-    figures = post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), vcp)
+    figures = post.startup_figures(time, vout, vref, quiet_natives(time), vcp)
     assert figures["overshoot_pct"] == pytest.approx(startup_overshoot(bump), abs=0.01)
     assert figures["cp_overshoot_pct"] == pytest.approx(startup_overshoot(bump_cp), abs=0.01)
     assert figures["cp_settle_us"] > 12
+
+
+def quiet_natives(time):
+    return tuple(np.zeros_like(time) for _ in post.NATIVES)
 
 
 @pytest.mark.parametrize("cascode_peak, follower_peak", [(3.1, 2.2), (2.2, 3.1)])
@@ -281,21 +283,33 @@ def test_startup_max_vds_in_either_order(cascode_peak, follower_peak):
     time, vout, vref = startup_wave()
     cascode = cascode_peak * np.exp(-((time - 6e-6) / 1e-6) ** 2)
     follower = follower_peak * np.exp(-((time - 7e-6) / 1e-6) ** 2)
-    figures = post.startup_figures(time, vout, vref, cascode, follower, healthy_vcp())
+    vds = (cascode, follower) + quiet_natives(time)[2:]
+    figures = post.startup_figures(time, vout, vref, vds, healthy_vcp())
     assert figures["max_vds_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("device", range(6))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_max_vds_over_every_native_either_way_round(device, sign):
+    time, vout, vref = startup_wave()
+    vds = list(quiet_natives(time))
+    vds[device] = sign * 3.4 * np.exp(-((time - 7e-6) / 1e-6) ** 2)
+    vds[(device + 1) % 6] = 2.2 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
+    figures = post.startup_figures(time, vout, vref, tuple(vds), healthy_vcp())
+    assert figures["max_vds_v"] == pytest.approx(3.4, abs=1e-6)
 
 
 def test_startup_refuses_an_output_still_ringing_at_the_end():
     time, vout, vref = startup_wave()
     vout = vout * (1 + 0.03 * np.sin(2 * np.pi * time / 0.5e-6))
     with pytest.raises(post.NoFigure, match="at the end"):
-        post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), healthy_vcp())
+        post.startup_figures(time, vout, vref, quiet_natives(time), healthy_vcp())
 
 
 def test_startup_refuses_a_dead_regulator():
     time, vout, vref = startup_wave()
     with pytest.raises(post.NoFigure):
-        post.startup_figures(time, 0.06 * vout, vref, vout, vout, healthy_vcp())
+        post.startup_figures(time, 0.06 * vout, vref, (vout,) * 6, healthy_vcp())
 
 
 @pytest.mark.parametrize("fault", ["low", "dead", "ringing"])
@@ -305,16 +319,18 @@ def test_startup_refuses_a_charge_pump_output_that_does_not_settle(fault):
            "dead": np.zeros_like(time),
            "ringing": healthy_vcp() * (1 + 0.03 * np.sin(2 * np.pi * time / 0.5e-6))}[fault]
     with pytest.raises(post.NoFigure):
-        post.startup_figures(time, vout, vref, np.zeros_like(time), np.zeros_like(time), vcp)
+        post.startup_figures(time, vout, vref, quiet_natives(time), vcp)
 
 
-STARTUP_COLUMNS = ["time", "vout", "vref", "vds_cascode", "vds_follower", "vcp"]
+STARTUP_COLUMNS = ["time", "vout", "vref", "vcp"] + [f"vds_{device}" for device in post.NATIVES]
 
 
 def test_startup_bench_prints_both_outputs(tmp_path, capsys):
     time, vout, vref = startup_wave()
     stress = 2.6 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
-    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS, [time, vout, vref, stress, 0.5 * stress, healthy_vcp()])
+    zero = np.zeros_like(time)
+    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS,
+                  [time, vout, vref, healthy_vcp(), stress, 0.5 * stress, zero, zero, zero, zero])
     assert post.main(["post.py", "startup", str(tmp_path)]) == 0
     figures = printed(capsys)
     assert [name for name, _ in figures] == ["settle_us", "overshoot_pct", "max_vds_v", "cp_settle_us",
@@ -326,19 +342,19 @@ def test_startup_bench_prints_both_outputs(tmp_path, capsys):
 def test_startup_bench_needs_vcp(tmp_path, capsys):
     time, vout, vref = startup_wave()
     zero = np.zeros_like(time)
-    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS[:-1], [time, vout, vref, zero, zero])
+    columns = [name for name in STARTUP_COLUMNS if name != "vcp"]
+    write_columns(tmp_path / "tran.txt", columns, [time, vout, vref] + [zero] * 6)
     assert post.main(["post.py", "startup", str(tmp_path)]) == 1
     assert "no column vcp" in capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, reason="the startup bench takes max_vds_v over the main cell's cascode and follower "
-                                       "only, so the charge-pump cell's natives are never read")
 def test_startup_max_vds_covers_the_charge_pump_natives(tmp_path, capsys):
     time, vout, vref = startup_wave()
     main_stress = 2.2 * np.exp(-((time - 6e-6) / 1e-6) ** 2)
     cp_stress = 3.4 * np.exp(-((time - 7e-6) / 1e-6) ** 2)
-    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS + ["vds_cascode_cp", "vds_follower_cp"],
-                  [time, vout, vref, main_stress, main_stress, healthy_vcp(), 0.5 * cp_stress, cp_stress])
+    write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS,
+                  [time, vout, vref, healthy_vcp(), main_stress, main_stress, main_stress,
+                   0.5 * cp_stress, cp_stress, 0.5 * cp_stress])
     assert post.main(["post.py", "startup", str(tmp_path)]) == 0
     assert dict(printed(capsys))["max_vds_v"] == pytest.approx(3.4, abs=1e-5)
 
@@ -539,14 +555,12 @@ def test_wake_bench_prints_no_figure_when_vcp_did_not_wake(tmp_path, capsys):
     assert "wake_us" not in output
 
 
-@pytest.mark.xfail(strict=True, reason="settling and wake_settling name vout in every reason, "
-                                       "so a dead vcp is reported as a dead main output")
 @pytest.mark.parametrize("bench", ["startup", "wake"])
 def test_refusal_for_a_dead_vcp_names_vcp(tmp_path, capsys, bench):
     if bench == "startup":
         time, vout, vref = startup_wave()
         zero = np.zeros_like(time)
-        write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS, [time, vout, vref, zero, zero, 0.06 * healthy_vcp()])
+        write_columns(tmp_path / "tran.txt", STARTUP_COLUMNS, [time, vout, vref, 0.06 * healthy_vcp()] + [zero] * 6)
     else:
         time, vout, vref = wake_wave([2e-6])
         en, dvdd = enable_wave(time, [(2e-6, 1.0)])

@@ -11,7 +11,8 @@ Vripple_bias vdd vdd_bias_feed dc 0 ac 0
 Rvdd_bias vdd_bias_feed vdd_bias 2
 
 * Bias, with the amplifier's current sensed on its way to the core
-Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias atarail_bias
+* The charge pump's copies sink their current to vss, as its blocks would
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias 0 0 atarail_bias
 Vib_sense ib_ea ib_core 0
 Cvcasc_route vcasc 0 30f
 

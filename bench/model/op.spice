@@ -13,12 +13,17 @@ Vlogic dvdd 0 {dvdd}
 Venable enable_drive 0 {dvdd}
 Renable enable_drive en 1k
 
-Xreg vdd 0 dvdd en vref vout atarail
+Xreg vdd 0 dvdd en vref vout vcp atarail
 
 * Load block
 Iload vout 0 0.5m
 Resr vout load_cap 1
 Cload load_cap 0 200p
+
+* Charge-pump load block, 0.5 mA
+Rload_cp vcp 0 3.6k
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
 
 .control
 foreach amps 0.5m 10m
