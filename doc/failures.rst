@@ -264,6 +264,27 @@ Transistor decks run by hand outside signoff gave other figures
    a. The rows' figures come only from the bench under signoff; a deck
    tried by hand is compared only with another run by hand.
 
+Charge-pump output
+------------------
+
+Noise at 58 uV with six gate capacitor units
+   The charge pump's first gate capacitor had six units (10.7 pF). A trial
+   deck of its core alone, with ideal bias currents and vcasc (not kept),
+   gave 57.9 uV at ss, 85 C, 3.0 V and 58.5 uV at 3.6 V against the 60 uV
+   row. More amplifier current did not help (57.8 uV at 3.5 uA), since the
+   divider's thermal noise dominates inside the loop's bandwidth. Ten units
+   (17.9 pF) move the crossover down to about 0.5 MHz, which gave 48 to
+   51 uV in the same deck, and the slew on a wake still fits.
+
+Charge-pump cascode at 3.3 V on a wake
+   The charge pump's pass cell first took the main cell's soft start, one
+   0.42 / 20 um ramp device. Its head switch has a quarter of the main one's
+   Miller capacitance, so it closed four times faster, and on a wake at tt,
+   -40 C, 3.6 V the charge pump's cascode saw 3.31 V and its catch-up device
+   3.50 V while vcasc was still low (wake bench). Four ramp devices in series
+   sink a quarter of the current, the switch closes with the main one, and
+   the largest native VDS on that wake fell to 2.52 V.
+
 Benches
 -------
 

@@ -42,8 +42,9 @@ def run(text, folder, name, outputs):
         path = os.path.join(folder, output)
         if os.path.exists(path):
             os.remove(path)
-    # one thread a run, since the corners run side by side
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # one thread a run, since the corners run side by side; ROOT for the
+    # top level's own .include, which compose does not reach
+    environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=ROOT)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, env=environment,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
