@@ -5,7 +5,7 @@ export PDK_ROOT
 XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := atarail_bias atarail_ea atarail_pass atarail_cbias atarail_cgate atarail_fbdiv atarail_bleed atarail_enable \
-	atarail_pass_cp atarail_cgate_cp
+	atarail_pass_cp atarail_cgate_cp atarail_cref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := atarail_ea atarail_pass atarail_cgate atarail_cbias
 CONFIGS := $(wildcard signoff/*.toml)

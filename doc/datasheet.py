@@ -36,39 +36,96 @@ MODEL_COLOR = "black"
 # transient deck timing, zoomed round each load edge
 STEP_WINDOW = (29.8e-6, 31.5e-6)
 RELEASE_WINDOW = (39.8e-6, 41.5e-6)
+CP_STEP_WINDOW = (4.8e-6, 6.5e-6)
+CP_RELEASE_WINDOW = (11.8e-6, 13.5e-6)
 
-# datasheet wording of each row: parameter and the conditions that its bench fixes
+# Benches that sweep iload on vout load vcp with 0.5 mA plus 1.5/9.5 of vout's
+# load above 0.5 mA, so vcp spans 0.5 to 2 mA while vout spans 0.5 to 10 mA.
+PAIRED_LOAD_BENCHES = ("loop", "noise", "startup", "wake", "rewake")
+# benches whose iload is vcp's, with vout's fixed load
+CP_LOAD_BENCHES = {"cp_loop": 10e-3}
+
+# quiescent deck's load on each output
+LOAD_RESISTANCE = 3.6e3
+BUDGET_TOLERANCE_UA = 0.1
+LOAD_TOLERANCE_UA = 0.01
+
+CP_CORE = "atarail_core_cp"
+OUTPUTS = ("vout", "vcp", "both")
+
+# datasheet wording of each row: the output it is about, its parameter and the
+# conditions that its bench fixes
 PARAMETERS = {
-    "accuracy": ("Output error from 1.5 vref", "0.5 to 10 mA, untrimmed"),
-    "droop": ("Load-step droop", "0.5 to 10 mA step in 10 ns"),
-    "phase_margin": ("Loop phase margin", ""),
-    "psrr": ("Supply rejection", "1 MHz, 10 mA"),
-    "psrr_10mhz": ("Supply rejection", "10 MHz, 10 mA"),
-    "quiescent": ("Quiescent current", "0.5 mA load, bias, bleed and divider included"),
-    "startup_time": ("Start-up time", "10 us supply ramp, to within 2%"),
-    "startup_overshoot": ("Start-up overshoot", "10 us supply ramp"),
-    "noise": ("Output noise, rms", "10 Hz to 1 MHz, reference excluded"),
-    "function_typical": ("Settled output error", "start-up and both load steps"),
-    "function": ("Settled output error", "start-up and both load steps"),
-    "headroom": ("Output headroom", "10 mA, target raised until the output is 0.5% short"),
-    "bias_startup": ("Bias start-up delay", "after the supply ramp ends"),
-    "model_droop": ("Model droop error", "loop model against the transistors, each corner at its own supply "
-                    "and temperature"),
-    "release": ("Release overshoot", "10 to 0.5 mA release in 10 ns"),
-    "peak": ("Peak output", "over start-up, step and release"),
-    "startup_windup": ("Start-up overshoot", "10 us supply ramp, where vcasc lags furthest"),
-    "wake_time": ("Wake-up time", "en's rise with the rail up, to within 2%"),
-    "wake_overshoot": ("Wake-up overshoot", "en's rise with the rail up"),
-    "wake_vds": ("Native VDS on a wake-up", "largest of cascode, follower and catch-up"),
-    "rewake": ("Wake-up time after a 1 us off pulse", "from en's last rise, to within 2%"),
-    "rewake_vds": ("Native VDS on a wake-up with a 1 us off pulse", "largest of cascode, follower and catch-up"),
-    "off_current": ("Off current", "30 us after en falls, vdd, dvdd and en together, 100 kohm load"),
-    "off_current_hot": ("Off current", "30 us after en falls, vdd, dvdd and en together, 100 kohm load"),
-    "off_output": ("Output while off", "en low through a 10 us supply ramp, 100 kohm load"),
-    "off_dvdd_loss": ("Output after dvdd is lost", "30 us after dvdd falls with en high, 100 kohm load"),
-    "quiescent_corners": ("Quiescent current", "0.5 mA load, bias, bleed and divider included"),
-    "quiescent_nominal": ("Quiescent current", "0.5 mA load, against the main output's share of the budget"),
+    "accuracy": ("vout", "Output error from 1.5 vref", "0.5 to 10 mA, untrimmed"),
+    "droop": ("vout", "Load-step droop", "0.5 to 10 mA step in 10 ns"),
+    "phase_margin": ("vout", "Loop phase margin", ""),
+    "psrr": ("vout", "Supply rejection", "1 MHz, 10 mA"),
+    "psrr_10mhz": ("vout", "Supply rejection", "10 MHz, 10 mA"),
+    "quiescent": ("both", "Quiescent current", "both outputs at 0.5 mA, bias, bleeds and dividers included"),
+    "startup_time": ("vout", "Start-up time", "10 us supply ramp, to within 2%"),
+    "startup_overshoot": ("vout", "Start-up overshoot", "10 us supply ramp"),
+    "noise": ("vout", "Output noise, rms", "10 Hz to 1 MHz, reference excluded"),
+    "function_typical": ("vout", "Settled output error", "start-up and both load steps"),
+    "function": ("vout", "Settled output error", "start-up and both load steps"),
+    "headroom": ("vout", "Output headroom", "10 mA, target raised until the output is 0.5% short"),
+    "bias_startup": ("both", "Bias start-up delay", "after the supply ramp ends"),
+    "model_droop": ("vout", "Model droop error", "loop model against the transient bench, each corner at its "
+                    "own supply and temperature"),
+    "model_phase_margin": ("vout", "Model phase margin error", "loop model against the loop bench, largest "
+                           "over 0.5, 2 and 10 mA, each corner at its own supply and temperature"),
+    "model_psrr": ("vout", "Model supply rejection error", "loop model against the psrr bench, 1 MHz, 10 mA, "
+                   "each corner at its own supply and temperature"),
+    "model_recovery": ("vout", "Model recovery error", "loop model against the transient bench, until vout "
+                       "stays within 10 mV after the 0.5 to 10 mA step, each corner at its own supply and "
+                       "temperature"),
+    "release": ("vout", "Release overshoot", "10 to 0.5 mA release in 10 ns"),
+    "peak": ("vout", "Peak output", "over start-up, step and release"),
+    "startup_windup": ("vout", "Start-up overshoot", "10 us supply ramp, where vcasc lags furthest"),
+    "wake_time": ("vout", "Wake-up time", "en's rise with the rail up, to within 2%"),
+    "wake_overshoot": ("vout", "Wake-up overshoot", "en's rise with the rail up"),
+    "wake_vds": ("both", "Native VDS on a wake-up", "largest of cascode, follower and catch-up of either output"),
+    "rewake": ("vout", "Wake-up time after a 1 us off pulse", "from en's last rise, to within 2%"),
+    "rewake_vds": ("both", "Native VDS on a wake-up with a 1 us off pulse",
+                   "largest of cascode, follower and catch-up of either output"),
+    "off_current": ("both", "Off current", "30 us after en falls, vdd, dvdd and en together, "
+                    "100 kohm on each output"),
+    "off_current_hot": ("both", "Off current", "30 us after en falls, vdd, dvdd and en together, "
+                        "100 kohm on each output"),
+    "off_output": ("vout", "Output while off", "en low through a 10 us supply ramp, 100 kohm load"),
+    "off_dvdd_loss": ("vout", "Output after dvdd is lost", "30 us after dvdd falls with en high, 100 kohm load"),
+    "quiescent_corners": ("both", "Quiescent current", "both outputs at 0.5 mA, bias, bleeds and dividers "
+                          "included"),
+    "quiescent_nominal": ("both", "Quiescent current", "both outputs at 0.5 mA, against the plan's budget"),
+    "crosstalk": ("vcp", "Crosstalk from vout's load step", "largest move at 0.5 mA while vout steps from "
+                  "0.5 to 10 mA and back in 10 ns"),
+    "cp_accuracy": ("vcp", "Output error from 1.5 vref", "0.5 to 2 mA, untrimmed"),
+    "cp_droop": ("vcp", "Load-step droop", "0.5 to 2 mA step in 10 ns, vout at 0.5 mA"),
+    "cp_phase_margin": ("vcp", "Loop phase margin", ""),
+    "cp_psrr": ("vcp", "Supply rejection", "1 MHz, 2 mA, vout at 10 mA"),
+    "cp_noise": ("vcp", "Output noise, rms", "10 Hz to 1 MHz, reference excluded"),
+    "cp_startup_time": ("vcp", "Start-up time", "10 us supply ramp, to within 2%"),
+    "cp_startup_overshoot": ("vcp", "Start-up overshoot", "10 us supply ramp"),
+    "cp_wake_time": ("vcp", "Wake-up time", "en's rise with the rail up, to within 2%"),
+    "cp_wake_overshoot": ("vcp", "Wake-up overshoot", "en's rise with the rail up"),
+    "cp_rewake": ("vcp", "Wake-up time after a 1 us off pulse", "from en's last rise, to within 2%"),
+    "cp_off_output": ("vcp", "Output while off", "en low through a 10 us supply ramp, 100 kohm load"),
+    "cp_off_dvdd_loss": ("vcp", "Output after dvdd is lost", "30 us after dvdd falls with en high, "
+                         "100 kohm load"),
 }
+
+# parts of the quiescent current: name and its current from the quiescent
+# bench's columns, in A
+BUDGET_PARTS = (
+    ("Bias cell and enable", lambda data: data["i_bias"] + data["i_logic"]),
+    ("Main amplifier and vcasc filter", lambda data: data["i_core"] - data["i_pin"]),
+    ("Main divider", lambda data: data["i_pin"] - data["vout"] / LOAD_RESISTANCE - data["i_bleed"]),
+    ("Main bleed", lambda data: data["i_bleed"]),
+    ("Charge-pump amplifier", lambda data: data["i_core_cp"] - data["i_pin_cp"]),
+    ("Charge-pump divider", lambda data: data["i_pin_cp"] - data["vcp"] / LOAD_RESISTANCE - data["i_bleed_cp"]),
+    ("Charge-pump bleed", lambda data: data["i_bleed_cp"]),
+)
+BUDGET_COLUMNS = ["time", "i_rail", "i_load", "vout", "vref", "vcp", "i_logic", "i_bias", "i_core", "i_core_cp",
+                  "i_pin", "i_pin_cp", "i_bleed", "i_bleed_cp"]
 
 NOTES = {
     "shared": "Taken by bench/post.py from the run at tt, {vdd} V and {temp} C that "
@@ -260,10 +317,27 @@ def format_degrees(values):
     return format_list([f"{value:g}" for value in sorted(values)], " C")
 
 
-def format_param(key, values):
+def cp_load(iload):
+    """vcp's load on a paired bench, beside vout's iload."""
+    return 0.5e-3 + (iload - 0.5e-3) * 1.5 / 9.5
+
+
+def format_loads(values):
+    return format_list([f"{1000 * value:g}" for value in sorted(values)], " mA")
+
+
+def format_param(key, values, bench="", output="vout"):
     values = sorted(values)
     if key == "iload":
-        return format_list([f"{1000 * value:g}" for value in values], " mA")
+        if bench in PAIRED_LOAD_BENCHES and output == "vcp":
+            return f"{format_loads(cp_load(value) for value in values)} with vout at {format_loads(values)}"
+        if bench in PAIRED_LOAD_BENCHES and output == "both":
+            return f"vout at {format_loads(values)}, vcp at {format_loads(cp_load(value) for value in values)}"
+        if bench in CP_LOAD_BENCHES and output == "vcp":
+            return f"{format_loads(values)} with vout at {format_loads([CP_LOAD_BENCHES[bench]])}"
+        if bench in CP_LOAD_BENCHES:
+            return f"vcp at {format_loads(values)}"
+        return format_loads(values)
     if key == "ramp":
         return format_list([f"{1e6 * value:g} us" if value < 1e-4 else f"{1000 * value:g} ms"
                             for value in values]) + " ramps"
@@ -277,7 +351,7 @@ def operating_range(config):
             "vdd": {min(vdds), max(vdds)}, "temp": {min(temps), max(temps)}}
 
 
-def sweep_text(entries, span):
+def sweep_text(entries, span, bench="", output="vout"):
     """What a row was run over, where that differs from the full operating range."""
     places = [entry["place"] for entry in entries]
     corners = [name for name in span["corners"] if any(place["corner"] == name for place in places)]
@@ -292,7 +366,8 @@ def sweep_text(entries, span):
         words.append(format_degrees(temps))
     keys = sorted({key for place in places for key in place["params"]})
     for key in keys:
-        words.append(format_param(key, {place["params"][key] for place in places if key in place["params"]}))
+        words.append(format_param(key, {place["params"][key] for place in places if key in place["params"]},
+                                  bench, output))
     samples = {place["sample"] for place in places if place["sample"] is not None}
     if samples:
         words.append(f"{len(samples)} mismatch samples")
@@ -311,12 +386,13 @@ def limit_text(row):
     return text + " (stretch)" if row.get("stretch") else text
 
 
-def source_text(row, entries, drawn, run):
+def source_text(row, output, entries, drawn, run):
     """Where a row's figures come from.
 
     signoff's netlist column says "schematic" while any cell of a run has no
     layout, even where a drawn cell in the same run was extracted. So a drawn
-    cell that the row's own runs simulated is named as well.
+    cell that the row's own runs simulated is named as well, and a row about
+    vcp says when the charge pump's own core was a schematic beside it.
     """
     netlists = sorted({entry["netlist"] for entry in entries})
     if bench_of(row) == "model":
@@ -327,7 +403,19 @@ def source_text(row, entries, drawn, run):
     extracted = [cell for cell in drawn if cell in simulated]
     if not extracted:
         return "schematic"
-    return "extracted core" if extracted == ["atarail_core"] else "extracted " + format_list(extracted)
+    text = "extracted core" if extracted == ["atarail_core"] else "extracted " + format_list(extracted)
+    if output in ("vcp", "both") and CP_CORE not in extracted:
+        text += ", schematic charge pump"
+    return text
+
+
+def wording(row):
+    if row["name"] not in PARAMETERS:
+        raise DatasheetError(f"row {row['name']} has no datasheet wording in doc/datasheet.py")
+    output, parameter, fixed = PARAMETERS[row["name"]]
+    if output not in OUTPUTS:
+        raise DatasheetError(f"row {row['name']}: output {output!r} is not one of {', '.join(OUTPUTS)}")
+    return output, parameter, fixed
 
 
 def characteristics(config, values, run):
@@ -337,16 +425,16 @@ def characteristics(config, values, run):
     drawn = drawn_cells(config)
     lines = []
     for row in config["rows"]:
-        parameter, fixed = PARAMETERS.get(row["name"], (row.get("about", row["name"]), ""))
+        output, parameter, fixed = wording(row)
         entries = [entry for entry in values if entry["row"] == row["name"]]
-        line = {"name": row["name"], "parameter": parameter, "unit": row.get("unit", ""),
+        line = {"name": row["name"], "output": output, "parameter": parameter, "unit": row.get("unit", ""),
                 "limit": limit_text(row), "min": "", "typical": "", "max": "", "note": None}
         if not entries:
             line.update(conditions=fixed, source="not measured")
             lines.append(line)
             continue
         # the model compares at the corners themselves, so its sweep says nothing more
-        sweep = "" if bench_of(row) == "model" else sweep_text(entries, span)
+        sweep = "" if bench_of(row) == "model" else sweep_text(entries, span, bench_of(row), output)
         line["conditions"] = ", ".join(text for text in (fixed, sweep) if text)
         numbers = [entry["value"] for entry in entries]
         line["min"] = format_number(min(numbers))
@@ -362,7 +450,7 @@ def characteristics(config, values, run):
             line["typical"], line["note"] = format_number(float(np.mean(typical_tt))), "tt-mean"
         else:
             line["typical"], line["note"] = "none", "no-tt"
-        line["source"] = source_text(row, entries, drawn, run)
+        line["source"] = source_text(row, output, entries, drawn, run)
         lines.append(line)
     return lines
 
@@ -376,14 +464,16 @@ def characteristics_rst(lines, config, run_name):
         f"Min and max are over {format_list(span['corners'])} at {format_volts(span['vdd'])} and "
         f"{format_degrees(span['temp'])}, unless the conditions say otherwise. Typical is tt at "
         f"{float(tt['vdd']):.1f} V and {float(tt['temp']):g} C where that run exists, and a note "
-        "says what it is elsewhere.",
+        "says what it is elsewhere. The Output column names the output that a row is about, vout (the main "
+        "output) or vcp (the charge-pump output), and says both where the figure takes in the two together. "
+        "A load in the conditions is the row's own output's unless an output is named with it.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 20 30 8 8 8 6 14 12",
+        "   :widths: 18 7 27 7 8 7 5 11 10",
         "",
     ]
-    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source"]
+    header = ["Parameter", "Output", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source"]
     text.append(f"   * - {header[0]}")
     text += [f"     - {word}" for word in header[1:]]
     used = []
@@ -393,7 +483,7 @@ def characteristics_rst(lines, config, run_name):
             typical += f" [#{line['note']}]_"
             if line["note"] not in used:
                 used.append(line["note"])
-        cells = [line["parameter"], line["conditions"], line["min"], typical, line["max"],
+        cells = [line["parameter"], line["output"], line["conditions"], line["min"], typical, line["max"],
                  line["unit"], line["limit"], line["source"]]
         # a cell of punctuation alone, such as %, would read as a section underline
         cells = ["\\" + cell if cell and not any(char.isalnum() for char in cell) else cell for cell in cells]
@@ -438,12 +528,40 @@ def transient_wave(run, entry):
     return data["time"], data["vout"]
 
 
+def check_recorded(folder, entry, row, figure):
+    """Refuse a run whose figure of row bench/post.py no longer gives, where the entry is that row's."""
+    if entry["row"] == row and not math.isclose(figure, entry["value"], rel_tol=1e-4, abs_tol=1e-9):
+        raise DatasheetError(f"{folder}: bench/post.py gives {row} = {figure:g}, the run recorded "
+                             f"{entry['value']:g}, so post.py changed since the run")
+
+
+def crosstalk_wave(run, entry):
+    """vout, vcp's move in mV from its level before vout's step, and the crosstalk figure."""
+    folder = run_folder(run, "transient", entry["where"])
+    data = post.read_columns(os.path.join(folder, "tran.txt"), ["time", "vout", "vref", "vcp"])
+    time, vcp = data["time"], data["vcp"]
+    figure = post.crosstalk(time, vcp, data["vref"], post.STEP_ON, post.RUN_END)
+    check_recorded(folder, entry, "crosstalk", figure)
+    level = post.window_mean(time, vcp, post.STEP_ON - post.LEVEL_WINDOW, post.STEP_ON)
+    return time, data["vout"], 1000 * (vcp - level), figure
+
+
+def cp_step_wave(run, entry):
+    """vcp through its own load step and release, and its droop."""
+    folder = run_folder(run, "cp_step", entry["where"])
+    data = post.read_columns(os.path.join(folder, "tran.txt"), ["time", "vcp", "vref", "vout"])
+    figures = post.step_figures(data["time"], data["vcp"], data["vref"], post.CP_STEP_ON, post.CP_STEP_OFF,
+                                post.CP_RUN_END, post.CP_SETTLED_WINDOWS, "vcp")
+    check_recorded(folder, entry, "cp_droop", figures["droop_mv"])
+    return data["time"], data["vcp"], figures["droop_mv"]
+
+
 def startup_wave(run, entry):
     folder = run_folder(run, "startup", entry["where"])
     data = post.read_columns(os.path.join(folder, "tran.txt"),
-                             ["time", "vout", "vref", "vds_cascode", "vds_follower"])
-    figures = post.startup_figures(data["time"], data["vout"], data["vref"],
-                                   data["vds_cascode"], data["vds_follower"])
+                             ["time", "vout", "vref", "vcp"] + [f"vds_{device}" for device in post.NATIVES])
+    vds = tuple(data[f"vds_{device}"] for device in post.NATIVES)
+    figures = post.startup_figures(data["time"], data["vout"], data["vref"], vds, data["vcp"])
     return data["time"], data["vout"], figures["settle_us"]
 
 
@@ -451,9 +569,40 @@ def wake_wave(run, entry):
     """vout and en against the time from en's rise through dvdd/2, and the wake time."""
     folder = run_folder(run, "wake", entry["where"])
     data, vds, vgd = post.read_wake(os.path.join(folder, "tran.txt"))
-    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"], vds, vgd)
+    figures = post.wake_figures(data["time"], data["vout"], data["vref"], data["en"], data["dvdd"], vds, vgd,
+                                vcp=data["vcp"])
     rise = float(post.rising_crossings(data["time"], data["en"] - data["dvdd"] / 2)[-1])
     return data["time"] - rise, data["vout"], data["en"], figures["wake_us"]
+
+
+def current_budget(path):
+    """Mean current of each part over the quiescent bench's idle window in uA, the total last.
+
+    The load is taken out as the deck computes it, and every part must draw
+    current, since a swapped or reversed strap current cancels in the sum.
+    """
+    data = post.read_columns(path, BUDGET_COLUMNS)
+    time = data["time"]
+
+    def mean(wave):
+        return 1e6 * post.window_mean(time, wave, *post.IDLE_WINDOW)
+
+    total = post.quiescent_figures(time, data["i_rail"], data["i_load"], data["vout"], data["vref"],
+                                   data["vcp"])["iq_ua"]
+    load_error = mean(data["i_load"] - (data["vout"] + data["vcp"]) / LOAD_RESISTANCE)
+    if abs(load_error) > LOAD_TOLERANCE_UA:
+        raise DatasheetError(f"{path}: i_load is {load_error:+.3f} uA from vout and vcp over "
+                             f"{LOAD_RESISTANCE / 1e3:g} kohm each, so it is not the deck's load")
+
+    parts = [(name, mean(part(data))) for name, part in BUDGET_PARTS]
+    for name, value in parts:
+        if value <= 0:
+            raise DatasheetError(f"{path}: {name.lower()} comes to {value:.2f} uA, "
+                                 "so a current column is swapped or of the wrong sign")
+    summed = sum(value for _, value in parts)
+    if abs(summed - total) > BUDGET_TOLERANCE_UA:
+        raise DatasheetError(f"{path}: the parts sum to {summed:.2f} uA, but i_rail - i_load is {total:.2f} uA")
+    return parts + [("Total", total)]
 
 
 def loop_curve(run, entry):
@@ -493,23 +642,60 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_load_step(path, measured, model=(), peak_limit=None):
+def plot_step(path, measured, windows, titles, ylabel, model=(), peak_limit=None):
+    """An output zoomed round a load step and its release, one panel each."""
     figure, axes = new_figure(1, 2, height=3.0, sharey=True)
-    for axis, (start, stop), title in zip(axes, (STEP_WINDOW, RELEASE_WINDOW), ("0.5 to 10 mA", "10 to 0.5 mA")):
-        for color, (label, time, vout) in zip(MEASURED_COLORS, measured):
+    for axis, (start, stop), title in zip(axes, windows, titles):
+        for color, (label, time, wave) in zip(MEASURED_COLORS, measured):
             mask = (time >= start) & (time <= stop)
-            axis.plot(1e6 * time[mask], vout[mask], color=color, linewidth=1.2, label=label)
-        for label, time, vout in model:
+            axis.plot(1e6 * time[mask], wave[mask], color=color, linewidth=1.2, label=label)
+        for label, time, wave in model:
             mask = (time >= start) & (time <= stop)
-            axis.plot(1e6 * time[mask], vout[mask], "--", color=MODEL_COLOR, linewidth=1.0, label=label)
+            axis.plot(1e6 * time[mask], wave[mask], "--", color=MODEL_COLOR, linewidth=1.0, label=label)
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time (us)")
         axis.set_xlim(1e6 * start, 1e6 * stop)
         axis.grid(alpha=0.3)
     if peak_limit is not None:
         axes[1].axhline(peak_limit, color="gray", linestyle=":", linewidth=1.0, label=f"peak row, {peak_limit:g} V")
-    axes[0].set_ylabel("vout (V)")
+    axes[0].set_ylabel(ylabel)
     axes[1].legend(fontsize=7, loc="upper right")
+    save(figure, path)
+
+
+def plot_load_step(path, measured, model=(), peak_limit=None):
+    plot_step(path, measured, (STEP_WINDOW, RELEASE_WINDOW), ("0.5 to 10 mA", "10 to 0.5 mA"), "vout (V)",
+              model, peak_limit)
+
+
+def plot_cp_step(path, measured):
+    plot_step(path, measured, (CP_STEP_WINDOW, CP_RELEASE_WINDOW), ("vcp 0.5 to 2 mA", "vcp 2 to 0.5 mA"),
+              "vcp (V)")
+
+
+def plot_crosstalk(path, measured, limit_mv=None):
+    """measured: (label, time, vout, vcp's move in mV) for each run."""
+    figure, axes = new_figure(2, 2, height=4.4, sharex="col", sharey="row",
+                              gridspec_kw={"height_ratios": [2, 3]})
+    for column, ((start, stop), title) in enumerate(zip((STEP_WINDOW, RELEASE_WINDOW),
+                                                       ("vout 0.5 to 10 mA", "vout 10 to 0.5 mA"))):
+        main, quiet = axes[0][column], axes[1][column]
+        for color, (label, time, vout, move) in zip(MEASURED_COLORS, measured):
+            mask = (time >= start) & (time <= stop)
+            main.plot(1e6 * time[mask], vout[mask], color=color, linewidth=1.2)
+            quiet.plot(1e6 * time[mask], move[mask], color=color, linewidth=1.2, label=label)
+        if limit_mv is not None:
+            for sign in (1, -1):
+                quiet.axhline(sign * limit_mv, color="gray", linestyle=":", linewidth=1.0,
+                              label=f"crosstalk row, {limit_mv:g} mV" if sign > 0 else None)
+        main.set_title(title, fontsize=9)
+        quiet.set_xlabel("time (us)")
+        quiet.set_xlim(1e6 * start, 1e6 * stop)
+        for axis in (main, quiet):
+            axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("vout (V)")
+    axes[1][0].set_ylabel("vcp move (mV)")
+    axes[1][1].legend(fontsize=7, loc="lower right")
     save(figure, path)
 
 
@@ -605,7 +791,7 @@ def plot_data(config, values, run):
     corners = {corner["name"]: corner for corner in config["corners"]}
     plots = {}
 
-    typical = nominal_entry(values, config["rows"], "transient", corners) or worst(values, "droop", -1, "tt")
+    typical = nominal_entry(values, config["rows"], "transient", corners) or worst(values, "droop", +1, "tt")
     deepest = worst(values, "droop", +1)
     plots["load_step"] = [(place_label(entry) + suffix, *transient_wave(run, entry))
                           for entry, suffix in ((typical, ""), (deepest, ", largest droop"))]
@@ -649,7 +835,73 @@ def plot_data(config, values, run):
         time, vout, en, settle = wake_wave(run, entry)
         wake.append((f"{place_label(entry)}{suffix}, settled at {settle:.2f} us", time, vout, en))
     plots["wake"] = wake
+
+    plots["crosstalk"] = crosstalk_curves(config, values, run)
+    plots["cp_step"] = cp_step_curves(values, run)
     return plots
+
+
+def crosstalk_curves(config, values, run):
+    """vout and vcp's move at tt and where the crosstalk row is largest, or once where those are one run."""
+    corners = {corner["name"]: corner for corner in config["corners"]}
+    typical = nominal_entry(values, config["rows"], "transient", corners) or worst(values, "crosstalk", +1, "tt")
+    loudest = worst(values, "crosstalk", +1)
+    runs = [(loudest, ", largest crosstalk")]
+    if typical["where"] != loudest["where"]:
+        runs.insert(0, (typical, ""))
+    curves = []
+    for entry, suffix in runs:
+        time, vout, move, figure = crosstalk_wave(run, entry)
+        curves.append((f"{place_label(entry)}{suffix}, {figure:.2f} mV", time, vout, move))
+    return curves
+
+
+def cp_step_curves(values, run):
+    curves = []
+    for entry, suffix in ((worst(values, "cp_droop", +1, "tt"), ""),
+                          (worst(values, "cp_droop", +1), ", largest droop")):
+        time, vcp, droop = cp_step_wave(run, entry)
+        curves.append((f"{place_label(entry)}{suffix}, droop {droop:.1f} mV", time, vcp))
+    return curves
+
+
+def budget_data(config, values, run):
+    """Current of each part at the quiescent_nominal row's run and where the quiescent row is highest."""
+    columns = []
+    for entry in (worst(values, "quiescent_nominal", +1), worst(values, "quiescent", +1)):
+        folder = run_folder(run, "quiescent", entry["where"])
+        parts = current_budget(os.path.join(folder, "tran.txt"))
+        check_recorded(folder, entry, entry["row"], parts[-1][1])
+        columns.append((place_label(entry), parts))
+    row = row_by_name(config, "quiescent")
+    entries = [entry for entry in values if entry["row"] == "quiescent"]
+    return {"columns": columns, "source": source_text(row, "both", entries, drawn_cells(config), run)}
+
+
+def budget_rst(budget, run_name):
+    start, stop = post.IDLE_WINDOW
+    text = [
+        f".. Generated by doc/datasheet.py from {run_name}. Do not edit.",
+        "",
+        f"Current of each part from vdd and dvdd with both outputs at 0.5 mA, in uA, as the mean from "
+        f"{1e6 * start:g} to {1e6 * stop:g} us of the quiescent bench. The columns are the quiescent_nominal "
+        f"row's run and the quiescent row's highest, from {run_name} ({budget['source']}). The loads' own "
+        "current is left out, so a divider's share is its output's current less the load and the bleed. "
+        f"The parts must sum to the total within {BUDGET_TOLERANCE_UA:g} uA.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 46 27 27",
+        "",
+        "   * - Part",
+    ]
+    text += [f"     - {label}" for label, _ in budget["columns"]]
+    names = [name for name, _ in budget["columns"][0][1]]
+    for index, name in enumerate(names):
+        text.append(f"   * - {name}")
+        text += [f"     - {parts[index][1]:.1f}" for _, parts in budget["columns"]]
+    text.append("")
+    return "\n".join(text)
 
 
 def model_curves(run, corners):
@@ -689,6 +941,8 @@ def write_plots(plots, config, out, model):
     plot_noise(paths["noise"], plots["noise"], model=model["noise"])
     plot_startup(paths["startup"], plots["startup"], limit_us=row_by_name(config, "startup_time").get("max"))
     plot_wake(paths["wake"], plots["wake"], limit_us=row_by_name(config, "wake_time").get("max"))
+    plot_crosstalk(paths["crosstalk"], plots["crosstalk"], limit_mv=row_by_name(config, "crosstalk").get("max"))
+    plot_cp_step(paths["cp_step"], plots["cp_step"])
     return list(paths.values())
 
 
@@ -714,6 +968,7 @@ def main(argv):
         values = read_run_values(args.run, config)
         lines = characteristics(config, values, args.run)
         plots = plot_data(config, values, args.run)
+        budget = budget_data(config, values, args.run)
         model = model_curves(args.run, {corner["name"]: corner for corner in config["corners"]})
         commit = args.commit or head_commit()
         if not os.path.isdir(args.out):
@@ -730,7 +985,10 @@ def main(argv):
     table = os.path.join(args.out, "characteristics.rst")
     with open(table, "w") as handle:
         handle.write(characteristics_rst(lines, config, run_name))
-    for path in [table] + write_plots(plots, config, args.out, model):
+    budget_table = os.path.join(args.out, "current_budget.rst")
+    with open(budget_table, "w") as handle:
+        handle.write(budget_rst(budget, run_name))
+    for path in [table, budget_table] + write_plots(plots, config, args.out, model):
         print(f"wrote {path}")
     return 0
 

@@ -15,9 +15,10 @@ R_ESR = 1.0
 R_STRAP = 0.31
 C_ROUTE = 0.3e-12
 C_FB_ROUTE = 20e-15
-# the reference's source impedance in the benches
+# the reference's source impedance in the benches, and what loads vref on
+# chip: both routes and the filter's 11 MIM units of 1.79 pF
 R_REFERENCE = 10e3
-C_VREF_ROUTE = 15e-15
+C_VREF = 15e-15 + 30e-15 + 11 * 1.79e-12
 
 s = control.tf("s")
 

@@ -43,7 +43,7 @@ def open_loop(blocks, load, frequency, paths=ALL):
 
     r_fb = loop.divider_resistance(blocks)
     z_fb = r_fb / (1 + s * r_fb * (figures["c_fb"] + loop.C_FB_ROUTE))
-    z_ref = loop.R_REFERENCE / (1 + s * loop.R_REFERENCE * loop.C_VREF_ROUTE)
+    z_ref = loop.R_REFERENCE / (1 + s * loop.R_REFERENCE * loop.C_VREF)
     v_input = injected(point, paths, "ref", size) * z_ref - injected(point, paths, "fb", size) * z_fb
     amplifier = figures["gm_ea"] / (1 + s / (2 * np.pi * figures["pole_ea"]))
     i_gate = injected(point, paths, "gate", size) + amplifier * v_input

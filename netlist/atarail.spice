@@ -25,6 +25,11 @@ Xcore_cp vdd_core_cp vss vref fb_cp_amplifier gate_cp vcasc vcp_core ib_ea_cp pd
 Xfbdiv_cp vcp fb_cp_divider vss atarail_fbdiv
 Xbleed_cp vcp vss ib_bleed_cp atarail_bleed
 
+* Reference filter
+* A main load step kicks vref through the main input pair, and the charge
+* pump's amplifier would integrate the kick into vcp.
+Xcref vref vss atarail_cref
+
 * Estimated wiring outside the drawn core
 * The 10 mA path gets the core's own strap figures, which its capacitance-only
 * extraction leaves out: 0.28 ohm from the vdd pin through the head switch's

@@ -13,6 +13,7 @@ SCRIPT = os.path.join(ROOT, "doc", "datasheet.py")
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 
 import datasheet  # noqa: E402
+import matplotlib.image  # noqa: E402
 import post  # noqa: E402
 
 CONFIG = datasheet.read_config(os.path.join(ROOT, "signoff", "atarail.toml"))
@@ -92,19 +93,88 @@ def test_rst_lists_every_row_and_its_notes(tmp_path):
     assert ".. [#tt-mean]" in text and ".. [#no-tt]" in text and ".. [#shared]" not in text
 
 
+def test_every_row_has_wording_and_names_its_output():
+    for row in CONFIG["rows"]:
+        output, parameter, _ = datasheet.PARAMETERS[row["name"]]
+        assert output in datasheet.OUTPUTS and parameter
+    assert datasheet.PARAMETERS["crosstalk"][0] == "vcp"
+    assert datasheet.PARAMETERS["quiescent_nominal"][0] == "both"
+    assert datasheet.PARAMETERS["model_recovery"][0] == "vout"
+
+
+def test_row_without_wording_fails(tmp_path):
+    run = make_run(tmp_path / "run", "datasheet_values.csv")
+    config = dict(CONFIG, rows=CONFIG["rows"] + [{"name": "cp_spur", "figure": "cp_step.spur_db", "unit": "dB"}])
+    with pytest.raises(datasheet.DatasheetError, match="row cp_spur has no datasheet wording"):
+        datasheet.characteristics(config, datasheet.read_run_values(str(run), CONFIG), str(run))
+
+
+def test_charge_pump_load_beside_the_main_load():
+    assert datasheet.cp_load(0.5e-3) == pytest.approx(0.5e-3, abs=1e-12)
+    assert datasheet.cp_load(10e-3) == pytest.approx(2e-3, abs=1e-12)
+    assert datasheet.cp_load(2e-3) == pytest.approx(0.736842e-3, rel=1e-5)
+
+
+def test_rows_say_which_output_and_whose_load(tmp_path):
+    lines = table(make_run(tmp_path / "run", "datasheet_values.csv"))
+
+    noise = lines["cp_noise"]
+    assert noise["output"] == "vcp"
+    assert noise["conditions"] == ("10 Hz to 1 MHz, reference excluded, tt and ss only, "
+                                   "0.5 and 2 mA with vout at 0.5 and 10 mA")
+    assert noise["source"] == "extracted core, schematic charge pump"
+
+    margin = lines["cp_phase_margin"]
+    assert margin["conditions"] == "tt and ff only, 0.5 and 2 mA with vout at 10 mA"
+    assert (margin["min"], margin["typical"], margin["max"]) == ("62.00", "62.00", "71.00")
+
+    stress = lines["wake_vds"]
+    assert stress["output"] == "both"
+    assert stress["conditions"].endswith("vout at 0.5 and 10 mA, vcp at 0.5 and 2 mA")
+    assert stress["source"] == "extracted core, schematic charge pump"
+
+    assert lines["psrr"]["output"] == "vout" and lines["psrr"]["source"] == "extracted core"
+    assert lines["quiescent"]["output"] == "both"
+    assert lines["bias_startup"]["source"] == "schematic"
+
+
+def test_rst_has_an_output_column(tmp_path):
+    run = make_run(tmp_path / "run", "datasheet_values.csv")
+    lines = datasheet.characteristics(CONFIG, datasheet.read_run_values(str(run), CONFIG), str(run))
+    text = datasheet.characteristics_rst(lines, CONFIG, "signoff run signoff/atarail.toml on commit 0000000")
+    assert "   * - Parameter\n     - Output\n     - Conditions\n" in text
+    assert "   * - Output noise, rms\n     - vcp\n     - 10 Hz to 1 MHz" in text
+    assert "   * - Native VDS on a wake-up\n     - both\n" in text
+
+
 # Typical from a run that another row on the bench made
 
-def write_transient(folder, droop):
-    time = np.linspace(0, 50e-6, 5001)
-    vout = np.full_like(time, 1.8)
-    dip = (time > 30e-6) & (time < 30.2e-6)
-    vout[dip] -= droop * np.sin(np.pi * (time[dip] - 30e-6) / 0.2e-6)
-    os.makedirs(folder)
+def pulse(time, start, width, height):
+    """A half-sine of the given height from start, zero elsewhere."""
+    inside = (time > start) & (time < start + width)
+    wave = np.zeros_like(time)
+    wave[inside] = height * np.sin(np.pi * (time[inside] - start) / width)
+    return wave
+
+
+def write_columns(folder, names, columns):
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "tran.txt"), "w") as handle:
-        handle.write("time vout vref\n")
-        for row in zip(time, vout, np.full_like(time, 1.2)):
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return post.transient_figures(time, vout, np.full_like(time, 1.2))
+
+
+def write_transient(folder, droop, dip=1e-3, bump=0.4e-3):
+    """vout drooping on the step at 30 us; vcp dipping then and bumping on the release at 40 us."""
+    time = np.linspace(0, 50e-6, 5001)
+    vref = np.full_like(time, 1.2)
+    vout = 1.8 - pulse(time, 30e-6, 0.2e-6, droop)
+    vcp = 1.8 - pulse(time, 30e-6, 0.4e-6, dip) + pulse(time, 40e-6, 0.4e-6, bump)
+    write_columns(folder, ["time", "vout", "vref", "vcp"], [time, vout, vref, vcp])
+    figures = post.transient_figures(time, vout, vref)
+    figures["crosstalk_mv"] = post.crosstalk(time, vcp, vref, post.STEP_ON, post.RUN_END)
+    return figures
 
 
 def shared_run(folder, recorded_error=None):
@@ -202,21 +272,19 @@ def test_garbled_waveform_fails(tmp_path):
 # Wake-up plot
 
 def write_wake(folder, delay, tau):
-    """en rising at 2 us in 1 ns, vout rising from 0 toward 1.8 V after a delay."""
-    os.makedirs(folder, exist_ok=True)
+    """en rising at 2 us in 1 ns, vout rising from 0 toward 1.8 V after a delay, vcp 0.1 us behind it."""
     time = np.linspace(0, 22e-6, 22001)
     en = np.clip((time - 2e-6) / 1e-9, 0, 1) * 1.8
     start = 2e-6 + delay
     vout = np.where(time > start, 1.8 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    vcp = np.where(time > start + 0.1e-6, 1.8 * (1 - np.exp(-(time - start - 0.1e-6) / tau)), 0.0)
     zero = np.zeros_like(time)
-    columns = [time, vout, np.full_like(time, 1.2), en, np.full_like(time, 1.8), zero + 1.0, zero + 1.5, zero + 0.5,
-               zero - 0.5, zero + 0.2, zero - 1.0]
-    names = ["time", "vout", "vref", "en", "dvdd", "vds_cascode", "vds_follower", "vds_catchup",
-             "vgd_cascode", "vgd_follower", "vgd_catchup"]
-    with open(os.path.join(folder, "tran.txt"), "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    names = ["time", "vout", "vref", "en", "dvdd", "vcp"]
+    columns = [time, vout, np.full_like(time, 1.2), en, np.full_like(time, 1.8), vcp]
+    for number, device in enumerate(post.NATIVES):
+        names += [f"vds_{device}", f"vgd_{device}"]
+        columns += [zero + 0.1 * (number + 1), zero - 0.1 * (number + 1)]
+    write_columns(folder, names, columns)
 
 
 def test_wake_wave_counts_from_en_and_settles_in_closed_form(tmp_path):
@@ -227,3 +295,247 @@ def test_wake_wave_counts_from_en_and_settles_in_closed_form(tmp_path):
     assert settle == pytest.approx(expected, abs=0.01)
     assert float(np.interp(0.0, time, en)) == pytest.approx(0.9, abs=0.01)
     assert float(np.interp(1e-6, time, vout)) == pytest.approx(1.8 * (1 - np.exp(-1.6)), abs=0.01)
+
+
+# Charge-pump plots and the current budget
+
+def write_values(folder, rows, reverse=False):
+    """values.csv of (row, where, value, unit) and the cells that each place's bench ran."""
+    benches = {row["name"]: datasheet.bench_of(row) for row in CONFIG["rows"]}
+    rows = list(reversed(rows)) if reverse else rows
+    os.makedirs(os.path.join(folder, "spec"), exist_ok=True)
+    with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        handle.writelines(f"{row},{where},{value!r},{unit},schematic\n" for row, where, value, unit in rows)
+    for row, where, *_ in rows:
+        place = os.path.join(folder, "spec", benches[row], where.replace(" ", "_").replace("=", "_"))
+        os.makedirs(place, exist_ok=True)
+        with open(os.path.join(place, "cells.spice"), "w") as handle:
+            handle.write(CORE + BIAS)
+    return datasheet.read_run_values(folder, CONFIG)
+
+
+def place_folder(run, bench, where):
+    return os.path.join(run, "spec", bench, where.replace(" ", "_").replace("=", "_"))
+
+
+# where: vcp's dip on the step and bump on the release, in mV
+CROSSTALK = {
+    "tt temp=27": (1.0, 0.4),
+    "ss temp=85 vdd=3.0": (0.7, 1.6),
+    "ff temp=-40 vdd=3.6": (1.2, 0.3),
+    "tt temp=85 vdd=3.6": (0.9, 0.2),
+}
+
+
+def crosstalk_run(folder, reverse=False, recorded=None):
+    rows = [("function_typical", "tt temp=27", 0.001, "%")]
+    for where, (dip, bump) in CROSSTALK.items():
+        figures = write_transient(place_folder(folder, "transient", where), 0.12, 1e-3 * dip, 1e-3 * bump)
+        if where != "tt temp=27":
+            rows.append(("crosstalk", where, figures["crosstalk_mv"], "mV"))
+    if recorded is not None:
+        rows[2] = ("crosstalk", rows[2][1], recorded, "mV")
+    return write_values(folder, rows, reverse)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crosstalk_plot_takes_tt_and_the_largest_move(tmp_path, reverse):
+    run = str(tmp_path / "run")
+    curves = datasheet.crosstalk_curves(CONFIG, crosstalk_run(run, reverse), run)
+    assert [label for label, *_ in curves] == ["tt, 3.3 V, 27 C, 1.00 mV",
+                                               "ss, 3.0 V, 85 C, largest crosstalk, 1.60 mV"]
+    label, time, vout, move = curves[1]
+    assert float(np.interp(30.2e-6, time, move)) == pytest.approx(-0.7, abs=0.01)
+    assert float(np.interp(40.2e-6, time, move)) == pytest.approx(1.6, abs=0.01)
+    assert float(vout.min()) == pytest.approx(1.68, abs=0.001)
+
+
+def test_crosstalk_plot_shows_one_run_where_tt_is_the_largest(tmp_path):
+    run = str(tmp_path / "run")
+    rows = []
+    for where, dip in (("tt temp=85 vdd=3.0", 1.9), ("ss temp=85 vdd=3.0", 1.5), ("tt temp=-40 vdd=3.6", 0.8)):
+        figures = write_transient(place_folder(run, "transient", where), 0.12, 1e-3 * dip)
+        rows.append(("crosstalk", where, figures["crosstalk_mv"], "mV"))
+    curves = datasheet.crosstalk_curves(CONFIG, write_values(run, rows), run)
+    assert [label for label, *_ in curves] == ["tt, 3.0 V, 85 C, largest crosstalk, 1.90 mV"]
+
+
+def test_crosstalk_that_post_no_longer_reproduces_fails(tmp_path):
+    run = str(tmp_path / "run")
+    values = crosstalk_run(run, recorded=2.5)
+    with pytest.raises(datasheet.DatasheetError, match="post.py changed"):
+        datasheet.crosstalk_curves(CONFIG, values, run)
+
+
+def test_crosstalk_of_a_dead_charge_pump_fails(tmp_path):
+    run = str(tmp_path / "run")
+    values = crosstalk_run(run)
+    time = np.linspace(0, 50e-6, 5001)
+    write_columns(place_folder(run, "transient", "ss temp=85 vdd=3.0"), ["time", "vout", "vref", "vcp"],
+                  [time, np.full_like(time, 1.8), np.full_like(time, 1.2), np.full_like(time, 1.5)])
+    with pytest.raises(post.NoFigure, match="quiet output"):
+        datasheet.crosstalk_curves(CONFIG, values, run)
+
+
+def test_crosstalk_without_vcp_fails(tmp_path):
+    run = str(tmp_path / "run")
+    values = crosstalk_run(run)
+    time = np.linspace(0, 50e-6, 5001)
+    write_columns(place_folder(run, "transient", "tt temp=27"), ["time", "vout", "vref"],
+                  [time, np.full_like(time, 1.8), np.full_like(time, 1.2)])
+    with pytest.raises(post.MeasureError, match="no column vcp"):
+        datasheet.crosstalk_curves(CONFIG, values, run)
+
+
+def write_cp_step(folder, droop, release):
+    """vcp dipping on its step at 5 us and rising on the release at 12 us, vout steady."""
+    time = np.linspace(0, 20e-6, 2001)
+    vcp = 1.8 - pulse(time, 5e-6, 0.4e-6, droop) + pulse(time, 12e-6, 0.4e-6, release)
+    write_columns(folder, ["time", "vcp", "vref", "vout"],
+                  [time, vcp, np.full_like(time, 1.2), np.full_like(time, 1.8)])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cp_step_plot_takes_the_deepest_droop_at_tt_and_overall(tmp_path, reverse):
+    run = str(tmp_path / "run")
+    rows = []
+    for where, droop in (("tt temp=85 vdd=3.0", 60.0), ("tt temp=-40 vdd=3.6", 50.0),
+                         ("ss temp=-40 vdd=3.0", 75.0), ("ff temp=85 vdd=3.6", 40.0)):
+        write_cp_step(place_folder(run, "cp_step", where), 1e-3 * droop, 0.5e-3 * droop)
+        rows.append(("cp_droop", where, droop, "mV"))
+    curves = datasheet.cp_step_curves(write_values(run, rows, reverse), run)
+    assert [label for label, *_ in curves] == ["tt, 3.0 V, 85 C, droop 60.0 mV",
+                                               "ss, 3.0 V, -40 C, largest droop, droop 75.0 mV"]
+    _, time, vcp = curves[1]
+    assert float(np.interp(12.2e-6, time, vcp)) == pytest.approx(1.8375, abs=1e-4)
+
+
+def test_cp_step_that_post_no_longer_reproduces_fails(tmp_path):
+    run = str(tmp_path / "run")
+    write_cp_step(place_folder(run, "cp_step", "tt temp=85 vdd=3.0"), 60e-3, 30e-3)
+    values = write_values(run, [("cp_droop", "tt temp=85 vdd=3.0", 30.0, "mV")])
+    with pytest.raises(datasheet.DatasheetError, match="post.py changed"):
+        datasheet.cp_step_curves(values, run)
+
+
+def image_size(path):
+    return matplotlib.image.imread(str(path)).shape[:2]
+
+
+def test_new_plots_are_drawn_at_the_set_size(tmp_path):
+    time = np.linspace(0, 50e-6, 5001)
+    wave = 1.8 - pulse(time, 30e-6, 0.2e-6, 0.1)
+    datasheet.plot_crosstalk(str(tmp_path / "crosstalk.png"), [("tt", time, wave, 1000 * (wave - 1.8))], 2.0)
+    datasheet.plot_cp_step(str(tmp_path / "cp_step.png"), [("tt", time / 2.5, wave)])
+    assert image_size(tmp_path / "crosstalk.png") == (round(4.4 * datasheet.DPI), round(6.4 * datasheet.DPI))
+    assert image_size(tmp_path / "cp_step.png") == (round(3.0 * datasheet.DPI), round(6.4 * datasheet.DPI))
+
+
+# current of each part in uA: the bias cell from vdd, the enable from dvdd and en,
+# then each output's amplifier, divider and bleed
+PARTS_UA = {"bias": 29.6, "logic": 0.4, "amplifier": 110.0, "divider": 10.0, "bleed": 50.0,
+            "amplifier_cp": 28.0, "divider_cp": 10.5, "bleed_cp": 12.0}
+BUDGET = [("Bias cell and enable", 30.0), ("Main amplifier and vcasc filter", 110.0), ("Main divider", 10.0),
+          ("Main bleed", 50.0), ("Charge-pump amplifier", 28.0), ("Charge-pump divider", 10.5),
+          ("Charge-pump bleed", 12.0), ("Total", 250.5)]
+
+
+def write_quiescent(folder, scale=1.0, extra_rail_ua=0.0, rename=None, flip=(), load_ohms=3.6e3):
+    """The quiescent bench's columns with every part at PARTS_UA times scale from 40 us, twice that before."""
+    time = np.linspace(0, 50e-6, 2501)
+    factor = np.where(time >= 40e-6, scale, 2 * scale)
+    vout = np.full_like(time, 1.8)
+    vcp = np.full_like(time, 1.79)
+    part = {name: 1e-6 * value * factor for name, value in PARTS_UA.items()}
+    columns = {"time": time, "vout": vout, "vref": np.full_like(time, 1.2), "vcp": vcp,
+               "i_load": (vout + vcp) / load_ohms, "i_logic": part["logic"], "i_bias": part["bias"],
+               "i_bleed": part["bleed"], "i_bleed_cp": part["bleed_cp"]}
+    columns["i_pin"] = part["divider"] + vout / 3.6e3 + part["bleed"]
+    columns["i_pin_cp"] = part["divider_cp"] + vcp / 3.6e3 + part["bleed_cp"]
+    columns["i_core"] = columns["i_pin"] + part["amplifier"]
+    columns["i_core_cp"] = columns["i_pin_cp"] + part["amplifier_cp"]
+    columns["i_rail"] = (columns["i_bias"] + columns["i_logic"] + columns["i_core"] + columns["i_core_cp"]
+                         + 1e-6 * extra_rail_ua)
+    for name in flip:
+        columns[name] = -columns[name]
+    names = list(columns)
+    if rename:
+        names = [rename.get(name, name) for name in names]
+    write_columns(folder, names, list(columns.values()))
+    return os.path.join(folder, "tran.txt")
+
+
+def test_budget_parts_known_answer(tmp_path):
+    budget = datasheet.current_budget(write_quiescent(str(tmp_path / "run")))
+    assert [name for name, _ in budget] == [name for name, _ in BUDGET]
+    for (name, value), (_, expected) in zip(budget, BUDGET):
+        assert value == pytest.approx(expected, abs=0.01), name
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"extra_rail_ua": 0.5}, "the parts sum to 250.50 uA, but i_rail - i_load is 251.00 uA"),
+    ({"flip": ("i_bleed",)}, "main bleed comes to -50.00 uA"),
+    ({"flip": ("i_pin_cp",)}, "charge-pump divider comes to"),
+    ({"rename": {"i_pin": "i_bleed", "i_bleed": "i_pin"}}, "main divider comes to"),
+    ({"rename": {"i_bleed": "i_bleed_cp", "i_bleed_cp": "i_bleed"}}, "charge-pump divider comes to -27.50 uA"),
+    ({"load_ohms": 7.2e3}, "not the deck's load"),
+])
+def test_budget_that_does_not_add_up_fails(tmp_path, change, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.current_budget(write_quiescent(str(tmp_path / "run"), **change))
+
+
+def test_budget_without_a_column_fails(tmp_path):
+    path = write_quiescent(str(tmp_path / "run"), rename={"i_core_cp": "i_core_pc"})
+    with pytest.raises(post.MeasureError, match="no column i_core_cp"):
+        datasheet.current_budget(path)
+
+
+def budget_run(folder, reverse=False, nominal_recorded=250.5):
+    for where, scale in (("tt", 1.0), ("tt temp=85 vdd=3.6", 1.2), ("tt temp=-40 vdd=3.0", 0.9)):
+        write_quiescent(place_folder(folder, "quiescent", where), scale)
+    return write_values(folder, [("quiescent_nominal", "tt", nominal_recorded, "uA"),
+                                 ("quiescent", "tt temp=85 vdd=3.6", 300.6, "uA"),
+                                 ("quiescent", "tt temp=-40 vdd=3.0", 225.45, "uA")], reverse)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_budget_at_nominal_and_where_quiescent_is_highest(tmp_path, reverse):
+    run = str(tmp_path / "run")
+    budget = datasheet.budget_data(CONFIG, budget_run(run, reverse), run)
+    assert [label for label, _ in budget["columns"]] == ["tt, 3.3 V, 27 C", "tt, 3.6 V, 85 C"]
+    assert dict(budget["columns"][0][1])["Main bleed"] == pytest.approx(50.0, abs=0.01)
+    assert dict(budget["columns"][1][1])["Charge-pump divider"] == pytest.approx(12.6, abs=0.01)
+    assert budget["source"] == "extracted core, schematic charge pump"
+
+    text = datasheet.budget_rst(budget, "signoff run signoff/atarail.toml on commit 0000000")
+    assert text.startswith(".. Generated by doc/datasheet.py from signoff run signoff/atarail.toml on commit 0000000")
+    assert "from 40 to 50 us" in text
+    assert "   * - Part\n     - tt, 3.3 V, 27 C\n     - tt, 3.6 V, 85 C\n" in text
+    assert "   * - Main divider\n     - 10.0\n     - 12.0\n" in text
+    assert "   * - Total\n     - 250.5\n     - 300.6\n" in text
+
+
+def test_budget_of_a_run_that_post_no_longer_reproduces_fails(tmp_path):
+    run = str(tmp_path / "run")
+    values = budget_run(run, nominal_recorded=260.0)
+    with pytest.raises(datasheet.DatasheetError, match="post.py changed"):
+        datasheet.budget_data(CONFIG, values, run)
+
+
+def test_startup_wave_reads_both_outputs_and_every_native(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    vout = np.where(time > 2e-6, 1.8 * (1 - np.exp(-(time - 2e-6) / 1e-6)), 0.0)
+    vcp = np.where(time > 3e-6, 1.8 * (1 - np.exp(-(time - 3e-6) / 1e-6)), 0.0)
+    names = ["time", "vout", "vref", "vcp"] + [f"vds_{device}" for device in post.NATIVES]
+    columns = [time, vout, np.full_like(time, 1.2), vcp] + [np.full_like(time, 1.0)] * len(post.NATIVES)
+    folder = place_folder(str(tmp_path), "startup", "tt iload=0.01 temp=27 vdd=3.3")
+    write_columns(folder, names, columns)
+    _, wave, settle = datasheet.startup_wave(str(tmp_path), {"where": "tt iload=0.01 temp=27 vdd=3.3"})
+    assert settle == pytest.approx(2 + np.log(50), abs=0.01)
+    assert float(wave[-1]) == pytest.approx(1.8, abs=1e-6)
+
+    write_columns(folder, names[:-1], columns[:-1])
+    with pytest.raises(post.MeasureError, match="no column vds_catchup_cp"):
+        datasheet.startup_wave(str(tmp_path), {"where": "tt iload=0.01 temp=27 vdd=3.3"})

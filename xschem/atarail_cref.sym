@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -10 -60 50 {}
+L 4 60 -10 60 50 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=vref dir=inout}
+T {vref} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
+T {vss} -55 24 0 0 0.2 0.2 {}
+T {@symname} -55 55 0 0 0.2 0.2 {}
+T {@name} -55 -30 0 0 0.2 0.2 {}
