@@ -642,7 +642,7 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_step(path, measured, windows, titles, ylabel, model=(), peak_limit=None):
+def plot_step(path, measured, windows, titles, ylabel, model=(), peak_limit=None, legend="upper right"):
     """An output zoomed round a load step and its release, one panel each."""
     figure, axes = new_figure(1, 2, height=3.0, sharey=True)
     for axis, (start, stop), title in zip(axes, windows, titles):
@@ -659,7 +659,7 @@ def plot_step(path, measured, windows, titles, ylabel, model=(), peak_limit=None
     if peak_limit is not None:
         axes[1].axhline(peak_limit, color="gray", linestyle=":", linewidth=1.0, label=f"peak row, {peak_limit:g} V")
     axes[0].set_ylabel(ylabel)
-    axes[1].legend(fontsize=7, loc="upper right")
+    axes[1].legend(fontsize=7, loc=legend)
     save(figure, path)
 
 
@@ -670,7 +670,7 @@ def plot_load_step(path, measured, model=(), peak_limit=None):
 
 def plot_cp_step(path, measured):
     plot_step(path, measured, (CP_STEP_WINDOW, CP_RELEASE_WINDOW), ("vcp 0.5 to 2 mA", "vcp 2 to 0.5 mA"),
-              "vcp (V)")
+              "vcp (V)", legend="lower right")
 
 
 def plot_crosstalk(path, measured, limit_mv=None):
@@ -857,9 +857,13 @@ def crosstalk_curves(config, values, run):
 
 
 def cp_step_curves(values, run):
+    typical = worst(values, "cp_droop", +1, "tt")
+    deepest = worst(values, "cp_droop", +1)
+    runs = [(deepest, ", largest droop")]
+    if typical["where"] != deepest["where"]:
+        runs.insert(0, (typical, ""))
     curves = []
-    for entry, suffix in ((worst(values, "cp_droop", +1, "tt"), ""),
-                          (worst(values, "cp_droop", +1), ", largest droop")):
+    for entry, suffix in runs:
         time, vcp, droop = cp_step_wave(run, entry)
         curves.append((f"{place_label(entry)}{suffix}, droop {droop:.1f} mV", time, vcp))
     return curves
@@ -886,8 +890,8 @@ def budget_rst(budget, run_name):
         f"Current of each part from vdd and dvdd with both outputs at 0.5 mA, in uA, as the mean from "
         f"{1e6 * start:g} to {1e6 * stop:g} us of the quiescent bench. The columns are the quiescent_nominal "
         f"row's run and the quiescent row's highest, from {run_name} ({budget['source']}). The loads' own "
-        "current is left out, so a divider's share is its output's current less the load and the bleed. "
-        f"The parts must sum to the total within {BUDGET_TOLERANCE_UA:g} uA.",
+        "current is left out. A divider has no probe of its own, so its share is its core's output current "
+        f"less the load and the bleed. The parts must sum to the total within {BUDGET_TOLERANCE_UA:g} uA.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -285,6 +285,16 @@ Charge-pump cascode at 3.3 V on a wake
    sink a quarter of the current, the switch closes with the main one, and
    the largest native VDS on that wake fell to 2.52 V.
 
+Model's supply rejection 1.9 dB off once the charge pump shared vcasc
+   With the charge-pump output and the vref filter in place, the model bench
+   at ff gave 48.13 dB at 1 MHz against the transistors' 50.02 dB, where
+   the row allows 2 dB. The core deck held only the main core, so the ripple
+   that the charge pump's cascode and catch-up device put on vcasc, and its
+   amplifier on vref, never reached the block runs. The core deck now runs
+   the charge-pump output in its own loop on the core's rail, and the model
+   takes the filter's 19.7 pF in the reference's impedance. The model bench
+   then gave 0.18, 0.68 and 0.33 dB at tt, ss and ff.
+
 Benches
 -------
 

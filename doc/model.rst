@@ -91,7 +91,10 @@ other blocks as schematics.
        g_ea, C_gate, Cgs, gm, g_out and the capacitance into fb from the
        held-node admittances; the currents into the held gate, output, fb
        and vref from separate core and bias rail ripple; the amplifier's
-       noise at fb
+       noise at fb. The charge-pump output runs in its own loop on the
+       core's rail (0.5 mA at the light point, 2 mA at the full one), so
+       the ripple its cascode puts on vcasc and its amplifier on vref is in
+       those currents
    * - bench/model/follower.spice
      - The follower's current against its gate and output, swept round the
        light point and up to the full load's gate

@@ -27,6 +27,8 @@ def deck(name, params=None, header_text=None):
 
 
 LOAD_POINTS = (("light", 0.5e-3), ("full", 10e-3))
+# the charge pump's load at each, as the benches pair them
+CP_LOADS = {"light": 0.5e-3, "full": 2e-3}
 
 
 def read_points(folder):
@@ -52,8 +54,9 @@ def simulate_blocks(folder):
     """Operating points, then every block held at the light and full operating points."""
     spice.run(deck("op"), folder, "op", ["op_light.txt", "op_full.txt"])
     points = read_points(folder)
-    for point in points.values():
+    for load, point in points.items():
         params = {name: point[name] for name in ("gate_v", "core_v", "out_v", "fb_v")}
+        params["cp_load"] = CP_LOADS[load]
         spice.run(deck("core", params), point["folder"], "core",
                   ["loads.txt", "amplifier.txt", "ac_fb.txt", "ac_gate.txt", "ac_out.txt",
                    "ac_core_supply.txt", "ac_bias_supply.txt", "noise.txt"])

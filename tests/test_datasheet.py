@@ -411,6 +411,16 @@ def test_cp_step_plot_takes_the_deepest_droop_at_tt_and_overall(tmp_path, revers
     assert float(np.interp(12.2e-6, time, vcp)) == pytest.approx(1.8375, abs=1e-4)
 
 
+def test_cp_step_plot_shows_one_run_where_tt_is_the_deepest(tmp_path):
+    run = str(tmp_path / "run")
+    rows = []
+    for where, droop in (("tt temp=85 vdd=3.0", 82.0), ("ss temp=-40 vdd=3.0", 75.0)):
+        write_cp_step(place_folder(run, "cp_step", where), 1e-3 * droop, 0.5e-3 * droop)
+        rows.append(("cp_droop", where, droop, "mV"))
+    curves = datasheet.cp_step_curves(write_values(run, rows), run)
+    assert [label for label, *_ in curves] == ["tt, 3.0 V, 85 C, largest droop, droop 82.0 mV"]
+
+
 def test_cp_step_that_post_no_longer_reproduces_fails(tmp_path):
     run = str(tmp_path / "run")
     write_cp_step(place_folder(run, "cp_step", "tt temp=85 vdd=3.0"), 60e-3, 30e-3)

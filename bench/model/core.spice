@@ -1,5 +1,7 @@
 * Loop model: the blocks held at one operating point of the regulator
 
+.include $ROOT/netlist/atarail_core_cp.spice
+
 * Supply
 * The core's and the bias cell's rails each take their own ripple source, so
 * the drain, gate and bias paths to the output can be told apart.
@@ -9,10 +11,10 @@ Vripple_core vdd vdd_core_feed dc 0 ac 0
 Rvdd_strap vdd_core_feed vdd_core 0.28
 Vripple_bias vdd vdd_bias_feed dc 0 ac 0
 Rvdd_bias vdd_bias_feed vdd_bias 2
+Rvdd_strap_cp vdd_core_feed vdd_core_cp 1.1
 
 * Bias, with the amplifier's current sensed on its way to the core
-* The charge pump's copies sink their current to vss, as its blocks would
-Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias 0 0 atarail_bias
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias ib_ea_cp ib_bleed_cp atarail_bias
 Vib_sense ib_ea ib_core 0
 Cvcasc_route vcasc 0 30f
 
@@ -32,6 +34,17 @@ Xfbdiv vout_divider fb_divider 0 atarail_fbdiv
 Vout_divider vout_divider 0 {out_v}
 Xbleed vout_bleed 0 ib_bleed atarail_bleed
 Vout_bleed vout_bleed 0 {out_v}
+
+* Charge-pump output, running in its own loop on the core's rail
+* Its cascode and catch-up device load vcasc and its amplifier loads vref, so
+* the ripple it puts on both reaches the held nodes as it does in the regulator.
+Xcore_cp vdd_core_cp 0 vref fb_cp gate_cp vcasc vcp_core ib_ea_cp 0 vdd_core_cp atarail_core_cp
+Rvcp_strap vcp_core vcp 1.2
+Xfbdiv_cp vcp fb_cp 0 atarail_fbdiv
+Xbleed_cp vcp 0 ib_bleed_cp atarail_bleed
+Iload_cp vcp 0 {cp_load}
+Resr_cp vcp load_cap_cp 1
+Cload_cp load_cap_cp 0 100p
 
 * Current the core gives its held gate, read by a noiseless sense
 Hsense sense 0 Vgate 1

@@ -27,6 +27,17 @@ long NMOS, so the switch closes slowly on its Miller plateau rather than at
 once, the reference starts again, and the amplifier brings the gate up as it
 would on a supply ramp.
 
+The synthesizer's charge pump gets its own 1.8 V, vcp, from a second loop, so
+that the divider's 10 mA steps don't reach it. It is the main output at a
+quarter of the width: a second atarail_ea on 2.5 uA, a 4 x 125 um native
+cascode and follower with their own head switch and catch-up device
+(atarail_pass_cp), a 17.9 pF gate capacitor, and its own divider and 10 uA
+bleed, for a 0.5 to 2 mA load with 100 pF through 1 ohm. It shares the bias
+cell, the reference, the enable and the main core's vcasc. A 20 pF capacitor
+on vref (atarail_cref) spreads the charge that the main input pair throws onto
+the reference on a main load step, which the charge pump's amplifier would
+otherwise integrate into vcp.
+
 ```
 en ──► enable ──pd, pd_b──► bias, head switch, gate and vout pull-downs
 vdd ──► bias ──ib_ea───► ea ──gate──┬──► follower (native) ──► vout ──► load
@@ -35,7 +46,13 @@ vdd ──► bias ──ib_ea───► ea ──gate──┬──► follo
           ├──ib_casc──► cbias ──vcasc──► cascode (native) ◄── vdd_sw ◄── head switch ◄── vdd
           │                 ▲                                    │
           │                 └── catch-up (native, gate on gate)  │
-          └──ib_bleed─► bleed (50 uA sink at vout)     fbdiv: vout ──► fb = 2/3 vout
+          ├──ib_bleed─► bleed (50 uA sink at vout)     fbdiv: vout ──► fb = 2/3 vout
+          │
+          ├──ib_ea_cp──► ea ──gate_cp──► follower ──► vcp ──► charge pump, 0.5 to 2 mA,
+          │   vref ──► inp      │          ▲            │     100 pF via 1 ohm
+          │  fb_cp ──► inn   cgate_cp   cascode on vcasc, own head switch
+          └──ib_bleed_cp─► bleed (10 uA at vcp)        fbdiv: vcp ──► fb_cp = 2/3 vcp
+vref ──► cref (20 pF to vss)
 ```
 
 ## Results
@@ -161,15 +178,19 @@ under netlist/.
 | Cell | Ports | Contents |
 |---|---|---|
 | atarail_enable | vdd dvdd vss en pd pd_b | weak pull-down on en, level shifter to the vdd domain in g5v0d10v5 devices; pd high means off |
-| atarail_bias | vdd vss ib_ea ib_bleed ib_casc pd pd_b | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt; off switches on pb, nb and the start-up chain |
+| atarail_bias | vdd vss ib_ea ib_bleed ib_casc pd pd_b ib_ea_cp ib_bleed_cp | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt for the main output, 2.5 and 1 uA for the charge pump's; off switches on pb, nb and the start-up chain |
 | atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 40 uA |
 | atarail_pass | vdd vdd_sw vcasc gate vout vss pd pd_b | head switch Ms[16:1] (pfet_g5v0d10v5, 2000 um at L = 0.5 um) with its soft-start gate drive, native cascode and follower arrays Mc[16:1] and Mf[16:1], 125 um each at L = 0.5 um, the start-up catch-up device, the vcasc precharge diode and the gate and vout pull-downs |
 | atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from its vdd (the switched rail) and 33 pF of MIM (C[20:1]), which make vcasc |
 | atarail_cgate | gate vss | 14 MIM units (C[14:1]), 25 pF, top plate on gate |
 | atarail_fbdiv | vout fb vss | three 60 kohm res_high_po units and two dummies |
-| atarail_bleed | vout vss ib | 1:10 NMOS mirror (Mi and Mo[4:1]), 50 uA at vout |
+| atarail_bleed | vout vss ib | 1:10 NMOS mirror (Mi and Mo[4:1]), 50 uA at vout (10 uA at vcp) |
+| atarail_pass_cp | vdd vcasc gate vout vss pd pd_b | the pass cell at a quarter of the width for the charge pump: Ms[4:1], Mc[4:1] and Mf[4:1], catch-up device, soft start of four 0.42 / 20 um devices in series, gate and vout pull-downs; no precharge diode, since vcasc is the main core's |
+| atarail_cgate_cp | gate vss | 10 MIM units (C[10:1]), 17.9 pF |
+| atarail_cref | vref vss | 11 MIM units (C[11:1]), 19.7 pF on the reference |
 | atarail_core | vdd vss vref fb gate vcasc vout ib pd pd_b | atarail_ea, atarail_pass, atarail_cgate and atarail_cbias, drawn as one cell |
-| atarail | vdd vss dvdd en vref vout | every block, with estimated wire loads outside the core |
+| atarail_core_cp | vdd vss vref fb gate vcasc vout ib pd pd_b | atarail_ea, atarail_pass_cp and atarail_cgate_cp, hand-written SPICE, not drawn |
+| atarail | vdd vss dvdd en vref vout vcp | every block, with estimated wire loads outside the drawn core |
 
 The core's ports join the rest of the regulator as below. Only the gate is
 left open, and vcasc must reach the bias cell: with vcasc open it sits at the
@@ -197,10 +218,15 @@ plan, finding 11).
 | en | enable, dvdd logic, high is on; a weak pull-down holds an open pin off |
 | vref | 1.2 V reference |
 | vout | 1.5 vref, 0.5 to 10 mA |
+| vcp | 1.5 vref, 0.5 to 2 mA, for the synthesizer's charge pump |
 
-The top level is written as atarail_split, whose feedback node is brought out
-on two ports, and atarail, which joins them. The loop bench opens the loop
-between the two ports, so the product itself carries no probe.
+vref carries the 19.7 pF of atarail_cref to vss, so the reference's source
+sees a capacitive load (a pole near 0.8 MHz with the benches' 10 kohm).
+
+The top level is written as atarail_split, whose two feedback nodes are each
+brought out on two ports, and atarail, which joins them. The loop and cp_loop
+benches open a loop between its two ports, so the product itself carries no
+probe.
 
 ## Layout
 
@@ -258,8 +284,10 @@ under Cells).
 ## Benches
 
 Every bench is a plain ngspice deck under bench/. The supply comes through
-1 ohm, the reference through 10 kohm, and the output drives the load block (a
-current sink, or a resistor through start-up, with 200 pF through 1 ohm).
+1 ohm, the reference through 10 kohm, and each output drives its load block (a
+current sink, or a resistor through start-up, with 200 pF through 1 ohm at
+vout and 100 pF through 1 ohm at vcp). Where a bench takes the main load at
+0.5 or 10 mA, vcp takes the same end of its own range, 0.5 or 2 mA.
 dvdd comes from the corner's logic supply, and en from a dvdd-level source
 through 1 kohm with 1 ns edges. Every bench but wake, rewake and off holds en
 high from the start, so the start-up rows ramp vdd with en already high. The
@@ -278,18 +306,20 @@ and doc/crossings.rst records its run.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| transient | start-up at 0.5 mA, step to 10 mA at 30 us in 10 ns, back at 40 us | error_pct, droop_mv, release_mv, peak_v |
-| startup | 10 us supply ramp into a resistive load | settle_us, overshoot_pct, max_vds_v |
+| transient | start-up at 0.5 mA, step to 10 mA at 30 us in 10 ns, back at 40 us; vcp held at 0.5 mA | error_pct, droop_mv, release_mv, peak_v, crosstalk_mv (largest move of vcp from 30 to 50 us) |
+| cp_step | from the operating point, vcp stepped from 0.5 to 2 mA at 5 us in 10 ns, back at 12 us; vout held at 0.5 mA | cp_error_pct, cp_droop_mv, cp_release_mv, cp_peak_v, crosstalk_mv (largest move of vout) |
+| startup | 10 us supply ramp into resistive loads | settle_us, overshoot_pct, max_vds_v (every native of both pass cells), cp_settle_us, cp_overshoot_pct |
 | loop | AC loop gain by Tian's method at fb | pm_deg, ugf_hz, gm_db |
-| psrr | AC on the supply at 10 mA | psrr_1mhz_db, psrr_10mhz_db |
-| noise | .noise at vout, reference resistor noiseless | vn_uvrms (10 Hz to 1 MHz) |
-| quiescent | transient at 0.5 mA, idle | iq_ua |
-| headroom | 10 mA, vref swept 1.2 to 1.8 V at 3.0 V | margin_mv |
-| accuracy | DC load sweep 0.5 to 10 mA in five points, 20 mismatch samples | error_pct (worst high, worst low) |
+| cp_loop | AC loop gain by Tian's method at the charge pump's fb, vcp at 0.5 and 2 mA, vout at 10 mA | pm_deg, ugf_hz, gm_db |
+| psrr | AC on the supply at 10 mA, vcp at 2 mA | psrr_1mhz_db, psrr_10mhz_db, cp_psrr_1mhz_db, cp_psrr_10mhz_db |
+| noise | .noise at vout, then at vcp, reference resistor noiseless | vn_uvrms, cp_vn_uvrms (10 Hz to 1 MHz) |
+| quiescent | transient at 0.5 mA on both outputs, idle | iq_ua; each part's current written for the datasheet's budget |
+| headroom | 10 mA (vcp 2 mA), vref swept 1.2 to 1.8 V at 3.0 V | margin_mv, cp_margin_mv |
+| accuracy | DC sweep in five points, both loads from one control (0.5 to 10 mA and 0.5 to 2 mA together), 20 mismatch samples | error_pct, cp_error_pct (each worst high, worst low) |
 | bias_startup | bias cell with the enable and its real loads, 10 us and 1 ms ramps | late_us |
-| wake | en rises with the rail up, resistive load | wake_us, overshoot_pct, max_vds_v |
-| rewake | as wake, with en low for 1 us during the wake | rewake_us, overshoot_pct, max_vds_v |
-| off | 100 kohm load; 10 us supply ramp with en low, dvdd present or absent; with dvdd present a wake at 20 us, power-down at 40 us, a wake at 80 us and dvdd lost at 95 us with en high | off_output_v, off_current_ua (70 to 80 us), dvdd_lost_v (125 to 130 us) |
+| wake | en rises with the rail up, resistive loads | wake_us, overshoot_pct, max_vds_v and max_vgd_v (every native of both pass cells), cp_wake_us, cp_overshoot_pct |
+| rewake | as wake, with en low for 1 us during the wake | rewake_us, overshoot_pct, max_vds_v, max_vgd_v, cp_rewake_us, cp_overshoot_pct |
+| off | 100 kohm loads; 10 us supply ramp with en low, dvdd present or absent; with dvdd present a wake at 20 us, power-down at 40 us, a wake at 80 us and dvdd lost at 95 us with en high | off_output_v, off_current_ua (70 to 80 us), dvdd_lost_v (125 to 130 us), cp_off_output_v, cp_dvdd_lost_v |
 | offset (atarail_core.toml) | the extracted core as a unity-gain buffer at 10 mA, 20 mismatch samples | offset_mv |
 | model | command `python3 -m model.bench`: block runs at the corner feed the Python model, then the transient, loop (0.5, 2 and 10 mA) and psrr benches run on the transistors | droop_error_pct, recovery_error_pct, pm_error_deg, psrr_error_db, their transistor_* figures and model_* figures |
 
