@@ -36,8 +36,8 @@ MODEL_COLOR = "black"
 # transient deck timing, zoomed round each load edge
 STEP_WINDOW = (29.8e-6, 31.5e-6)
 RELEASE_WINDOW = (39.8e-6, 41.5e-6)
-CP_STEP_WINDOW = (4.8e-6, 6.5e-6)
-CP_RELEASE_WINDOW = (11.8e-6, 13.5e-6)
+CP_STEP_WINDOW = (4.8e-6, 7.0e-6)
+CP_RELEASE_WINDOW = (11.8e-6, 14.0e-6)
 
 # Benches that sweep iload on vout load vcp with 0.5 mA plus 1.5/9.5 of vout's
 # load above 0.5 mA, so vcp spans 0.5 to 2 mA while vout spans 0.5 to 10 mA.
