@@ -202,6 +202,30 @@ Output pole at 0.6 mA (pass_op.out_pole_mhz_light)
    need about 25 /V. The regulator's phase margin at the same crossings is
    69.7 deg or more (fast_hot_low, 0.5 mA). No attempt was made.
 
+Charge-pump output
+------------------
+
+The charge-pump output came after the run above. Its cp_step and cp_loop
+benches and the psrr bench, on the schematic core with the charge-pump cells,
+ran once at the ten crossings with ``signoff sim bench/crossings.toml cp_step
+cp_loop psrr`` on commit e964cee. The block benches and the rest of the
+regulator were not run again.
+
+================ =========================== ============ ================ ========= ======
+Block            Figure                      Limit        Worst crossing   Worst     Result
+================ =========================== ============ ================ ========= ======
+Charge pump      cp_step.cp_droop_mv         <= 100 mV    ss_rc_low_hot    82.7 mV   met
+Charge pump      cp_loop.pm_deg              >= 50 deg    fast_hot_low     81.8 deg  met
+Charge pump      psrr.cp_psrr_1mhz_db        >= 30 dB     ff_rc_high_hot   39.4 dB   met
+Regulator        psrr.psrr_1mhz_db           >= 30 dB     ss_rc_low_hot    45.7 dB   met
+Regulator        psrr.psrr_10mhz_db          >= 30 dB (S) fast_hot_low     34.4 dB   met
+================ =========================== ============ ================ ========= ======
+
+cp_loop ran at 0.5 and 2 mA with vout at 10 mA, and the psrr bench at 10 mA
+with vcp at 2 mA. The main output's worst 1 MHz rejection at the crossings is
+45.7 dB, against 45.0 dB in the run above, before the charge pump and its
+19.7 pF on vref were added.
+
 Not run
 -------
 
