@@ -11,7 +11,7 @@
 vsup supply 0 pwl(0 0 {ramp} {vdd})
 rsup supply vdd 1
 
-xdut vdd 0 ib_ea ib_bleed ib_casc pd pd_b ib_ea_cp ib_bleed_cp atarail_bias
+xdut vdd 0 ib_ea ib_bleed ib_casc pd pd_b ib_ea_cp ib_bleed_cp ib_casc_cp atarail_bias
 
 * enable with en high from the start, so pd follows the ramp low
 xenable vdd dvdd 0 en pd pd_b atarail_enable
@@ -39,8 +39,9 @@ rheld held_source held 1
 xbleed_cp held_cp 0 ib_bleed_cp atarail_bleed
 rheld_cp held_source held_cp 1
 
-* cascode bias filter
+* cascode bias filters
 xcbias vdd ib_casc 0 atarail_cbias
+xcbias_cp vdd ib_casc_cp 0 atarail_cbias
 
 .save v(vdd)
 .save @m.xdut.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]

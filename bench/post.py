@@ -563,7 +563,7 @@ def run(bench, folder):
         except NoFigure as reason:
             raise NoFigure(reason.args[0], {f"cp_{name}": value for name, value in reason.args[1].items()}) from None
         figures = {f"cp_{name}": value for name, value in figures.items()}
-        figures["crosstalk_mv"] = crosstalk(data["time"], data["vout"], data["vref"], CP_STEP_ON, CP_RUN_END)
+        figures["vout_move_mv"] = crosstalk(data["time"], data["vout"], data["vref"], CP_STEP_ON, CP_RUN_END)
         return list(figures.items())
     if bench == "startup":
         data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vcp"]

@@ -35,9 +35,9 @@ let vout = v(vout)
 let vds_cascode = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.xcore.xpass_mid)
 let vds_follower = v(xreg.xregulator.xcore.xpass_mid) - v(xreg.xregulator.vout_core)
 let vds_catchup = v(xreg.xregulator.xcore.vdd_sw) - v(xreg.xregulator.vcasc)
-let vds_cascode_cp = v(xreg.xregulator.xcore_cp.xpass.vdd_sw) - v(xreg.xregulator.xcore_cp.xpass.mid)
+let vds_cascode_cp = v(xreg.xregulator.xcore_cp.vdd_sw) - v(xreg.xregulator.xcore_cp.xpass.mid)
 let vds_follower_cp = v(xreg.xregulator.xcore_cp.xpass.mid) - v(xreg.xregulator.vcp_core)
-let vds_catchup_cp = v(xreg.xregulator.xcore_cp.xpass.vdd_sw) - v(xreg.xregulator.vcasc)
+let vds_catchup_cp = v(xreg.xregulator.xcore_cp.vdd_sw) - v(xreg.xregulator.vcasc_cp)
 let vcp = v(vcp)
 wrdata tran.txt vout vref vcp vds_cascode vds_follower vds_catchup vds_cascode_cp vds_follower_cp vds_catchup_cp
 .endc

@@ -23,8 +23,9 @@ Istep vout 0 pwl(0 0 30u 0 30.01u 9.5m 40u 9.5m 40.01u 0)
 Resr vout load_cap 1
 Cload load_cap 0 200p
 
-* Charge-pump load block, 0.5 mA held through the main output's step
-Rbase_cp vcp 0 3.6k
+* Charge-pump load block, 2 mA held through the main output's step, where the
+* main step moves vcp most
+Rbase_cp vcp 0 900
 Resr_cp vcp load_cap_cp 1
 Cload_cp load_cap_cp 0 100p
 

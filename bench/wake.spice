@@ -42,12 +42,12 @@ let vgd_cascode = v(xreg.xregulator.vcasc) - v(xreg.xregulator.xcore.vdd_sw)
 let vgd_follower = v(xreg.xregulator.gate) - v(xreg.xregulator.xcore.xpass_mid)
 let vgd_catchup = v(xreg.xregulator.gate) - v(xreg.xregulator.xcore.vdd_sw)
 let vcp = v(vcp)
-let vds_cascode_cp = v(xreg.xregulator.xcore_cp.xpass.vdd_sw) - v(xreg.xregulator.xcore_cp.xpass.mid)
+let vds_cascode_cp = v(xreg.xregulator.xcore_cp.vdd_sw) - v(xreg.xregulator.xcore_cp.xpass.mid)
 let vds_follower_cp = v(xreg.xregulator.xcore_cp.xpass.mid) - v(xreg.xregulator.vcp_core)
-let vds_catchup_cp = v(xreg.xregulator.xcore_cp.xpass.vdd_sw) - v(xreg.xregulator.vcasc)
-let vgd_cascode_cp = v(xreg.xregulator.vcasc) - v(xreg.xregulator.xcore_cp.xpass.vdd_sw)
+let vds_catchup_cp = v(xreg.xregulator.xcore_cp.vdd_sw) - v(xreg.xregulator.vcasc_cp)
+let vgd_cascode_cp = v(xreg.xregulator.vcasc_cp) - v(xreg.xregulator.xcore_cp.vdd_sw)
 let vgd_follower_cp = v(xreg.xregulator.gate_cp) - v(xreg.xregulator.xcore_cp.xpass.mid)
-let vgd_catchup_cp = v(xreg.xregulator.gate_cp) - v(xreg.xregulator.xcore_cp.xpass.vdd_sw)
+let vgd_catchup_cp = v(xreg.xregulator.gate_cp) - v(xreg.xregulator.xcore_cp.vdd_sw)
 wrdata tran.txt vout vref en dvdd vds_cascode vds_follower vds_catchup vgd_cascode vgd_follower vgd_catchup vcp vds_cascode_cp vds_follower_cp vds_catchup_cp vgd_cascode_cp vgd_follower_cp vgd_catchup_cp
 .endc
 .end

@@ -10,7 +10,7 @@
 Xenable vdd_bias dvdd vss en pd pd_b atarail_enable
 
 * Current reference
-Xbias vdd_bias vss ib_ea ib_bleed vcasc pd pd_b ib_ea_cp ib_bleed_cp atarail_bias
+Xbias vdd_bias vss ib_ea ib_bleed vcasc pd pd_b ib_ea_cp ib_bleed_cp vcasc_cp atarail_bias
 
 * Core: amplifier, pass cell with head switch, gate capacitor and vcasc filter
 Xcore vdd_core vss vref fb_amplifier gate vcasc vout_core ib_ea pd pd_b atarail_core
@@ -20,8 +20,8 @@ Xfbdiv vout fb_divider vss atarail_fbdiv
 Xbleed vout vss ib_bleed atarail_bleed
 
 * Charge-pump output
-* Its own amplifier, pass cell and gate capacitor, on the main output's vcasc
-Xcore_cp vdd_core_cp vss vref fb_cp_amplifier gate_cp vcasc vcp_core ib_ea_cp pd pd_b atarail_core_cp
+* Its own amplifier, pass cell, gate capacitor and vcasc filter
+Xcore_cp vdd_core_cp vss vref fb_cp_amplifier gate_cp vcasc_cp vcp_core ib_ea_cp pd pd_b atarail_core_cp
 Xfbdiv_cp vcp fb_cp_divider vss atarail_fbdiv
 Xbleed_cp vcp vss ib_bleed_cp atarail_bleed
 
@@ -52,7 +52,7 @@ Cen_route en vss 15f
 
 * Estimated wiring of the charge-pump output, which is not drawn yet
 * Its 2 mA straps are a quarter of the main ones in width, so four times the
-* resistance. vcasc runs over to its cascode gates beside vss.
+* resistance.
 Rvdd_strap_cp vdd vdd_core_cp 1.1
 Rvcp_strap vcp_core vcp 1.2
 Cvcp_route vcp vss 0.3p
@@ -61,8 +61,8 @@ Cgate_cp_route gate_cp vss 50f
 Cgate_cp_vdd gate_cp vdd 10f
 Cib_ea_cp_route ib_ea_cp vss 15f
 Cib_bleed_cp_route ib_bleed_cp vss 15f
-Cvcasc_cp_route vcasc vss 50f
-Cvcasc_cp_vdd vcasc vdd 5f
+Cvcasc_cp_route vcasc_cp vss 30f
+Cvcasc_cp_vdd vcasc_cp vdd 5f
 Cvref_cp_route vref vss 30f
 
 .ends atarail_split

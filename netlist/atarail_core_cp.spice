@@ -1,4 +1,4 @@
-* Atarail charge-pump core: error amplifier, pass cell and gate capacitor
+* Atarail charge-pump core: error amplifier, pass cell, gate capacitor and vcasc filter
 
 .subckt atarail_core_cp vdd vss vref fb gate vcasc vout ib pd pd_b
 
@@ -7,9 +7,12 @@
 Xea vdd vss vref fb gate ib atarail_ea
 
 * Pass cell, its head switch and its held gate
-* The cascode's gate is the main core's vcasc, whose filter and precharge sit
-* on the main switched rail.
-Xpass vdd vcasc gate vout vss pd pd_b atarail_pass_cp
+Xpass vdd vdd_sw vcasc gate vout vss pd pd_b atarail_pass_cp
 Xcgate gate vss atarail_cgate_cp
+
+* Cascode gate filter
+* Its own, on its own switched rail: with a vcasc shared with the main output,
+* a short on either output pulled vcasc down and the other output with it.
+Xcbias vdd_sw vcasc vss atarail_cbias
 
 .ends atarail_core_cp

@@ -164,12 +164,12 @@ def test_cp_step_bench_prints_known_figures(tmp_path, capsys):
     assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
     figures = printed(capsys)
     assert [name for name, _ in figures] == ["cp_error_pct", "cp_droop_mv", "cp_release_mv", "cp_peak_v",
-                                             "crosstalk_mv"]
+                                             "vout_move_mv"]
     figures = dict(figures)
     assert figures["cp_droop_mv"] == pytest.approx(60, abs=0.5)
     assert figures["cp_release_mv"] == pytest.approx(40, abs=0.5)
     assert figures["cp_peak_v"] == pytest.approx(1.84, abs=1e-3)
-    assert figures["crosstalk_mv"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["vout_move_mv"] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_cp_step_release_counts_from_the_level_under_load(tmp_path, capsys):
@@ -180,7 +180,7 @@ def test_cp_step_release_counts_from_the_level_under_load(tmp_path, capsys):
     figures = dict(printed(capsys))
     assert figures["cp_droop_mv"] == pytest.approx(67.2, abs=0.5)
     assert figures["cp_release_mv"] == pytest.approx(47.2, abs=0.5)
-    assert figures["crosstalk_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["vout_move_mv"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("low, high", [(0.003, -0.006), (-0.006, 0.003)])
@@ -198,7 +198,7 @@ def test_cp_step_prints_no_droop_when_vcp_is_off_target(tmp_path, capsys, offset
     assert post.main(["post.py", "cp_step", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     assert output.startswith("no figure: vcp before the step")
-    assert "droop_mv" not in output and "crosstalk_mv" not in output
+    assert "droop_mv" not in output and "vout_move_mv" not in output
 
 
 def test_cp_step_refusal_prints_the_settled_error_under_its_own_name(tmp_path, capsys):

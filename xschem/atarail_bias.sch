@@ -50,6 +50,9 @@ T {Mout_ea_cp, half of MP2, gives the
 charge pump's amplifier 2.5 uA.
 Mout_bleed_cp gives 1 uA
 for its 10 uA bleed} 2300 -500 0 0 0.2 0.2 {}
+T {Mout_casc_cp, a copy of Mout_casc,
+sinks the 1.5 uA of the charge
+pump's own vcasc filter} 2340 -130 0 0 0.2 0.2 {}
 N -100 -960 2100 -960 {lab=vdd}
 N -100 0 2100 0 {lab=vss}
 N 120 -910 120 -960 {lab=vdd}
@@ -121,6 +124,11 @@ N 2320 -770 2320 -580 {lab=ib_ea_cp}
 N 2320 -580 2720 -580 {lab=ib_ea_cp}
 N 2520 -770 2520 -680 {lab=ib_bleed_cp}
 N 2520 -680 2720 -680 {lab=ib_bleed_cp}
+N 2100 0 2720 0 {lab=vss}
+N 2240 -200 2280 -200 {lab=nb}
+N 2320 -230 2320 -300 {lab=ib_casc_cp}
+N 2320 -300 2720 -300 {lab=ib_casc_cp}
+N 2320 -170 2320 0 {lab=vss}
 C {devices/iopin.sym} -100 -960 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 0 0 1 {name=p2 lab=vss}
 C {devices/opin.sym} 2100 -600 0 0 {name=p3 lab=ib_ea}
@@ -486,5 +494,22 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/opin.sym} 2720 -300 0 0 {name=p10 lab=ib_casc_cp}
+C {devices/lab_pin.sym} 2240 -200 0 0 {name=l19 sig_type=std_logic lab=nb}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2300 -200 0 0 {name=Mout_casc_cp
+L=2
+W=11.7
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
 }

@@ -11,22 +11,24 @@ Mc, Mf and Ms are arrays of 4 instances and not m=4, because ngspice can
 drop m on a subcircuit and copies made with m share one mismatch draw.} -200 -1330 0 0 0.2 0.2 {}
 T {Power-down} -760 -1160 0 0 0.4 0.4 {}
 T {pd cuts the rail above the cascode, as in the main
-pass cell. vdd_sw stays inside this cell, because the
-vcasc filter and its precharge hang from the main
-output's switched rail.} -760 -1110 0 0 0.2 0.2 {}
+pass cell. This output's own vcasc filter hangs from
+vdd_sw, so a short on either output can't pull the
+other's cascode gate down.} -760 -1110 0 0 0.2 0.2 {}
 T {Soft start: four 0.42 / 20 um in series sink about
 0.25 uA from sw_gate. The switch has a quarter of the
 main one's Miller capacitance, so this keeps vdd_sw
-rising no faster than the main vdd_sw, which Mpre
-drags vcasc up behind. One device let vdd_sw jump,
-and the cascode saw 3.3 V while vcasc was still low.} -760 -900 0 0 0.2 0.2 {}
+rising as slowly as the main one does. One device let
+vdd_sw jump, and the cascode saw 3.3 V while vcasc
+was still low.} -760 -900 0 0 0.2 0.2 {}
 T {head switch, 4 x 125 um in 12.5 um fingers
 19 ohm at ss, 85 C, 3.0 V, so 38 mV at 2 mA} 520 -1070 0 0 0.2 0.2 {}
 T {Start-up catch-up, 4 um at L = 0.5
-pulls the shared vcasc up behind this
-gate too while vcasc lags a ramp} -760 -500 0 0 0.2 0.2 {}
-T {cascode, 4 x 125 um in 12.5 um fingers
-gate on the main output's vcasc} 520 -430 0 0 0.2 0.2 {}
+pulls vcasc up behind the gate
+while vcasc lags a ramp} -760 -520 0 0 0.2 0.2 {}
+T {Mpre, a 5 V diode, drags vcasc up
+behind vdd_sw on a wake, as in the
+main pass cell} -760 -420 0 0 0.2 0.2 {}
+T {cascode, 4 x 125 um in 12.5 um fingers} 520 -430 0 0 0.2 0.2 {}
 T {follower, 4 x 125 um in 12.5 um fingers
 At 2 mA it runs at the density of the main
 follower at 8 mA. The VGS change from 0.5
@@ -48,6 +50,10 @@ N 200 -990 200 -1040 {lab=sw_gate}
 N 200 -1040 280 -1040 {lab=sw_gate}
 N 40 -1040 80 -1040 {lab=pd_b}
 N 120 -520 320 -520 {lab=vdd_sw}
+N -200 -520 120 -520 {lab=vdd_sw}
+N -40 -480 -40 -520 {lab=vdd_sw}
+N -40 -420 -40 -400 {lab=vcasc}
+N -120 -450 -80 -450 {lab=vdd_sw}
 N 120 -480 120 -520 {lab=vdd_sw}
 N 320 -430 320 -520 {lab=vdd_sw}
 N -200 40 600 40 {lab=vss}
@@ -190,7 +196,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_wire.sym} 220 -520 0 0 {name=l9 sig_type=std_logic lab=vdd_sw}
+C {devices/iopin.sym} -200 -520 0 1 {name=p6 lab=vdd_sw}
+C {devices/lab_pin.sym} -120 -450 0 0 {name=l9 sig_type=std_logic lab=vdd_sw}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 100 -940 0 0 {name=Msw_ramp1
 L=20
 W=0.42
@@ -256,3 +263,18 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 40 -700 0 0 {name=l13 sig_type=std_logic lab=pd_b}
 C {devices/lab_pin.sym} 120 -650 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -60 -450 0 0 {name=Mpre
+L=0.5
+W=4
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}

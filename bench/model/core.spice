@@ -14,7 +14,7 @@ Rvdd_bias vdd_bias_feed vdd_bias 2
 Rvdd_strap_cp vdd_core_feed vdd_core_cp 1.1
 
 * Bias, with the amplifier's current sensed on its way to the core
-Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias ib_ea_cp ib_bleed_cp atarail_bias
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias ib_ea_cp ib_bleed_cp vcasc_cp atarail_bias
 Vib_sense ib_ea ib_core 0
 Cvcasc_route vcasc 0 30f
 
@@ -36,9 +36,9 @@ Xbleed vout_bleed 0 ib_bleed atarail_bleed
 Vout_bleed vout_bleed 0 {out_v}
 
 * Charge-pump output, running in its own loop on the core's rail
-* Its cascode and catch-up device load vcasc and its amplifier loads vref, so
-* the ripple it puts on both reaches the held nodes as it does in the regulator.
-Xcore_cp vdd_core_cp 0 vref fb_cp gate_cp vcasc vcp_core ib_ea_cp 0 vdd_core_cp atarail_core_cp
+* Its amplifier loads vref, so the ripple it puts there reaches the held
+* nodes as it does in the regulator.
+Xcore_cp vdd_core_cp 0 vref fb_cp gate_cp vcasc_cp vcp_core ib_ea_cp 0 vdd_core_cp atarail_core_cp
 Rvcp_strap vcp_core vcp 1.2
 Xfbdiv_cp vcp fb_cp 0 atarail_fbdiv
 Xbleed_cp vcp 0 ib_bleed_cp atarail_bleed

@@ -8,7 +8,7 @@ Rvdd_bias vdd vdd_bias 2
 
 * Bias and core, the amplifier balanced at the light load's gate
 * The charge pump's copies sink their current to vss, as its blocks would
-Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias 0 0 atarail_bias
+Xbias vdd_bias 0 ib_ea ib_bleed vcasc 0 vdd_bias 0 0 0 atarail_bias
 Cvcasc_route vcasc 0 30f
 Xcore vdd_core 0 vref fb gate vcasc vout_core ib_ea 0 vdd_core atarail_core
 Vreference vref 0 {vref}
