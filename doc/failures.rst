@@ -285,6 +285,23 @@ Charge-pump cascode at 3.3 V on a wake
    sink a quarter of the current, the switch closes with the main one, and
    the largest native VDS on that wake fell to 2.52 V.
 
+A short on either output took the other out of regulation
+   The charge-pump output first shared the main core's vcasc, with its own
+   catch-up device between its switched rail and vcasc. A review of that
+   design shorted vcp to vss through 1 ohm for 10 us (ss, -40 C, 3.0 V,
+   10 mA on vout and 2 mA on vcp, hand runs of composed decks with the
+   extracted core and signoff's start-up file): the charge pump's switched
+   rail fell below vcasc, its catch-up device conducted backwards and pulled
+   vcasc from 2.62 to 1.21 V, and vout fell to 1.149 V and rose to 2.50 V
+   when the short ended. A short on vout took vcasc down with the main
+   switched rail, which feeds the filter, and left vcp at 1.10 V. No row
+   saw it, since no bench shorts an output. The charge pump now has its own
+   vcasc: an atarail_cbias filter on its own switched rail, a precharge
+   diode in its pass cell, and a 1.5 uA sink from the bias cell. In the
+   same decks on the new design, vout stays within 1.4 mV during a vcp short
+   and 6.2 mV after it, and vcp within 2.5 and 6.0 mV for a vout short (ss,
+   -40 C, 3.0 V and ff, 85 C, 3.6 V).
+
 Model's supply rejection 1.9 dB off once the charge pump shared vcasc
    With the charge-pump output and the vref filter in place, the model bench
    at ff gave 48.13 dB at 1 MHz against the transistors' 50.02 dB, where

@@ -169,6 +169,19 @@ def phase_margin_agreement(model, transistors):
             "model_pm_at_load_deg": ours, "transistor_pm_deg": theirs}
 
 
+def gain_margin_agreement(model, transistors, load=LOADS[-1]):
+    """Gain margin of both sides at the full load and their difference in dB.
+
+    The phase margin hardly moves with the amplifier's second pole, which sets
+    where the phase reaches -180 degrees, so this is the figure that sees it.
+    """
+    if load not in model or load not in transistors:
+        raise spice.MeasureError(f"no loop at {load:g} A to take the gain margin from")
+    ours = _figure(model[load], "gm_db", f"model at {load:g} A")
+    theirs = _figure(transistors[load], "gm_db", f"loop bench at {load:g} A")
+    return {"model_gm_db": ours, "transistor_gm_db": theirs, "gm_error_db": abs(ours - theirs)}
+
+
 def psrr_agreement(model, transistors):
     """1 MHz supply rejection of both sides at 10 mA and their difference in dB."""
     ours = _figure(model, "model_psrr_1mhz_db", "model")
@@ -242,7 +255,9 @@ def main():
     figures.update({f"model_{name}": value for name, value in
                     errors.sigma_error_pct(offsets, betas, blocks.beta, blocks.vref).items()})
     figures.update(transient_agreement(figures, transient))
-    figures.update(phase_margin_agreement(model_margins(blocks), margins))
+    loop_margins = model_margins(blocks)
+    figures.update(phase_margin_agreement(loop_margins, margins))
+    figures.update(gain_margin_agreement(loop_margins, margins))
     figures.update(psrr_agreement(figures, rejection))
     for name, value in figures.items():
         if not math.isfinite(value):

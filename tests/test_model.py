@@ -875,3 +875,42 @@ def test_transistor_transient_refuses_an_output_off_target(corner_environment, m
     monkeypatch.setattr(spice, "run", fake_run(vout=1.7)[0])
     with pytest.raises(bench.NoFigure):
         bench.transistor_transient(corner_environment)
+
+
+# Gain margin at the full load
+
+@pytest.mark.parametrize("ours, theirs", [(29.15, 28.55), (28.55, 29.15)])
+def test_gain_margin_agreement_either_way(ours, theirs):
+    figures = bench.gain_margin_agreement({10e-3: {"gm_db": ours, "pm_deg": 70.0}},
+                                          {10e-3: {"gm_db": theirs, "pm_deg": 71.0}})
+    assert figures["gm_error_db"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["model_gm_db"] == ours
+    assert figures["transistor_gm_db"] == theirs
+
+
+def test_gain_margin_agreement_reads_the_full_load_only():
+    model = {0.5e-3: {"gm_db": 10.0}, 10e-3: {"gm_db": 30.0}}
+    transistors = {0.5e-3: {"gm_db": 20.0}, 10e-3: {"gm_db": 31.0}}
+    assert bench.gain_margin_agreement(model, transistors)["gm_error_db"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_gain_margin_of_three_equal_poles():
+    # T = 2 / (1 + s/p)^3 reaches -180 degrees at p tan 60 deg, where |T| = 2/8
+    pole = 2 * math.pi * 1e5
+    system = 2 / (1 + loop.s / pole) ** 3
+    model = {10e-3: loop.margins(system)}
+    transistors = {10e-3: {"gm_db": 20 * math.log10(4)}}
+    figures = bench.gain_margin_agreement(model, transistors)
+    assert figures["model_gm_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+    assert figures["gm_error_db"] < 0.01
+
+
+@pytest.mark.parametrize("model, transistors, message", [
+    ({}, {10e-3: {"gm_db": 28.0}}, "no loop at"),
+    ({10e-3: {"gm_db": 28.0}}, {2e-3: {"gm_db": 28.0}}, "no loop at"),
+    ({10e-3: {"pm_deg": 70.0}}, {10e-3: {"gm_db": 28.0}}, "no figure gm_db"),
+    ({10e-3: {"gm_db": 28.0}}, {10e-3: {"gm_db": math.nan}}, "not a finite"),
+])
+def test_gain_margin_agreement_refuses_missing_figures(model, transistors, message):
+    with pytest.raises(spice.MeasureError, match=message):
+        bench.gain_margin_agreement(model, transistors)

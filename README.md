@@ -30,10 +30,12 @@ would on a supply ramp.
 The synthesizer's charge pump gets its own 1.8 V, vcp, from a second loop, so
 that the divider's 10 mA steps don't reach it. It is the main output at a
 quarter of the width: a second atarail_ea on 2.5 uA, a 4 x 125 um native
-cascode and follower with their own head switch and catch-up device
-(atarail_pass_cp), a 17.9 pF gate capacitor, and its own divider and 10 uA
-bleed, for a 0.5 to 2 mA load with 100 pF through 1 ohm. It shares the bias
-cell, the reference, the enable and the main core's vcasc. A 20 pF capacitor
+cascode and follower with their own head switch, catch-up device and
+precharge diode (atarail_pass_cp), a 17.9 pF gate capacitor, its own vcasc
+filter, and its own divider and 10 uA bleed, for a 0.5 to 2 mA load with
+100 pF through 1 ohm. It shares only the bias cell, the reference and the
+enable, so a short on either output leaves the other's cascode gate alone. A
+20 pF capacitor
 on vref (atarail_cref) spreads the charge that the main input pair throws onto
 the reference on a main load step, which the charge pump's amplifier would
 otherwise integrate into vcp.
@@ -50,7 +52,8 @@ vdd ──► bias ──ib_ea───► ea ──gate──┬──► follo
           │
           ├──ib_ea_cp──► ea ──gate_cp──► follower ──► vcp ──► charge pump, 0.5 to 2 mA,
           │   vref ──► inp      │          ▲            │     100 pF via 1 ohm
-          │  fb_cp ──► inn   cgate_cp   cascode on vcasc, own head switch
+          │  fb_cp ──► inn   cgate_cp   cascode on its own vcasc, own head switch
+          ├──ib_casc_cp─► cbias ──vcasc_cp──► charge pump's cascode
           └──ib_bleed_cp─► bleed (10 uA at vcp)        fbdiv: vcp ──► fb_cp = 2/3 vcp
 vref ──► cref (20 pF to vss)
 ```
@@ -178,18 +181,18 @@ under netlist/.
 | Cell | Ports | Contents |
 |---|---|---|
 | atarail_enable | vdd dvdd vss en pd pd_b | weak pull-down on en, level shifter to the vdd domain in g5v0d10v5 devices; pd high means off |
-| atarail_bias | vdd vss ib_ea ib_bleed ib_casc pd pd_b ib_ea_cp ib_bleed_cp | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt for the main output, 2.5 and 1 uA for the charge pump's; off switches on pb, nb and the start-up chain |
+| atarail_bias | vdd vss ib_ea ib_bleed ib_casc pd pd_b ib_ea_cp ib_bleed_cp ib_casc_cp | 8:1 beta multiplier on res_high_po with a start-up branch that turns off, 10, 5 and 1.5 uA at tt for the main output, 2.5, 1 and 1.5 uA for the charge pump's; off switches on pb, nb and the start-up chain |
 | atarail_ea | vdd vss inp inn out ib | NMOS-input folded cascode in g5v0d10v5 devices, tail 40 uA |
 | atarail_pass | vdd vdd_sw vcasc gate vout vss pd pd_b | head switch Ms[16:1] (pfet_g5v0d10v5, 2000 um at L = 0.5 um) with its soft-start gate drive, native cascode and follower arrays Mc[16:1] and Mf[16:1], 125 um each at L = 0.5 um, the start-up catch-up device, the vcasc precharge diode and the gate and vout pull-downs |
 | atarail_cbias | vdd vcasc vss | 300 kohm of res_high_po from its vdd (the switched rail) and 33 pF of MIM (C[20:1]), which make vcasc |
 | atarail_cgate | gate vss | 14 MIM units (C[14:1]), 25 pF, top plate on gate |
 | atarail_fbdiv | vout fb vss | three 60 kohm res_high_po units and two dummies |
 | atarail_bleed | vout vss ib | 1:10 NMOS mirror (Mi and Mo[4:1]), 50 uA at vout (10 uA at vcp) |
-| atarail_pass_cp | vdd vcasc gate vout vss pd pd_b | the pass cell at a quarter of the width for the charge pump: Ms[4:1], Mc[4:1] and Mf[4:1], catch-up device, soft start of four 0.42 / 20 um devices in series, gate and vout pull-downs; no precharge diode, since vcasc is the main core's |
+| atarail_pass_cp | vdd vdd_sw vcasc gate vout vss pd pd_b | the pass cell at a quarter of the width for the charge pump: Ms[4:1], Mc[4:1] and Mf[4:1], catch-up device, vcasc precharge diode, soft start of four 0.42 / 20 um devices in series, gate and vout pull-downs |
 | atarail_cgate_cp | gate vss | 10 MIM units (C[10:1]), 17.9 pF |
 | atarail_cref | vref vss | 11 MIM units (C[11:1]), 19.7 pF on the reference |
 | atarail_core | vdd vss vref fb gate vcasc vout ib pd pd_b | atarail_ea, atarail_pass, atarail_cgate and atarail_cbias, drawn as one cell |
-| atarail_core_cp | vdd vss vref fb gate vcasc vout ib pd pd_b | atarail_ea, atarail_pass_cp and atarail_cgate_cp, hand-written SPICE, not drawn |
+| atarail_core_cp | vdd vss vref fb gate vcasc vout ib pd pd_b | atarail_ea, atarail_pass_cp, atarail_cgate_cp and atarail_cbias, hand-written SPICE, not drawn |
 | atarail | vdd vss dvdd en vref vout vcp | every block, with estimated wire loads outside the drawn core |
 
 The core's ports join the rest of the regulator as below. Only the gate is
