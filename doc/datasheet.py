@@ -73,6 +73,8 @@ PARAMETERS = {
                     "own supply and temperature"),
     "model_phase_margin": ("vout", "Model phase margin error", "loop model against the loop bench, largest "
                            "over 0.5, 2 and 10 mA, each corner at its own supply and temperature"),
+    "model_gain_margin": ("vout", "Model gain margin error", "loop model against the loop bench at 10 mA, "
+                          "each corner at its own supply and temperature"),
     "model_psrr": ("vout", "Model supply rejection error", "loop model against the psrr bench, 1 MHz, 10 mA, "
                    "each corner at its own supply and temperature"),
     "model_recovery": ("vout", "Model recovery error", "loop model against the transient bench, until vout "
@@ -120,7 +122,7 @@ BUDGET_PARTS = (
     ("Main amplifier and vcasc filter", lambda data: data["i_core"] - data["i_pin"]),
     ("Main divider", lambda data: data["i_pin"] - data["vout"] / LOAD_RESISTANCE - data["i_bleed"]),
     ("Main bleed", lambda data: data["i_bleed"]),
-    ("Charge-pump amplifier", lambda data: data["i_core_cp"] - data["i_pin_cp"]),
+    ("Charge-pump amplifier and vcasc filter", lambda data: data["i_core_cp"] - data["i_pin_cp"]),
     ("Charge-pump divider", lambda data: data["i_pin_cp"] - data["vcp"] / LOAD_RESISTANCE - data["i_bleed_cp"]),
     ("Charge-pump bleed", lambda data: data["i_bleed_cp"]),
 )

@@ -447,7 +447,7 @@ def test_new_plots_are_drawn_at_the_set_size(tmp_path):
 PARTS_UA = {"bias": 29.6, "logic": 0.4, "amplifier": 110.0, "divider": 10.0, "bleed": 50.0,
             "amplifier_cp": 28.0, "divider_cp": 10.5, "bleed_cp": 12.0}
 BUDGET = [("Bias cell and enable", 30.0), ("Main amplifier and vcasc filter", 110.0), ("Main divider", 10.0),
-          ("Main bleed", 50.0), ("Charge-pump amplifier", 28.0), ("Charge-pump divider", 10.5),
+          ("Main bleed", 50.0), ("Charge-pump amplifier and vcasc filter", 28.0), ("Charge-pump divider", 10.5),
           ("Charge-pump bleed", 12.0), ("Total", 250.5)]
 
 
