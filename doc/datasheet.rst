@@ -3,17 +3,22 @@ Atarail datasheet
 
 .. |run| replace:: signoff run signoff/atarail.toml on commit 4d5c826
 
-Atarail is a capless 1.8 V linear regulator for the supply of the LO divider
-and prescaler in a SKY130 radio transceiver. It takes the 3.0 to 3.6 V chip
-rail, supplies 0.5 to 10 mA and needs no external capacitor. Every measured
-figure in this datasheet, in the text, the tables and the plots, comes from
-|run|, with the core extracted from its layout, unless the text says
-otherwise. Figures from the loop model say so, and figures worked out by hand
-say so too.
+Atarail is a capless linear regulator with two 1.8 V outputs for a SKY130
+radio transceiver. The main output, vout, supplies the LO divider and
+prescaler with 0.5 to 10 mA. The second output, vcp, supplies the
+synthesizer's charge pump with 0.5 to 2 mA from a loop of its own, so that the
+divider's load steps don't reach it. Atarail takes the 3.0 to 3.6 V chip rail
+and needs no external capacitor. Every measured figure in this datasheet, in
+the text, the tables and the plots, comes from |run|, with the main core
+extracted from its layout and the rest of the regulator from its schematics,
+unless the text says otherwise. |run| was made before the charge-pump output
+and the reference capacitor were added, so its figures are those of the main
+output alone, and the charge-pump output has no measured figure here yet.
+Figures from the loop model say so, and figures worked out by hand say so too.
 
-The output is the source of a native NMOS follower (nfet_03v3_nvt). When the
-load steps, the follower's 1/gm answers within nanoseconds while its gate is
-held by a 25 pF MIM capacitor (cap_mim_m3_1) to vss. A folded-cascode error
+The main output is the source of a native NMOS follower (nfet_03v3_nvt). When
+the load steps, the follower's 1/gm answers within nanoseconds while its gate
+is held by a 25 pF MIM capacitor (cap_mim_m3_1) to vss. A folded-cascode error
 amplifier compares two thirds of the output with the reference and moves that
 gate, so the output settles at 1.5 times vref. The gate capacitor also sets
 the loop's dominant pole. A second native device above the follower is a drain
@@ -22,26 +27,44 @@ cuts the supply ripple that reaches the follower's drain. A beta-multiplier
 current reference biases the amplifier, and a 50 uA bleed at the output keeps
 the follower conducting at light load.
 
+The charge-pump output is the same circuit at a quarter of the width. A second
+atarail_ea runs on 2.5 uA in place of 10 uA, and atarail_pass_cp holds a
+4 x 125 um native cascode and follower with their own head switch, catch-up
+device and vcasc precharge diode. Its gate is held by 17.9 pF, and it has its
+own vcasc filter, its own divider and a 10 uA bleed. The two outputs share
+only the bias cell, the reference and the enable. A 19.7 pF MIM capacitor on
+vref (atarail_cref) spreads the charge that the main input pair throws onto
+vref on a main load step, which the charge pump's amplifier would otherwise
+integrate into vcp.
+
 With en low the regulator is off. A native device still conducts at VGS = 0,
-so a pfet_g5v0d10v5 head switch cuts the rail above the cascode, and the vcasc
-filter and the catch-up device hang from the switch's drain (vdd_sw). The
-bias cell is off, and the follower's gate and the output are pulled to vss, so
-the divider and the bleed draw nothing.
+so each output has a pfet_g5v0d10v5 head switch that cuts the rail above its
+cascode, and each vcasc filter and catch-up device hangs from its own
+switch's drain. The bias cell is off, and both followers' gates and both
+outputs are pulled to vss, so the dividers and the bleeds draw nothing.
 
 ::
 
-   en ──► enable ──pd, pd_b──► bias, head switch, gate and vout pull-downs
+   en ──► enable ──pd, pd_b──► bias, head switches, gate and output pull-downs
    vdd ──► bias ──ib_ea───► ea ──gate──┬──► follower (native) ──► vout ──► load
              │      vref ──► inp        │        ▲ drain            │   0.5 to 10 mA,
              │        fb ──► inn      cgate      │                  │   200 pF via 1 ohm
              ├──ib_casc──► cbias ──vcasc──► cascode (native) ◄── vdd_sw ◄── head switch ◄── vdd
              │                 ▲                                    │
              │                 └── catch-up (native, gate on gate)  │
-             └──ib_bleed─► bleed (50 uA sink at vout)     fbdiv: vout ──► fb = 2/3 vout
+             ├──ib_bleed─► bleed (50 uA sink at vout)     fbdiv: vout ──► fb = 2/3 vout
+             │
+             ├──ib_ea_cp──► ea ──gate_cp──► follower ──► vcp ──► charge pump, 0.5 to 2 mA,
+             │   vref ──► inp      │          ▲            │     100 pF via 1 ohm
+             │  fb_cp ──► inn   cgate_cp   cascode on its own vcasc, own head switch
+             ├──ib_casc_cp─► cbias ──vcasc_cp──► charge pump's cascode
+             └──ib_bleed_cp─► bleed (10 uA at vcp)        fbdiv: vcp ──► fb_cp = 2/3 vcp
+   vref ──► cref (19.7 pF to vss)
 
 The catch-up device drags vcasc up behind the gate while vcasc lags a fast
 supply ramp, so the amplifier can't wind the gate up during start-up. It is
-off in regulation.
+off in regulation. The charge pump's catch-up device does the same for its
+own vcasc.
 
 Pins
 ----
@@ -57,9 +80,10 @@ Pins
    * - vdd
      - supply
      - 3.0 to 3.6 V
-     - Chip rail. Carries the load current and the regulator's own
-       quiescent current, about 200 uA at tt, 27 C (see the quiescent rows
-       below). With en low it carries well under a microamp.
+     - Chip rail. Carries the load current of both outputs and the
+       regulator's own quiescent current, which the quiescent rows and the
+       current budget below give. With en low it carries well under a
+       microamp.
    * - vss
      - ground
      - 0 V
@@ -81,12 +105,19 @@ Pins
    * - vref
      - input
      - 1.2 V
-     - Reference. It drives the gate of the amplifier's NMOS input pair and
-       draws no DC current.
+     - Reference. It drives the gates of both amplifiers' NMOS input pairs
+       and carries the 19.7 pF of atarail_cref to vss (see `Reference pin`_).
+       It draws no DC current.
    * - vout
      - output
      - 1.8 V
-     - Regulated output at 1.5 times vref. It sources current only.
+     - Main output at 1.5 times vref, for the LO divider and prescaler. It
+       sources current only.
+   * - vcp
+     - output
+     - 1.8 V
+     - Charge-pump output at 1.5 times vref, from its own loop. It sources
+       current only.
 
 Operating conditions
 --------------------
@@ -119,10 +150,16 @@ Operating conditions
      - 85
      - C
      -
-   * - Load current
+   * - Load current, vout
      - 0.5
      -
      - 10
+     - mA
+     -
+   * - Load current, vcp
+     - 0.5
+     -
+     - 2
      - mA
      -
    * - Reference voltage, vref
@@ -131,12 +168,18 @@ Operating conditions
      -
      - V
      - through its source impedance, 10 kohm in every bench
-   * - Load capacitance
+   * - Load capacitance, vout
      -
      - 200
      -
      - pF
      - the load block's decoupling, in series with 1 ohm
+   * - Load capacitance, vcp
+     -
+     - 100
+     -
+     - pF
+     - the charge pump's decoupling, in series with 1 ohm
    * - External capacitor
      -
      - none
@@ -148,35 +191,58 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section and in the plots below comes from |run|. In every
-run of the regulator the core (the amplifier, both native arrays, the gate
-capacitor and the vcasc filter) is the netlist extracted from the drawn core,
-with capacitance only, while the enable, the bias cell, the divider and the
-bleed are their schematics, and the wiring outside the core is estimated: the
-top level adds 0.28 ohm from the vdd pin to the cascode drains (the core's
-hand figure) and 0.31 ohm from the follower to the vout pin (a trial
-extraction of the core with wire resistance). signoff's own
-table calls these figures "schematic", because those four cells have no
-layout yet, so the Source column names them "extracted core". Only the core
-is signed off as drawn. The bias start-up row simulates the bias cell alone
-with the enable and the schematics of its loads, and says "schematic". The model_droop row is the
-loop model's droop against the transistors' at the same corner, and its Source
-column names the run of the bench model, whose block runs use the same
-extracted core.
+run of the regulator the main core (its amplifier, both native arrays, the
+gate capacitor and the vcasc filter) is the netlist extracted from the drawn
+core, with capacitance only. The charge pump's core (atarail_core_cp), the
+reference capacitor, the enable, the bias cell, both dividers and both bleeds
+are their schematics, and the wiring outside the drawn core is estimated. The
+top level adds 0.28 ohm from the vdd pin to the main cascode drains (the
+core's hand figure) and 0.31 ohm from the main follower to the vout pin (a
+trial extraction of the core with wire resistance). The charge pump's straps
+are taken at a quarter of the main ones' width, which gives 1.1 ohm on the vdd
+side and 1.2 ohm on the vcp side.
+
+signoff's own table calls these figures "schematic", because those cells have
+no layout yet. The Source column names them "extracted core", and "extracted
+core, schematic charge pump" for a row about vcp or both outputs. Only the
+main core is signed off as drawn. The bias start-up row simulates the bias
+cell alone with the enable and the schematics of its loads, and says
+"schematic". The rows named model_* hold the loop model of the main output to
+the transistors at the same corner, and their Source column says "model
+against the extracted core".
 
 .. include:: characteristics.rst
 
 The peak output misses its stretch row by 14 mV at ss, 85 C, 3.0 V (see
 `Release overshoot and peak`_).
 
+Current budget
+~~~~~~~~~~~~~~
+
+The quiescent row gives the current of both outputs at tt over supply and
+temperature, and the quiescent_corners row gives it at every corner. The
+highest figure of quiescent_corners is the one to budget. The table below
+splits the current into its parts.
+
+.. include:: current_budget.rst
+
 Loop model figures
 ~~~~~~~~~~~~~~~~~~
 
-The bench model of the same run gives the loop model's figures at each corner
-at its own supply and temperature. They come from the model, fed by block runs
-of the extracted core with the bias cell, divider and bleed as schematics, and
-only the droop is held to the transistors. Phase margin is the least over 0.5,
-2 and 10 mA, supply rejection is at 10 mA and noise at 0.5 mA, 10 Hz to 1 MHz,
-with the reference left out.
+The bench model of the same run gives the loop model's figures for the main
+output at each corner, at the corner's own supply and temperature. The model
+is fed by block runs of the extracted core with the bias cell, divider and
+bleed as schematics, and the bench model now runs the charge-pump output in
+its own loop beside the core in those runs. Phase margin is the least over
+0.5, 2 and 10 mA, supply rejection is at 10 mA and noise at 0.5 mA, 10 Hz to
+1 MHz, with the reference left out.
+
+The bench model also runs the transient, loop and psrr benches on the
+transistors at its corner, and five rows hold the model to them. These are
+model_droop for the droop, model_recovery for the recovery after the step,
+model_phase_margin for the phase margin at 0.5, 2 and 10 mA,
+model_gain_margin for the gain margin at 10 mA and model_psrr for the 1 MHz
+rejection at 10 mA.
 
 .. list-table::
    :header-rows: 1
@@ -244,14 +310,8 @@ with the reference left out.
      - \%
 
 The transistors' release is from the same transient runs of the bench model,
-read afterwards with its own figure code. The model's supply rejection is not
-held to the transistors by any row. ``make records`` on the same commit runs
-the psrr bench at tt, 3.3 V, 27 C and gives 54.3 dB at 1 MHz against the
-model's 54.5 dB (doc/model.rst); the psrr row's own tt runs, at 3.0 and 3.6 V
-and -40 and 85 C, give 46.1 to 56.4 dB.
-
-doc/model.rst sets the model's figures beside the transistors' at tt, 3.3 V and
-27 C, from ``make records``.
+read afterwards with its own figure code. The model's equations and its
+agreement with the transistors are described in Loop model.
 
 Typical performance
 -------------------
@@ -260,14 +320,14 @@ Each plot names its runs in its legend. Where the run at tt, 3.3 V and 27 C
 does not exist, the plot shows tt at the supply, temperature and load where
 that figure is worst at tt. The dashed black lines are the loop model at tt,
 3.3 V and 27 C, which doc/datasheet.py computes from the block runs that the
-bench model left in the same run. The model is described in doc/model.rst.
+bench model left in the same run.
 
 .. figure:: atarail_load_step.png
 
-   Output on the 0.5 to 10 mA load step at 30 us and its release at 40 us,
-   with 10 ns edges and 200 pF via 1 ohm at vout. The runs are tt at 3.3 V and
-   27 C and the run with the largest droop, with the model at tt dashed.
-   Extracted core and model, |run|.
+   vout on the 0.5 to 10 mA load step at 30 us and its release at 40 us,
+   with 10 ns edges, 200 pF via 1 ohm at vout and vcp held at 0.5 mA. The
+   runs are tt at 3.3 V and 27 C and the run with the largest droop, with the
+   model at tt dashed. Extracted core and model, |run|.
 
 .. figure:: atarail_loop_gain.png
 
@@ -290,33 +350,86 @@ bench model left in the same run. The model is described in doc/model.rst.
 
 .. figure:: atarail_startup.png
 
-   Output from the start of a 10 us supply ramp into a resistive load, for
+   vout from the start of a 10 us supply ramp into a resistive load, for
    the tt run that settles last and the slowest run of all. Extracted core,
    |run|.
+
+Charge-pump output
+------------------
+
+vcp is regulated by a loop of its own, so that the main output's 10 mA steps
+reach it only through what the two outputs share. Its amplifier, pass cell,
+gate capacitor, vcasc filter, divider and bleed are its own. It shares the
+rail, the bias cell, the enable and the reference with the main output.
+
+Each output's vcasc filter hangs from its own switched rail and takes its own
+1.5 uA sink from the bias cell, and each pass cell has its own precharge
+diode. A short on either output therefore leaves the other's cascode gate
+alone. Hand runs of composed decks with the extracted core at ss, -40 C,
+3.0 V, with vcp shorted to vss through 1 ohm for 10 us, show the difference
+(Design failures, Charge-pump output). With a vcasc shared between the
+outputs, vcasc fell from 2.62 to 1.21 V and vout fell to 1.149 V. With a
+vcasc for each output, vout stayed within 1.4 mV during the short. No bench
+shorts an output, so no row holds this.
+
+On a main load step the main input pair throws charge onto vref, and the
+charge pump's amplifier, whose input pair sits on the same vref, would
+integrate it into vcp. The 19.7 pF of atarail_cref spreads that charge over a
+few hundred nanoseconds, within which the main loop takes it back. The
+crosstalk row holds the largest move of vcp, loaded with 0.5 mA, from its
+level just before the main output's 0.5 to 10 mA step, over that step and
+its release (30 to 50 us of the transient bench).
+
+.. figure:: atarail_crosstalk.png
+
+   vout on its 0.5 to 10 mA step at 30 us and its release at 40 us (top),
+   and the move of vcp, held at 0.5 mA, from its level before the step
+   (bottom). The runs are tt at 3.3 V and 27 C and the run with the largest
+   crosstalk, shown once where they are the same run. The dotted lines are
+   the crosstalk row's limit. Extracted core and schematic charge pump,
+   |run|.
+
+The cp_step bench steps vcp from 0.5 to 2 mA at 5 us and back at 12 us, with
+10 ns edges and vout held at 0.5 mA. The cp_droop row holds the droop. The
+bench also prints the rise of vcp on the release and its peak (cp_release_mv
+and cp_peak_v), and the largest move of vout over the step and the release
+(vout_move_mv), and no row holds these three.
+
+.. figure:: atarail_cp_step.png
+
+   vcp on its 0.5 to 2 mA step at 5 us and its release at 12 us, with 100 pF
+   via 1 ohm at vcp and vout held at 0.5 mA. The runs are the tt run with the
+   largest droop and the run with the largest droop of all, shown once where
+   they are the same run. Extracted core and schematic charge pump, |run|.
 
 Power-down
 ----------
 
 en high turns the regulator on, en low or open turns it off, and so does a
 missing dvdd whatever en does. The enable cell shifts en to the rail's domain
-with g5v0d10v5 devices and draws no static current when off. With en low the
-head switch is open, so the native cascode and follower, which still conduct
-at VGS = 0, see no rail; the bias cell's branches and its start-up chain are
-switched off; the follower's gate and vout are pulled to vss through small
-NMOS; and the divider and the bleed, which hang from vout, draw nothing.
+with g5v0d10v5 devices and draws no static current when off. With en low both
+head switches are open, so the native cascodes and followers of both outputs,
+which still conduct at VGS = 0, see no rail. The bias cell's branches and its
+start-up chain are switched off. Both followers' gates and both outputs are
+pulled to vss through small NMOS, and the dividers and the bleeds, which hang
+from the outputs, draw nothing.
 
-On a wake the head switch's gate falls through a long NMOS (0.42/20 um), so
-the switch closes slowly on its Miller plateau rather than at once, which
-keeps the whole rail off the native cascode while vcasc is still low. In the
-plot below vout starts to move about 0.5 us after en's rise. The reference's
-start-up branch is re-armed by the power-down and starts the bias again, and
-the amplifier then brings the gate up as on a supply ramp. The wake-up time
-runs from en's mid-point to the moment after which vout stays within 2% of
-its final value.
+On a wake each head switch's gate falls through long NMOS, so the switch
+closes slowly on its Miller plateau rather than at once, which keeps the whole
+rail off its native cascode while its vcasc is still low. The main switch's
+gate falls through one 0.42/20 um device. The charge pump's switch has a
+quarter of the main one's Miller capacitance, so its gate falls through four
+such devices in series, which sink a quarter of the current and close it
+together with the main one. In the plot below vout starts to move about
+0.5 us after en's rise. The reference's start-up branch is re-armed by the
+power-down and starts the bias again, and each amplifier then brings its gate
+up as on a supply ramp. The wake-up time runs from en's mid-point to the
+moment after which the output stays within 2% of its final value, and each
+output has its own row.
 
 .. figure:: atarail_wake.png
 
-   Output on a wake with the rail up, from en's rise, for the tt run that
+   vout on a wake with the rail up, from en's rise, for the tt run that
    settles last and the slowest run of all, into a resistive load. Extracted
    core, |run|.
 
@@ -329,29 +442,25 @@ draws 0.042 uA from vdd, dvdd and the en driver together at tt, 27 C, 3.6 V
 and 0.053 uA at ff, 85 C, 3.6 V, the 100 kohm load's share included. vout
 stays under 8.8 mV through a 10 us supply ramp with en low, and falls to
 20.7 mV or less within 30 us when dvdd is lost while en is driven high. These
-rows are in the table above; all of them are from |run|.
+rows are in the table above, and all of them are from |run|.
 
-The quiescent current, at 0.5 mA load with the bias cell, the bleed and the
-divider included, is 198.7 uA at tt, 3.3 V, 27 C and at most 230.6 uA at
-tt over supply and temperature (85 C, 3.6 V). At every corner over supply
-and temperature it is at most 270.4 uA (ff, 85 C, 3.6 V), which is the figure to
-budget.
-
-If the load side holds vout up after en falls, the off regulator sinks
-current from it: 62 to 105 uA at 1.745 V, mostly through the vout pull-down,
-whose gate is then at the rail, and 9.7 uA through the divider (schematic
+If the load side holds vout up after en falls, the off regulator sinks 62 to
+105 uA from it at 1.745 V, mostly through the vout pull-down, whose gate is
+then at the rail, and 9.7 uA through the divider (schematic
 runs in the review of the power-down circuit, Design review). The natives
 then see 3.1 to 3.16 V from gate to drain. On a wake at 3.6 V the catch-up
 device's gate is still near vss while its drain is at the rail, 3.5 V from
-gate to drain for about a microsecond; the wake benches print it as
-max_vgd_v, and no row holds it.
+gate to drain for about a microsecond. The wake benches print the largest
+gate-to-drain voltage of every native of both pass cells as max_vgd_v, and no
+row holds it.
 
 Layout
 ------
 
-The core is drawn as one cell, atarail_core. It holds the error amplifier,
-the head switch, the cascode and follower arrays, the gate capacitor and the
-vcasc filter. The enable, the bias cell, the divider and the bleed are not
+The main output's core is drawn as one cell, atarail_core. It holds the
+error amplifier, the head switch, the cascode and follower arrays, the gate
+capacitor and the vcasc filter. The charge pump's core, the reference
+capacitor, the enable, the bias cell, the dividers and the bleeds are not
 drawn yet, so the finished regulator will be larger than the core.
 
 .. list-table::
@@ -382,8 +491,8 @@ over the pass cell, where 10 mA needs no extra strap. vss is the metal4 bus
 along the bottom and up the right side. vref, fb and ib enter at the
 amplifier's left edge on metal2, pd and pd_b at the top edge between the
 arrays and the filter. The core's ports join the rest of the regulator as
-below. Only the gate stays open: every femtofarad from vdd to the gate costs
-supply rejection. vcasc must reach the bias cell, because with vcasc open it
+below. Only the gate stays open, because every femtofarad from vdd to the gate
+costs supply rejection. vcasc must reach the bias cell. With vcasc open it
 sits at the rail, the cascode falls into triode, and the 1 MHz rejection at
 3.0 V, 85 C fell to 29.5 dB at ff in a run of the earlier core (Design review
 of the plan, finding 11).
@@ -395,11 +504,13 @@ of the plan, finding 11).
    * - atarail_core port
      - Joins
    * - vdd
-     - the rail, through the pass cell's own vdd bus; carries the load current
+     - the rail through the pass cell's own vdd bus, and carries vout's load
+       current
    * - vss
      - ground
    * - vref
-     - the 1.2 V reference
+     - the 1.2 V reference, which atarail_cref and the charge pump's
+       amplifier share
    * - fb
      - atarail_fbdiv's fb
    * - gate
@@ -413,53 +524,69 @@ of the plan, finding 11).
    * - pd, pd_b
      - atarail_enable's pd and pd_b
 
+The charge pump's core, atarail_core_cp, has the same ports. Its ib and vcasc
+join the bias cell's ib_ea_cp and ib_casc_cp, and its vout is the vcp pin with
+the charge pump's own divider and bleed.
+
 Application notes
 -----------------
 
-Reference source impedance
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Reference pin
+~~~~~~~~~~~~~
 
-Every bench drives vref from a 1.2 V source through 10 kohm. The pin is the
-gate of the amplifier's input pair, so the source impedance does not move the
-output at DC, and the accuracy rows include it. At high frequency the 10 kohm
-and the pair's gate capacitance make a second pole of the loop near 17 MHz,
-as found on the amplifier's block bench with its schematic (Design failures,
-Error amplifier). A much higher source impedance will therefore cost phase
-margin. No source impedance other than 10 kohm was simulated.
+vref carries the 19.7 pF of atarail_cref to vss beside the gates of both
+amplifiers' input pairs, so the reference's source drives a capacitive load.
+The capacitor is part of the regulator and keeps the main output's load steps
+out of vcp (see `Charge-pump output`_). A buffered reference must be stable
+into it.
+
+Every bench drives vref from a 1.2 V source through 10 kohm. vref reaches only
+gates and the capacitor, so the source impedance does not move either output
+at DC, and the accuracy rows include it. By hand, the 10 kohm and the 19.7 pF
+make a pole at 0.81 MHz, a time constant of 0.2 us. Above that pole the
+capacitor rather than the source sets the impedance at vref. At 17 MHz, where
+the 10 kohm and the input pair's gate capacitance alone once made a second
+pole of the amplifier (Design failures, Error amplifier), the capacitor is
+about 0.5 kohm. A source impedance much
+higher than 10 kohm lowers the pole and lengthens the time over which the
+charge from a main load step leaves vref, which can raise the crosstalk at
+vcp. No source impedance other than 10 kohm was simulated.
 
 The noise rows leave the reference out, since the bench holds the source ideal
-and makes the 10 kohm noiseless. Both reach vout with the regulator's gain of
-1.5, up to about the loop's unity-gain frequency, which bench/post.py puts at
-0.83 to 1.53 MHz over the loop runs. By hand, the 10 kohm alone is 14.1 nV/rtHz
-at 85 C, or 21 nV/rtHz at vout, which is at most about 21 uVrms from 10 Hz to
-1 MHz. Added in power to the highest figure of the noise row (50.4 uVrms at
-ss, 85 C, 3.6 V, 0.5 mA), it gives about 55 uVrms. The reference's own noise
-comes on top, times 1.5.
+and makes the 10 kohm noiseless. Noise on vref reaches each output with the
+gain of 1.5, up to about that output's loop crossover. By hand, the 10 kohm
+alone is 14.1 nV/rtHz at 85 C, and the 19.7 pF rolls it off above 0.81 MHz,
+which leaves about 12 uVrms on vref from 10 Hz to 1 MHz, or about 18 uVrms at
+either output. Added in power to the highest figure of the noise row
+(50.4 uVrms at ss, 85 C, 3.6 V, 0.5 mA), it gives about 53.5 uVrms. The
+reference's own noise comes on top, times 1.5.
 
 In the start-up and transient benches the reference already stands at 1.2 V
-through its 10 kohm when the supply ramp begins. The 10 kohm and the pair's
-gate capacitance have a time constant near 10 ns by hand, short against the 10
-us ramp, and the output settles 8.6 to 12.1 us after the ramp starts. A
-reference that rises with the supply or after it was not simulated, so the
-start-up rows do not cover that case.
+on the capacitor when the supply ramp begins. The 0.2 us time constant is
+short against the 10 us ramp, and vout settles 8.6 to 12.1 us after
+the ramp starts. A reference that rises with the supply or after it was not
+simulated, so the start-up rows do not cover that case.
 
 Load decoupling
 ~~~~~~~~~~~~~~~
 
-Every bench loads vout with 200 pF through 1 ohm, beside the load current (a
-current sink, or a resistor during start-up). The loop was run with that load
-block at 0.5, 2 and 10 mA at tt, ss and ff, 3.0 and 3.6 V and -40 and 85 C.
-Its phase margin was at least 70.1 degrees and its gain margin, which
-bench/post.py gives beside it, at least 18.6 dB. The load steps in the transient
-bench drive the same block. No other capacitance, ESR or added decoupling at
-vout was simulated, and this datasheet gives no figure for one.
+Every bench loads vout with 200 pF through 1 ohm and vcp with 100 pF through
+1 ohm, beside the load current (a current sink, or a resistor during
+start-up). The loop bench runs the main loop with its load block at 0.5, 2 and
+10 mA, and the cp_loop bench runs the charge pump's loop at 0.5 and 2 mA with
+vout at 10 mA, at tt, ss and ff, 3.0 and 3.6 V and -40 and 85 C. The main
+loop's phase margin was at least 70.1 degrees and its gain margin, which
+bench/post.py gives beside it, at least 18.6 dB. The load steps in the
+transient and cp_step benches drive the same blocks. No other capacitance,
+ESR or added decoupling at either output was simulated, and this datasheet
+gives no figure for one.
 
 Release overshoot and peak
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The follower can source current but can't sink it. When the load falls from
-10 to 0.5 mA in 10 ns, the gate still holds the voltage for 10 mA, and the
-follower's current charges the 200 pF until the loop lowers the gate.
+The main follower can source current but can't sink it. When the load falls
+from 10 to 0.5 mA in 10 ns, the gate still holds the voltage for 10 mA, and
+the follower's current charges the 200 pF until the loop lowers the gate.
 Meanwhile only the remaining load, the 50 uA bleed and the divider discharge
 the output. The output rises by 127.8 mV at tt, 3.3 V, 27 C, to 1.928 V (the
 bench model's transient run), and by up to 163.7 mV at ss, 85 C, 3.0 V, where
@@ -467,5 +594,9 @@ it peaks at 1.964 V. The stretch row peak, which holds the output at most
 1.95 V for the load's 1.8 V devices, is missed there by 14 mV and stays open.
 The output is above 1.95 V for about 50 ns and above 1.9 V for about 140 ns
 of that release, and the load sees this peak. Halving the bleed for the
-quiescent budget raised the worst rise from 155.8 to 163.7 mV. The release row itself (at most 250 mV) is met. An active pull-down for
-the release is planned beyond the specification.
+quiescent budget raised the worst rise from 155.8 to 163.7 mV. The release
+row itself (at most 250 mV) is met. An active pull-down for the release is
+planned beyond the specification.
+
+The charge pump's follower can't sink current either, so vcp rises on its own
+2 to 0.5 mA release in the same way (see `Charge-pump output`_).
