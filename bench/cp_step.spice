@@ -31,7 +31,7 @@ Cload_cp load_cap_cp 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 20u
+tran 5n 20u
 let vref = v(reference)
 let vout = v(vout)
 let vcp = v(vcp)

@@ -5,7 +5,11 @@
 * Supply and reference
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Vreference reference 0 {vref}
+* The reference ramps from 1.2 to 1.8 V over 240 us once the regulator has
+* settled. A DC sweep needed gmin stepping at every point in this simulator
+* mode and took minutes a run, and the loop follows 2.5 mV/us with a lag of
+* a few millivolts, against the 0.5% that marks the dropout.
+Vreference reference 0 pwl(0 {vref} 10u {vref} 250u 1.8)
 Rreference reference vref 10k
 
 * Logic supply and enable, en high
@@ -34,10 +38,10 @@ let vref = v(vref)
 let ib_ea = @m.xreg.xregulator.xbias.xmout_ea.msky130_fd_pr__pfet_g5v0d10v5[id]
 let vcp = v(vcp)
 print vout vref ib_ea vcp > op.txt
-dc Vreference 1.2 1.8 5m
+tran 100n 250u 9u
 let vref_sweep = v(vref)
 let vout = v(vout)
 let vcp = v(vcp)
-wrdata dc.txt vref_sweep vout vcp
+wrdata sweep.txt vref_sweep vout vcp
 .endc
 .end

@@ -10,7 +10,7 @@ Vreference reference 0 {vref}
 Rreference reference vref 10k
 
 * Core with its bias, output straight back to fb, pd tied low
-Xbias vdd 0 ib_ea ib_bleed vcasc 0 vdd atarail_bias
+Xbias vdd 0 ib_ea ib_bleed vcasc 0 vdd 0 0 0 atarail_bias
 Xcore vdd 0 vref vout gate vcasc vout ib_ea 0 vdd atarail_core
 Xbleed vout 0 ib_bleed atarail_bleed
 

@@ -36,6 +36,11 @@ CP_SETTLED_WINDOWS = ((4e-6, 5e-6), (11e-6, 12e-6), (19e-6, 20e-6))
 # settling: final value over the run's last microsecond
 FINAL_WINDOW = 1e-6
 
+# accuracy deck: the light end before the load rises at 2 us, the heavy end
+# the run's last microsecond, which must have settled to 20 ppm
+ACCURACY_LIGHT = (1e-6, 2e-6)
+ACCURACY_SETTLED = 20e-6
+
 # quiescent deck timing
 IDLE_WINDOW = (40e-6, 50e-6)
 
@@ -537,6 +542,23 @@ def accuracy_figures(vout, vref, name="error_pct"):
     return [(name, float(error.max())), (name, float(error.min()))]
 
 
+def accuracy_levels(time, wave, vref, name):
+    """An output and vref at the light end (before the load rises) and the heavy end (the run's last microsecond).
+
+    The heavy end must have settled: its last two half microseconds may differ
+    by no more than ACCURACY_SETTLED of the level.
+    """
+    end = float(time[-1])
+    light = window_mean(time, wave, *ACCURACY_LIGHT)
+    heavy = window_mean(time, wave, end - FINAL_WINDOW, end)
+    early = window_mean(time, wave, end - FINAL_WINDOW, end - FINAL_WINDOW / 2)
+    late = window_mean(time, wave, end - FINAL_WINDOW / 2, end)
+    if abs(late - early) > ACCURACY_SETTLED * abs(heavy):
+        raise NoFigure(f"{name} still moves {1e6 * (late - early):.3g} uV in the run's last microsecond")
+    references = [window_mean(time, vref, *ACCURACY_LIGHT), window_mean(time, vref, end - FINAL_WINDOW, end)]
+    return np.array([light, heavy]), np.array(references)
+
+
 def offset_figures(values):
     """Offset of the core as a unity-gain buffer, output less reference."""
     check_bias(values)
@@ -631,7 +653,7 @@ def run(bench, folder):
         values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
         check_operating_point(values)
         check_cp_output(values)
-        data = read_columns(path("dc.txt"), ["vref_sweep", "vout", "vcp"])
+        data = read_columns(path("sweep.txt"), ["vref_sweep", "vout", "vcp"])
         figures, note = headroom_figures(data["vref_sweep"], data["vout"])
         if note:
             print(f"note: {note}")
@@ -644,9 +666,10 @@ def run(bench, folder):
         values = read_values(path("op.txt"), ["vout", "vref", "ib_ea", "vcp"])
         check_operating_point(values)
         check_cp_output(values)
-        data = read_columns(path("dc.txt"), ["vout", "vref", "vcp"])
-        return accuracy_figures(data["vout"], data["vref"]) + accuracy_figures(data["vcp"], data["vref"],
-                                                                              "cp_error_pct")
+        data = read_columns(path("tran.txt"), ["time", "vout", "vref", "vcp"])
+        vout, vref = accuracy_levels(data["time"], data["vout"], data["vref"], "vout")
+        vcp, vref_cp = accuracy_levels(data["time"], data["vcp"], data["vref"], "vcp")
+        return accuracy_figures(vout, vref) + accuracy_figures(vcp, vref_cp, "cp_error_pct")
     if bench == "bias_startup":
         ramp = read_values(path("ramp.txt"), ["ramp_end"])["ramp_end"]
         data = read_columns(path("tran.txt"), ["time", "ib_ea", "i_startup"])

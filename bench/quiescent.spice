@@ -42,7 +42,7 @@ Cload_cp load_cap_cp 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 50u
+tran 100n 50u
 let vref = v(reference)
 let vout = v(vout)
 let i_rail = -i(Vsupply) - i(Vlogic) - i(Venable)

@@ -441,10 +441,12 @@ charge-pump output and are covered by its benches once they exist.
        the amplifier's pole divided by 100 or its current and pole times 10
        both still pass 15 %.
      - high for the row's purpose
-     - Planned with the charge-pump output: the model bench also holds its
-       phase margin, 1 MHz rejection and recovery to the transistors and
-       prints the held-gate drop.
-     - not yet; the model's new rows come with the charge-pump output
+     - The model bench also runs the loop bench at 0.5, 2 and 10 mA, the
+       psrr bench and the transient bench at its corner, holds its phase
+       margin, gain margin at 10 mA, 1 MHz rejection and recovery to within
+       10 mV to them, and prints the held-gate drop beside the droop.
+     - model_phase_margin, model_gain_margin, model_psrr and model_recovery
+       rows at tt, ss and ff; model_held_drop_mv printed (doc/model.rst)
    * - Quiescent current was judged at tt, 3.3 V, 27 C only. At tt it rises
        to 297.8 uA at 3.6 V, 85 C, and to 348.6 uA at ff.
      - medium
@@ -467,8 +469,9 @@ charge-pump output and are covered by its benches once they exist.
        gate held (144 mV at ss, 85 C, 3.0 V with 500 um of follower).
      - high
      - The charge pump's load range is 0.5 to 2 mA (79 mV static at that
-       corner), and cp_droop stays at 100 mV.
-     - cp_step, with the charge-pump output
+       corner), and cp_droop stays at 100 mV. Its follower is 500 um and its
+       gate capacitor 17.9 pF.
+     - cp_droop row at every corner (cp_step bench)
    * - With the vcasc filter and the catch-up device on the unswitched rail,
        vcasc sleeps at the rail with 3.6 V across the cascode's oxide, and a
        wake at ss, -40 C, 3.6 V puts 3.46 V peak across the follower.
@@ -485,8 +488,10 @@ charge-pump output and are covered by its benches once they exist.
      - medium
      - The main amplifier keeps its 10 uA bias (110 uA in all). The room
        comes from the bleed, the dividers and the charge pump's own gate
-       capacitor, sized with its amplifier.
-     - psrr, quiescent, wake_time rows; cp_wake with the charge-pump output
+       capacitor, sized with its amplifier: 2.5 uA (28 uA in all) into
+       17.9 pF.
+     - psrr, quiescent and wake_time rows; cp_wake_time and cp_rewake at
+       every corner
 
 Review of the power-down circuit
 --------------------------------
@@ -556,3 +561,85 @@ most 13.9 mV); dvdd arriving after vdd; load steps during a wake; the
 start-up branch off after every wake. Not checked: mismatch, the extracted
 core, a slow or mid-level en, brown-out while on, and en falling at the
 instant of a load step.
+
+Review of the charge-pump output
+--------------------------------
+
+A reviewer who had no part in the charge-pump output read it and the model's
+new rows, and hunted coupling between the two outputs in single benches and
+in hand runs of composed decks (signoff's corner header and start-up file,
+the extracted core, the other cells as schematics), on the design as it
+stood then, with vcasc shared between the outputs and no filter on vref. The
+hand runs reproduced signoff's own figures where the two overlap. The
+figures below are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A 1 ohm short on vcp for 10 us (ss, -40 C, 3.0 V, vout at 10 mA,
+       vcp at 2 mA) drove the charge pump's catch-up device backwards from
+       the shared vcasc, which fell from 2.62 to 1.21 V. vout fell to
+       1.149 V and rose to 2.50 V when the short ended, above 1.95 V for
+       1.03 us. A short on vout took vcasc down with the main switched rail
+       and left vcp at 1.10 V, then 2.46 V. A current limit on the head
+       switches would lower the same rails.
+     - high
+     - The charge pump has its own vcasc: an atarail_cbias filter on its
+       own switched rail, a precharge diode in atarail_pass_cp and a 1.5 uA
+       sink from the bias cell. The same decks on the new design keep vout
+       within 1.4 mV during a vcp short and 6.2 mV after it, and vcp within
+       2.5 and 6.0 mV for a vout short (ss, -40 C, 3.0 V and ff, 85 C,
+       3.6 V; doc/failures.rst).
+     - no row yet, since no bench shorts an output; the short bench of
+       the output protection must print the other output's move
+   * - The model's new rows can't see the amplifier's second pole. With
+       the model's pole multiplied by 0.4 to 10 (tt, model changed alone on
+       the block files), droop, recovery, phase margin and rejection all
+       stayed inside their limits. The gain margin moved from 29.15 dB to
+       25.68 dB at half the pole and 32.61 dB at twice it, against the loop
+       bench's 28.55 dB.
+     - medium
+     - The model bench holds its gain margin at 10 mA to the loop bench's,
+       at most 2 dB apart.
+     - model_gain_margin row at tt, ss and ff
+   * - The crosstalk row held vcp at 0.5 mA and stepped vout at 30 us,
+       while vcasc was still settling. With vcp at 2 mA it was 1.787 mV at
+       ff, 85 C, 3.0 V, and 1.856 mV with the step at 100 us, against the
+       row's 2 mV. About half came through vref, which the main step kicked
+       by 5.56 mV through its 10 kohm.
+     - low
+     - The transient bench holds vcp at 2 mA. A 19.7 pF MIM on vref
+       (atarail_cref) spreads the kick over a few hundred nanoseconds, in
+       which the main loop takes it back, and the charge pump's own vcasc
+       removes the other half. The step stays at 30 us, because moving it
+       would triple the bench's time and the late step added 4 %.
+     - crosstalk row at every corner
+   * - doc/model.rst gave the model's agreement from a commit before the
+       charge pump. cp_step printed the main output's move as crosstalk_mv,
+       the name of the transient bench's figure for vcp.
+     - low
+     - doc/model.rst takes its figures from the CI run. cp_step prints
+       vout_move_mv.
+     - doc/model.rst
+
+Found sound in the same runs: cp_psrr is lowest with the main output at
+10 mA (0.3 dB under 0.5 mA), so the psrr bench's pairing is the right one;
+cp_loop gave 81.49 deg with the main output at 0.5 or 10 mA (ff, 85 C,
+3.6 V); cp_step starts from a converged operating point with vcp flat to
+1 nV; loading the other output moves vout by 16 nV and vcp by 0.23 uV in
+DC, so the accuracy bench's linked sweep loses nothing; wakes with crossed
+loads and load steps during a wake gave cp_wake 7.93 to 8.17 us and at most
+2.41 V of native VDS; power-down from 10 and 2 mA kept every native within
+1.97 V of VDS and 2.04 V of gate-drain voltage; the planted fault
+cp_cascode_gate gave 23.56 dB; no coupling through the bias cell or the
+enable showed once vcasc was out of the path. Not checked: mismatch, the
+noise, headroom and off benches, start-up beyond four hand runs, the sf and
+fs corners, the model changed at ss or ff, and the charge pump's own output
+after a short on it, which belongs to the output protection. The design with
+the charge pump's own vcasc and the vref filter was then run through every
+row in the CI run that the README's results give.

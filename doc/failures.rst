@@ -302,6 +302,30 @@ A short on either output took the other out of regulation
    and 6.2 mV after it, and vcp within 2.5 and 6.0 mV for a vout short (ss,
    -40 C, 3.0 V and ff, 85 C, 3.6 V).
 
+CI took 56 minutes with the charge-pump output
+   The first CI run with the charge-pump output (commit 901fa14) took 55 min
+   54 s, against 17 min before it. The circuit is about twice the size, and
+   two benches leaned on DC solves that need gmin stepping at every point in
+   this simulator mode: the headroom sweep's 121 points took 665 s a run,
+   and the accuracy bench's operating point and five DC points 26.5 s a run,
+   240 times. Removing the enable or the bias cell from a trial deck let
+   dynamic gmin stepping succeed, so their positive-feedback loops are the
+   likely cause, but no direct Newton solution was found. The headroom bench
+   now ramps vref over 240 us in a transient (33 s a run at tt, margins 8 to
+   10 mV under the DC sweep's at tt from the loop's lag), and the accuracy
+   bench takes the light end from the operating point and the heavy end from
+   a 14 us transient (13.9 s a run at tt, with the last microsecond checked
+   for settling). cp_step runs with the main transient's 5 ns step in place
+   of 2 ns (81.86 against 81.61 mV at tt, 85 C, 3.0 V).
+
+Coarser time steps that changed the figures
+   To save time the wake and rewake benches were tried with a 20 ns step in
+   place of 5 ns: the largest native VDS at tt, -40 C, 3.6 V fell from 2.50
+   to 2.18 V, a spike the coarser step passed over. The off bench at 100 ns
+   in place of 20 ns gave dvdd_lost_v of 3.9 mV against 0.13 mV at tt,
+   27 C, 3.0 V. Both went back to their steps. The quiescent bench at
+   100 ns gave the same figures to five digits and keeps it.
+
 Model's supply rejection 1.9 dB off once the charge pump shared vcasc
    With the charge-pump output and the vref filter in place, the model bench
    at ff gave 48.13 dB at 1 MHz against the transistors' 50.02 dB, where

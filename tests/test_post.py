@@ -865,11 +865,11 @@ def write_bench(folder, bench, **changes):
                       [frequency, np.full_like(frequency, 40e-9)])
     elif bench == "headroom":
         vref = np.arange(1.2, 1.8001, 0.005)
-        write_columns(os.path.join(folder, "dc.txt"), ["vref_sweep", "vout", "vcp"],
+        write_columns(os.path.join(folder, "sweep.txt"), ["vref_sweep", "vout", "vcp"],
                       [vref, np.minimum(1.5 * vref, 2.4), np.minimum(1.5 * vref, 2.25)])
     elif bench == "accuracy":
-        vref = np.full(5, 1.2)
-        write_columns(os.path.join(folder, "dc.txt"), ["vout", "vref", "vcp"], [1.5 * vref, vref, 1.5 * vref])
+        time, vout, vref = accuracy_wave(1.8, 1.8)
+        write_columns(os.path.join(folder, "tran.txt"), ["time", "vout", "vref", "vcp"], [time, vout, vref, vout])
 
 
 OP_BENCHES = ["loop", "cp_loop", "psrr", "noise", "headroom", "accuracy"]
@@ -1098,7 +1098,7 @@ def test_headroom_bench_prints_the_margin_of_each_output(tmp_path, capsys):
 def test_headroom_bench_notes_a_charge_pump_output_without_dropout(tmp_path, capsys):
     write_bench(tmp_path, "headroom")
     vref = np.arange(1.2, 1.8001, 0.005)
-    write_columns(tmp_path / "dc.txt", ["vref_sweep", "vout", "vcp"], [vref, np.minimum(1.5 * vref, 2.4), 1.5 * vref])
+    write_columns(tmp_path / "sweep.txt", ["vref_sweep", "vout", "vcp"], [vref, np.minimum(1.5 * vref, 2.4), 1.5 * vref])
     assert post.main(["post.py", "headroom", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     assert "note: charge-pump output: no dropout up to 1.8 V" in output
@@ -1108,7 +1108,7 @@ def test_headroom_bench_notes_a_charge_pump_output_without_dropout(tmp_path, cap
 def test_headroom_bench_refuses_a_charge_pump_output_already_low(tmp_path, capsys):
     write_bench(tmp_path, "headroom")
     vref = np.arange(1.2, 1.8001, 0.005)
-    write_columns(tmp_path / "dc.txt", ["vref_sweep", "vout", "vcp"],
+    write_columns(tmp_path / "sweep.txt", ["vref_sweep", "vout", "vcp"],
                   [vref, np.minimum(1.5 * vref, 2.4), np.full_like(vref, 1.7)])
     assert post.main(["post.py", "headroom", str(tmp_path)]) == 0
     output = capsys.readouterr().out
@@ -1124,26 +1124,62 @@ def test_accuracy_prints_worst_high_then_worst_low(errors):
     assert figures == [("error_pct", pytest.approx(0.2)), ("error_pct", pytest.approx(-0.4))]
 
 
+def accuracy_wave(light, heavy, vref_light=1.2, vref_heavy=1.2, drift=0.0):
+    """The accuracy deck's run: light levels until the load rises at 2 to 2.5 us, then an
+    exponential to the heavy levels (tau 1 us), plus a drift in V/s from 10 us on."""
+    time = np.linspace(0, 14e-6, 1401)
+    rise = np.where(time < 2.5e-6, 0.0, 1 - np.exp(-(time - 2.5e-6) / 1e-6))
+    wave = light + (heavy - light) * rise + drift * np.clip(time - 10e-6, 0, None)
+    vref = vref_light + (vref_heavy - vref_light) * rise
+    return time, wave, vref
+
+
+def test_accuracy_levels_of_a_known_wave():
+    time, vout, vref = accuracy_wave(1.80, 1.79, 1.19, 1.21)
+    levels, references = post.accuracy_levels(time, vout, vref, "vout")
+    assert levels == pytest.approx([1.80, 1.79], abs=1e-6)
+    assert references == pytest.approx([1.19, 1.21], abs=1e-6)
+
+
+def test_accuracy_refuses_a_heavy_end_still_moving():
+    # 1 mV/us is 0.5 mV across the last microsecond's halves, against 36 uV allowed
+    time, vout, vref = accuracy_wave(1.80, 1.79, drift=1e3)
+    with pytest.raises(post.NoFigure, match="vcp still moves"):
+        post.accuracy_levels(time, vout, vref, "vcp")
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_accuracy_bench_prints_each_output_worst_high_then_worst_low(tmp_path, capsys, reverse):
     write_bench(tmp_path, "accuracy")
-    errors = np.array([0.2, -0.1, 0.05, -0.4, 0.0])
-    errors_cp = np.array([-0.7, 0.3, 0.9, -0.2, 0.1])
+    errors, errors_cp = (0.2, -0.4), (-0.7, 0.9)
     if reverse:
         errors, errors_cp = errors[::-1], errors_cp[::-1]
-    vref = np.array([1.19, 1.2, 1.21, 1.2, 1.2])
-    write_columns(tmp_path / "dc.txt", ["vout", "vref", "vcp"],
-                  [1.5 * vref * (1 + errors / 100), vref, 1.5 * vref * (1 + errors_cp / 100)])
+    references = (1.19, 1.21)
+    time, vout, vref = accuracy_wave(*(1.5 * r * (1 + e / 100) for r, e in zip(references, errors)), *references)
+    _, vcp, _ = accuracy_wave(*(1.5 * r * (1 + e / 100) for r, e in zip(references, errors_cp)), *references)
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref", "vcp"], [time, vout, vref, vcp])
     assert post.main(["post.py", "accuracy", str(tmp_path)]) == 0
-    assert printed(capsys) == [("error_pct", pytest.approx(0.2, abs=1e-5)),
-                               ("error_pct", pytest.approx(-0.4, abs=1e-5)),
-                               ("cp_error_pct", pytest.approx(0.9, abs=1e-5)),
-                               ("cp_error_pct", pytest.approx(-0.7, abs=1e-5))]
+    assert printed(capsys) == [("error_pct", pytest.approx(0.2, abs=1e-4)),
+                               ("error_pct", pytest.approx(-0.4, abs=1e-4)),
+                               ("cp_error_pct", pytest.approx(0.9, abs=1e-4)),
+                               ("cp_error_pct", pytest.approx(-0.7, abs=1e-4))]
 
 
-def test_accuracy_bench_needs_the_charge_pump_sweep(tmp_path, capsys):
+def test_accuracy_bench_refuses_an_unsettled_run(tmp_path, capsys):
     write_bench(tmp_path, "accuracy")
-    write_columns(tmp_path / "dc.txt", ["vout", "vref"], [np.full(5, 1.8), np.full(5, 1.2)])
+    time, vout, vref = accuracy_wave(1.8, 1.8)
+    _, vcp, _ = accuracy_wave(1.8, 1.79, drift=1e3)
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref", "vcp"], [time, vout, vref, vcp])
+    assert post.main(["post.py", "accuracy", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("no figure: vcp still moves")
+    assert "error_pct" not in output
+
+
+def test_accuracy_bench_needs_the_charge_pump_output(tmp_path, capsys):
+    write_bench(tmp_path, "accuracy")
+    time, vout, vref = accuracy_wave(1.8, 1.8)
+    write_columns(tmp_path / "tran.txt", ["time", "vout", "vref"], [time, vout, vref])
     assert post.main(["post.py", "accuracy", str(tmp_path)]) == 1
     assert "no column vcp" in capsys.readouterr().err
 

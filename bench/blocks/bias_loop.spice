@@ -8,7 +8,7 @@ vsup supply 0 {vdd}
 rsup supply vdd 1
 
 * beta-multiplier loop opened between pb and MP1's gate
-xdut vdd 0 ib_ea ib_bleed ib_casc 0 vdd pb_return pb_forward atarail_bias_open
+xdut vdd 0 ib_ea ib_bleed ib_casc 0 vdd 0 0 0 pb_return pb_forward atarail_bias_open
 vbreak pb_forward pb_return dc 0 ac 1
 iinject 0 pb_return dc 0 ac 0
 

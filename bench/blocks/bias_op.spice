@@ -5,7 +5,7 @@ vsup supply 0 {vdd}
 rsup supply vdd 1
 vcell vdd vcell 0
 
-xdut vcell 0 ib_ea ib_bleed ib_casc 0 vcell atarail_bias
+xdut vcell 0 ib_ea ib_bleed ib_casc 0 vcell 0 0 0 atarail_bias
 
 * loads: NMOS diodes like the amplifier and bleed inputs, cascode bias resistor
 vea ib_ea ea_load 0

@@ -155,7 +155,7 @@ every netlist, missed the same four and met the other 17 rows.
 | `make check` | The test command: netlists, the layout, the post script's tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | The block benches, bias start-up, loop and supply rejection at ten corner crossings (bench/crossings.toml); run by hand, never by CI |
 | `make records` | Runs the model bench and the transistors' loop, psrr, noise and transient benches at tt, 3.3 V, 27 C into build/records, then redraws the model's plots and tables in doc/model.rst; never run by CI |
-| `make datasheet` | Redraws the datasheet's plots and doc/characteristics.rst from the last `signoff run signoff/atarail.toml` in build/signoff/atarail; never run by CI |
+| `make datasheet` | Redraws the datasheet's plots, doc/characteristics.rst and doc/current_budget.rst from the last `signoff run signoff/atarail.toml` in build/signoff/atarail; never run by CI |
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`,
@@ -289,8 +289,10 @@ under Cells).
 Every bench is a plain ngspice deck under bench/. The supply comes through
 1 ohm, the reference through 10 kohm, and each output drives its load block (a
 current sink, or a resistor through start-up, with 200 pF through 1 ohm at
-vout and 100 pF through 1 ohm at vcp). Where a bench takes the main load at
-0.5 or 10 mA, vcp takes the same end of its own range, 0.5 or 2 mA.
+vout and 100 pF through 1 ohm at vcp). vcp's load follows the main load
+across its own range: 0.5 mA with 0.5 mA, 2 mA with 10 mA, and 0.74 mA with
+the loop bench's 2 mA. The transient bench holds vcp at 2 mA, where the main
+step moves it most, and cp_step holds vout at 0.5 mA.
 dvdd comes from the corner's logic supply, and en from a dvdd-level source
 through 1 kohm with 1 ns edges. Every bench but wake, rewake and off holds en
 high from the start, so the start-up rows ramp vdd with en already high. The
@@ -317,8 +319,8 @@ and doc/crossings.rst records its run.
 | psrr | AC on the supply at 10 mA, vcp at 2 mA | psrr_1mhz_db, psrr_10mhz_db, cp_psrr_1mhz_db, cp_psrr_10mhz_db |
 | noise | .noise at vout, then at vcp, reference resistor noiseless | vn_uvrms, cp_vn_uvrms (10 Hz to 1 MHz) |
 | quiescent | transient at 0.5 mA on both outputs, idle | iq_ua; each part's current written for the datasheet's budget |
-| headroom | 10 mA (vcp 2 mA), vref swept 1.2 to 1.8 V at 3.0 V | margin_mv, cp_margin_mv |
-| accuracy | DC sweep in five points, both loads from one control (0.5 to 10 mA and 0.5 to 2 mA together), 20 mismatch samples | error_pct, cp_error_pct (each worst high, worst low) |
+| headroom | 10 mA (vcp 2 mA), vref ramped from 1.2 to 1.8 V over 240 us at 3.0 V | margin_mv, cp_margin_mv |
+| accuracy | operating point at the light end, then both loads raised together (0.5 to 10 mA and 0.5 to 2 mA) and the heavy end read after 11.5 us, 20 mismatch samples | error_pct, cp_error_pct (each worst high, worst low) |
 | bias_startup | bias cell with the enable and its real loads, 10 us and 1 ms ramps | late_us |
 | wake | en rises with the rail up, resistive loads | wake_us, overshoot_pct, max_vds_v and max_vgd_v (every native of both pass cells), cp_wake_us, cp_overshoot_pct |
 | rewake | as wake, with en low for 1 us during the wake | rewake_us, overshoot_pct, max_vds_v, max_vgd_v, cp_rewake_us, cp_overshoot_pct |
