@@ -128,16 +128,19 @@ benches. It prints these figures beside the model's:
      - The largest \|model - transistors\| phase margin of the three loads, row model_phase_margin;
        pm_error_load_ma is the load where it falls, model_pm_at_load_deg and transistor_pm_deg the two
        margins there (model_pm_deg stays the model's least margin over the loads)
+   * - gm_error_db
+     - \|model_gm_db - transistor_gm_db\|, the gain margins at 10 mA, row model_gain_margin. The phase
+       margin hardly moves with the amplifier's second pole, which sets where the phase reaches -180
+       degrees, and the gain margin does
    * - psrr_error_db
      - \|model_psrr_1mhz_db - transistor_psrr_1mhz_db\| at 10 mA, row model_psrr
    * - model_held_drop_mv
      - The held-gate drop of the step (module step), printed beside model_droop_mv, no row
 
-The figures below come from ``signoff sim signoff/atarail.toml model --corner
-tt -j 2``, then ``--corner ss`` and ``--corner ff``, on commit 2e36b44, the
-model against the extracted core, with the enable, bias, divider and bleed as
-schematics. A first run on the tree of commit 0d3b8d9 gave the same figures
-to the printed digits.
+The figures below come from the model bench in the CI run of commit 85596b2
+(``bash .ci/run`` in a fresh clone), the model against the extracted core,
+with the enable, bias, divider, bleed and the charge-pump output as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +162,11 @@ to the printed digits.
      -
    * - Droop (mV)
      - 135.42
-     - 135.40
-     - 111.51
+     - 135.33
+     - 111.52
      - 113.99
      - 154.92
-     - 154.00
+     - 153.79
    * - Held-gate drop (mV)
      - 127.19
      -
@@ -173,52 +176,70 @@ to the printed digits.
      -
    * - Recovery (us)
      - 0.342
-     - 0.339
+     - 0.342
      - 0.407
-     - 0.415
+     - 0.418
      - 0.277
-     - 0.270
+     - 0.274
    * - Phase margin where the
        difference is largest (deg)
      - 79.10 at 2 mA
-     - 77.65
+     - 78.23
      - 78.30 at 0.5 mA
-     - 76.91
+     - 77.36
      - 77.09 at 2 mA
-     - 75.52
+     - 76.29
+   * - Gain margin, 10 mA (dB)
+     - 29.15
+     - 29.32
+     - 31.05
+     - 31.06
+     - 27.19
+     - 27.58
    * - Supply rejection, 1 MHz,
        10 mA (dB)
-     - 54.53
-     - 54.30
-     - 56.22
-     - 55.74
-     - 54.68
-     - 54.53
+     - 50.42
+     - 50.21
+     - 52.98
+     - 52.25
+     - 49.16
+     - 49.47
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 20 16 16 16 16 16
 
    * - Corner
      - droop_error_pct (at most 15)
      - recovery_error_pct (at most 15)
      - pm_error_deg (at most 5)
+     - gm_error_db (at most 2)
      - psrr_error_db (at most 2)
    * - tt
-     - 0.02
-     - 0.91
-     - 1.44
-     - 0.23
+     - 0.07
+     - 0.08
+     - 0.87
+     - 0.16
+     - 0.21
    * - ss
      - 2.17
-     - 2.01
-     - 1.39
-     - 0.48
+     - 2.65
+     - 0.94
+     - 0.01
+     - 0.73
    * - ff
-     - 0.60
-     - 2.58
-     - 1.57
-     - 0.16
+     - 0.73
+     - 1.07
+     - 0.80
+     - 0.39
+     - 0.31
+
+The transistors' 1 MHz rejection at 10 mA is 4 to 5 dB under the figures of
+the run before the charge-pump output (54.3 dB at tt), because the main
+output now shares its rail with the charge pump and its reference with the
+vref filter. The model bench's core deck runs the charge-pump output in its
+own loop on the core's rail and the model takes the filter in the
+reference's impedance, so both sides moved together.
 
 The model's droop is within 2.5 mV of the transistors'. On commit 6378202,
 before the power-down, it was 1.6 to 3.7 mV under them, and a review put
@@ -233,10 +254,10 @@ and so the conservative figure for the droop row.
 The held-gate drop is 94 % of the droop at every corner (127.2 of 135.4 mV
 at tt, 105.0 of 111.5 mV at ss, 145.1 of 154.9 mV at ff), so the droop says
 little about the loop, which is why a review (Design review of the plan,
-finding 12) asked for the other three rows. The recovery, the phase margin
+finding 12) asked for the other rows. The recovery, the phase margin
 and the supply rejection are set by the amplifier, its pole and the gate
-capacitor. With the block files of the tt run above, changing the model alone
-gives:
+capacitor. With the block files of a tt run of the model bench on commit
+2e36b44, before the charge-pump output, changing the model alone gave:
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +295,12 @@ gives:
      - 9.5
 
 The droop row passes every one of these, and each of the new rows misses
-every one.
+every one. A later review changed the amplifier's second pole alone, by
+0.4 to 10 times, on the block files of a tt run of commit 6cc381b: droop,
+recovery, phase margin and rejection all stayed inside their rows, and the
+gain margin moved from 29.15 dB to 25.68 dB at half the pole and 32.61 dB at
+twice it, against the loop bench's 28.55 dB. The model_gain_margin row was
+added for it.
 
 Records at tt
 -------------
