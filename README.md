@@ -60,90 +60,124 @@ vref ──► cref (20 pF to vss)
 
 ## Results
 
-The figures below come from `bash .ci/run` in a fresh clone of commit 4d5c826
-with an empty HOME, on 2026-12-25, which ran `signoff run` on
-signoff/atarail.toml and signoff/atarail_core.toml and took 17 min 6 s on 8
-cores. Both configurations ended SIGNOFF PASS.
+The figures below come from `bash .ci/run` in a fresh clone of commit 85596b2
+with an empty HOME, on 2026-12-26, which ran `signoff run` on
+signoff/atarail.toml and signoff/atarail_core.toml. Both configurations ended
+SIGNOFF PASS. The run took 42 min 38 s on 8 cores, over the 25 minutes aimed
+for (see below).
 
 What that pass covers: signoff/atarail_core.toml signs off the drawn core
-(amplifier, head switch, pass arrays, gate capacitor and vcasc filter), its
-DRC, LVS, extraction, offset row and planted layout fault. In every run of
-the whole regulator the core is the netlist extracted from that layout, with
-capacitance only, but the enable, the bias cell, the divider and the bleed
-are their xschem schematics, and the wiring outside the core is estimated:
+(amplifier, head switch, pass arrays, gate capacitor and vcasc filter of the
+main output), its DRC, LVS, extraction, offset row and planted layout fault.
+In every run of the whole regulator the main core is the netlist extracted
+from that layout, with capacitance only, but the enable, the bias cell, the
+divider, the bleed, the vref filter and the whole charge-pump output are
+their xschem schematics, and the wiring outside the core is estimated:
 netlist/atarail.spice adds 0.28 ohm from the vdd pin to the cascode drains
 (the core's hand figure) and 0.31 ohm from the follower to the vout pin (a
-trial extraction of the core with wire resistance, above the hand figure of
-0.22 ohm).
-signoff labels these rows "met on the schematic" because those four cells and
-the top level have no layout. The regulator as a whole is not drawn, so its
-pass is not a sign-off of a drawn regulator.
+trial extraction of the core with wire resistance), and 1.1 and 1.2 ohm for
+the charge pump's straps (a quarter of the main width). signoff labels these
+rows "met on the schematic" because those cells and the top level have no
+layout. The regulator as a whole is not drawn, so its pass is not a sign-off
+of a drawn regulator.
 
 Each row runs at tt, ss and ff, over 3.0 and 3.6 V and -40 and 85 C, except
 quiescent (tt only), quiescent_nominal (tt, 3.3 V, 27 C), function_typical (tt
 at -40, 27 and 85 C), headroom (3.0 V), startup_windup (ff, 3.6 V), off_current
 (tt, 27 C, 3.6 V) and off_current_hot (ff, 85 C, 3.6 V). The benches with a
-load current run at 0.5 and 10 mA. The worst value is given with the place
-where it fell. The model_droop row compares the loop model with the
-transistors at tt, ss and ff, each at its own supply and temperature, and its
-figure is the model's droop error. The model's other figures are in
-doc/model.rst and the datasheet.
+load current run at 0.5 and 10 mA on vout, with vcp at 0.5 and 2 mA. The worst
+value is given with the place where it fell. The model rows compare the loop
+model with the transistors at tt, ss and ff, each at its own supply and
+temperature; the model's own figures are in doc/model.rst and the datasheet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| accuracy | -1.5 to 1.5 % | -0.223 % (range -0.223 to +0.187) | ss, -40 C, 3.0 V, mismatch sample 7 of 20 | met, extracted core |
-| droop | at most 250 mV | 172.0 mV | ss, 85 C, 3.0 V | met, extracted core |
-| phase_margin | at least 50 deg | 70.1 deg | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
-| psrr (1 MHz) | at least 30 dB | 45.7 dB | ss, -40 C, 3.6 V | met, extracted core |
-| psrr_10mhz (stretch) | at least 30 dB | 33.5 dB | ff, 85 C, 3.0 V | met, extracted core |
-| quiescent | at most 300 uA | 230.6 uA (range 158.6 to 230.6) | tt, 85 C, 3.6 V | met, extracted core |
-| quiescent_nominal (stretch) | at most 210 uA | 198.7 uA | tt, 3.3 V, 27 C | met, extracted core |
-| quiescent_corners (stretch) | at most 300 uA | 270.4 uA (range 140.0 to 270.4) | ff, 85 C, 3.6 V | met, extracted core |
+| accuracy | -1.5 to 1.5 % | +0.185 % (range -0.161 to +0.185) | ss, -40 C, 3.6 V, mismatch sample 14 of 20 | met, extracted core |
+| droop | at most 250 mV | 171.9 mV | ss, 85 C, 3.0 V | met, extracted core |
+| phase_margin | at least 50 deg | 70.9 deg | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| psrr (1 MHz) | at least 30 dB | 43.9 dB | ss, -40 C, 3.6 V | met, extracted core |
+| psrr_10mhz (stretch) | at least 30 dB | 34.4 dB | ff, 85 C, 3.0 V | met, extracted core |
+| quiescent (both outputs) | at most 300 uA | 293.4 uA (range 205.4 to 293.4) | tt, 85 C, 3.6 V | met, extracted core |
+| quiescent_nominal (stretch) | at most 255 uA | 254.5 uA | tt, 3.3 V, 27 C | met, extracted core |
+| quiescent_corners (stretch) | at most 300 uA | 344.0 uA (range 181.5 to 344.0) | ff, 85 C, 3.6 V | missed, listed as open |
 | startup_time | at most 20 us | 12.07 us | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
-| startup_overshoot | at most 5 % | 0.54 % | ss, -40 C, 3.0 V, 10 mA | met, extracted core |
-| noise | at most 150 uVrms | 50.4 uVrms | ss, 85 C, 3.6 V, 0.5 mA | met, extracted core |
-| function_typical | at most 1.5 % | 0.0051 % | tt, -40 C | met, extracted core |
+| startup_overshoot | at most 5 % | 0.59 % | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| noise | at most 150 uVrms | 50.3 uVrms | ss, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| function_typical | at most 1.5 % | 0.0050 % | tt, -40 C | met, extracted core |
 | function | at most 1.5 % | 0.0103 % | ss, -40 C, 3.0 V | met, extracted core |
-| headroom | at least 0 mV | 626 mV | ss, 85 C, 3.0 V | met, extracted core |
+| headroom | at least 0 mV | 618.5 mV | ss, 85 C, 3.0 V | met, extracted core |
 | bias_startup | at most 2 us | 0 us | every corner and ramp | met, schematic bias cell and enable with schematic loads |
-| model_droop | at most 15 % | 2.17 % (range 0.02 to 2.17) | ss, 3.0 V, -40 C | met, model against the extracted core |
-| release (stretch) | at most 250 mV | 163.7 mV | ss, 85 C, 3.0 V | met, extracted core |
-| peak (stretch) | at most 1.95 V | 1.964 V | ss, 85 C, 3.0 V | missed, listed as open |
-| startup_windup | at most 5 % | 0.23 % | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
-| wake_time | at most 10 us | 4.58 us (range 1.73 to 4.58) | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
-| wake_overshoot | at most 5 % | 0.35 % | ss, -40 C, 3.0 V, 10 mA | met, extracted core |
-| wake_vds | at most 3.3 V | 2.23 V | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| model_droop | at most 15 % | 2.17 % (range 0.07 to 2.17) | ss, 3.0 V, -40 C | met, model against the extracted core |
+| model_phase_margin | at most 5 deg | 0.94 deg | ss, 0.5 mA | met, model against the extracted core |
+| model_gain_margin | at most 2 dB | 0.39 dB | ff, 10 mA | met, model against the extracted core |
+| model_psrr | at most 2 dB | 0.73 dB | ss, 10 mA | met, model against the extracted core |
+| model_recovery | at most 15 % | 2.65 % | ss | met, model against the extracted core |
+| release (stretch) | at most 250 mV | 163.4 mV | ss, 85 C, 3.0 V | met, extracted core |
+| peak (stretch) | at most 1.95 V | 1.963 V | ss, 85 C, 3.0 V | missed, listed as open |
+| startup_windup | at most 5 % | 0.59 % | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| wake_time | at most 10 us | 4.58 us (range 1.72 to 4.58) | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
+| wake_overshoot | at most 5 % | 0.45 % | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| wake_vds (both outputs) | at most 3.3 V | 2.35 V | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
 | rewake | at most 10 us | 4.51 us | ss, 85 C, 3.0 V, 10 mA | met, extracted core |
-| rewake_vds | at most 3.3 V | 2.34 V | ff, -40 C, 3.6 V, 0.5 mA | met, extracted core |
-| off_current | at most 1 uA | 0.0425 uA | tt, 27 C, 3.6 V | met, extracted core |
-| off_current_hot (stretch) | at most 1 uA | 0.0527 uA | ff, 85 C, 3.6 V | met, extracted core |
+| rewake_vds (both outputs) | at most 3.3 V | 2.35 V | ff, 85 C, 3.6 V, 0.5 mA | met, extracted core |
+| off_current | at most 1 uA | 0.0813 uA | tt, 27 C, 3.6 V | met, extracted core |
+| off_current_hot (stretch) | at most 1 uA | 0.0992 uA | ff, 85 C, 3.6 V | met, extracted core |
 | off_output | at most 0.1 V | 8.8 mV | ss, 85 C, 3.6 V, dvdd absent | met, extracted core |
 | off_dvdd_loss | at most 0.1 V | 20.7 mV | ss, 85 C, 3.0 V | met, extracted core |
-| offset (atarail_core.toml) | -5 to 5 mV | +2.42 mV (range -2.29 to +2.42) | ff, mismatch sample 17 of 20 | met, extracted core |
+| crosstalk | at most 2 mV | 0.41 mV | ss, -40 C, 3.0 V | met, extracted core, schematic charge pump |
+| cp_accuracy | -1.5 to 1.5 % | +0.229 % (range -0.104 to +0.229) | ss, 85 C, 3.6 V, mismatch sample 14 of 20 | met, schematic charge pump |
+| cp_droop | at most 100 mV | 83.2 mV | ss, 85 C, 3.0 V | met, schematic charge pump |
+| cp_phase_margin | at least 50 deg | 81.7 deg | ff, 85 C, 3.6 V, 0.5 mA | met, schematic charge pump |
+| cp_psrr (1 MHz) | at least 30 dB | 41.3 dB | ff, 85 C, 3.0 V | met, schematic charge pump |
+| cp_noise | at most 60 uVrms | 50.8 uVrms | tt, 85 C, 3.6 V, 0.5 mA | met, schematic charge pump |
+| cp_startup_time | at most 20 us | 16.35 us | ss, -40 C, 3.0 V, 2 mA | met, schematic charge pump |
+| cp_startup_overshoot | at most 5 % | 0.09 % | ff, -40 C, 3.0 V, 2 mA | met, schematic charge pump |
+| cp_wake_time | at most 10 us | 8.15 us (range 3.51 to 8.15) | ss, -40 C, 3.0 V, 2 mA | met, schematic charge pump |
+| cp_wake_overshoot | at most 5 % | 0.06 % | ff, -40 C, 3.0 V, 2 mA | met, schematic charge pump |
+| cp_rewake | at most 10 us | 8.11 us | ss, -40 C, 3.0 V, 2 mA | met, schematic charge pump |
+| cp_off_output | at most 0.1 V | 2.0 mV | ss, 85 C, 3.6 V, dvdd absent | met, schematic charge pump |
+| cp_off_dvdd_loss | at most 0.1 V | 0.53 mV | ss, 85 C, 3.0 V | met, schematic charge pump |
+| offset (atarail_core.toml) | -5 to 5 mV | -1.87 mV (range -1.87 to +1.81) | ss, mismatch sample 20 of 20 | met, extracted core |
 
-Before the power-down the quiescent current at tt, 3.6 V, 85 C was 297.8 uA
-(Design review of the plan, finding 13). With the bleed at 1:10 and the
-divider in 60 kohm units it is 230.6 uA, the enable's own draw included:
-on its block bench with the schematic, run by hand at ff, 85 C, 3.6 V with
-dvdd at 1.98 V on commit 6520fa5, it takes 1.0 uA from vdd and 0.65 uA from
-the en driver into the pull-down while on. The currents
-that need no constant gm (bleed, vcasc filter) keep the bias cell's
-temperature coefficient: the 210 and 245 uA targets were met without a
-change there.
+The rows of the charge-pump output run on its schematics inside the same
+regulator runs, whose main core is extracted.
+
+The current of each part, from the quiescent bench of the same run (both
+outputs at 0.5 mA; each amplifier's line includes its vcasc filter):
+
+| Part | tt, 3.3 V, 27 C | tt, 3.6 V, 85 C |
+|---|---|---|
+| bias cell and enable | 31.2 uA | 36.1 uA |
+| main amplifier and vcasc filter | 111.0 uA | 130.3 uA |
+| main divider | 10.1 uA | 9.7 uA |
+| main bleed | 50.3 uA | 58.7 uA |
+| charge-pump amplifier and vcasc filter | 30.0 uA | 35.1 uA |
+| charge-pump divider | 10.1 uA | 9.7 uA |
+| charge-pump bleed | 12.0 uA | 13.7 uA |
+| total | 254.5 uA | 293.4 uA |
 
 The drawn core passes DRC in KLayout's deck and Magic's full rules and matches
 its schematic in LVS in the same run. The planted fault open_startup, which
 disconnects the reference's start-up device, is caught by bias_startup. The
-planted fault bleed_ratio, the bleed mirror typed 1:40, is caught by quiescent
-(430.9 uA at tt, 85 C, 3.6 V). The planted fault startup_kick, the
-reference's start-up device sized for a supply ramp (2/1 um in place of
-0.42/10 um), is caught by wake_overshoot (23.2 % at ff, 85 C, 3.0 V, 10 mA;
-17 of 24 runs above 5 %). The planted layout fault swapped_pair, which
-cross-connects one finger pair of the input pair's drains, is caught by LVS.
-Everything still open is listed in signoff/pending: the peak stretch row, and
-four budget targets missed at the corner crossings (doc/crossings.rst), which
-CI does not run; `make crossings` on commit 9aeae77, with the power-down in
-every netlist, missed the same four and met the other 17 rows.
+planted fault bleed_ratio, the bleed mirror typed 1:40 (in both outputs'
+bleeds, which share the cell), is caught by quiescent (541.1 uA at tt, 85 C,
+3.6 V). The planted fault startup_kick, the reference's start-up device sized
+for a supply ramp, is caught by wake_overshoot (23.6 % at ff, 85 C, 3.0 V,
+10 mA; 17 of 24 runs above 5 %). The planted fault cp_cascode_gate, the charge
+pump's vcasc port tied to its own supply, is caught by cp_psrr (23.9 dB at ss,
+85 C, 3.0 V; 9 of 12 runs under 30 dB). The planted layout fault swapped_pair,
+which cross-connects one finger pair of the input pair's drains, is caught by
+LVS.
+
+The run took 42 min 38 s, against 17 min before the charge-pump output. The
+regulator's circuit is about twice the size, and every operating point in
+this simulator mode needs true gmin stepping; the headroom and accuracy
+benches now read transients in place of DC sweeps, which took a first run on
+commit 901fa14 from 55 min 54 s down to this one (doc/failures.rst). The
+25 minutes asked of CI are not met, and the item stays in signoff/pending.
+Everything else still open is there too: the peak and quiescent_corners
+stretch rows, and four budget targets missed at the corner crossings
+(doc/crossings.rst), which CI does not run.
 
 ## Using it
 
@@ -347,17 +381,17 @@ model's equations and its agreement with the transistors are in doc/model.rst.
 
 ## Documents
 
-doc/design_review.rst keeps the review of the plan and the test that covers
-each finding. doc/failures.rst keeps the design failures met on the way.
-doc/schematic_redraw.rst records the check that the wired schematics netlist
-to the same devices as the typed-out ones they replaced. doc/crossings.rst
-records the run at the corner crossings and the rows it missed, on the
-power-down design; the enable and the new switches have no rows of their own
-there.
-doc/supply_rejection.rst records how the 1 MHz figure was raised before the
-core was drawn.
-doc/model.rst describes the loop model and sets its figures beside the
-transistors' at tt. doc/datasheet.rst is the datasheet for integrators, with the pins, the
-power-down and the layout. Its characteristics table and plots are made by
-doc/datasheet.py from the run folder of signoff/atarail.toml in the CI run
-above.
+doc/design_review.rst keeps the reviews of the plan and of the built
+design, and the test that covers each finding. doc/failures.rst keeps the
+design failures met on the way. doc/schematic_redraw.rst records the check
+that the wired schematics netlist to the same devices as the typed-out ones
+they replaced. doc/crossings.rst records the run at the corner crossings and
+the rows it missed, on the power-down design, and a later run of the
+charge-pump output's step, loop and rejection there; the enable and the
+switches have no rows of their own there. doc/supply_rejection.rst records
+how the 1 MHz figure was raised before the core was drawn. doc/model.rst
+describes the loop model and sets its figures beside the transistors' at
+each corner. doc/datasheet.rst is the datasheet for integrators, with the
+pins, both outputs, the power-down, the current budget and the layout. Its
+characteristics table, budget and plots are made by doc/datasheet.py from the
+run folder of signoff/atarail.toml in the CI run above.
