@@ -59,15 +59,21 @@ def quiet_wave(time, moves, level=1.8, ramp=0.0):
 
 # Transient
 
+def step_wave(step_on, step_off, end, offset_low, offset_high, droop, release):
+    """1.8 V with its level offsets, a 0.2 us half-sine droop at step_on and release bump at step_off."""
+    time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    wave = np.full_like(time, 1.8 * (1 + offset_low))
+    high_load = (time > step_on) & (time <= step_off)
+    wave[high_load] = 1.8 * (1 + offset_high)
+    dip = (time > step_on) & (time < step_on + 0.2e-6)
+    wave[dip] -= droop * np.sin(np.pi * (time[dip] - step_on) / 0.2e-6)
+    bump = (time > step_off) & (time < step_off + 0.2e-6)
+    wave[bump] += release * np.sin(np.pi * (time[bump] - step_off) / 0.2e-6)
+    return time, wave
+
+
 def transient_wave(offset_low=0.0, offset_high=0.0, droop=0.12, release=0.08):
-    time = np.linspace(0, 50e-6, 50001)
-    vout = np.full_like(time, 1.8 * (1 + offset_low))
-    high_load = (time > 30e-6) & (time <= 40e-6)
-    vout[high_load] = 1.8 * (1 + offset_high)
-    dip = (time > 30e-6) & (time < 30.2e-6)
-    vout[dip] -= droop * np.sin(np.pi * (time[dip] - 30e-6) / 0.2e-6)
-    bump = (time > 40e-6) & (time < 40.2e-6)
-    vout[bump] += release * np.sin(np.pi * (time[bump] - 40e-6) / 0.2e-6)
+    time, vout = step_wave(30e-6, 40e-6, 50e-6, offset_low, offset_high, droop, release)
     vout[time < 10e-6] = 1.8 * time[time < 10e-6] / 10e-6
     return time, vout, np.full_like(time, 1.2)
 
@@ -133,14 +139,7 @@ def test_transient_bench_needs_vcp(tmp_path, capsys):
 
 def cp_step_wave(offset_low=0.0, offset_high=0.0, droop=0.06, release=0.04):
     """vcp from the operating point: 0.5 to 2 mA at 5 us and back at 12 us, to 20 us."""
-    time = np.linspace(0, 20e-6, 20001)
-    vcp = np.full_like(time, 1.8 * (1 + offset_low))
-    high_load = (time > 5e-6) & (time <= 12e-6)
-    vcp[high_load] = 1.8 * (1 + offset_high)
-    dip = (time > 5e-6) & (time < 5.2e-6)
-    vcp[dip] -= droop * np.sin(np.pi * (time[dip] - 5e-6) / 0.2e-6)
-    bump = (time > 12e-6) & (time < 12.2e-6)
-    vcp[bump] += release * np.sin(np.pi * (time[bump] - 12e-6) / 0.2e-6)
+    time, vcp = step_wave(5e-6, 12e-6, 20e-6, offset_low, offset_high, droop, release)
     return time, vcp, np.full_like(time, 1.2)
 
 
