@@ -52,7 +52,7 @@ build/netlist/atarail_bias_open.spice: build/netlist/atarail_bias.spice
 	@test $$(grep -c ' pb_gate' $@) -eq 2 || { echo "MP1's gate was not opened in $@"; rm -f $@; exit 1; }
 
 # Transient bench at tt, 27 C: start-up, load step and release
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/atarail.toml transient --corner tt
 
 test:

@@ -183,7 +183,7 @@ stretch rows, and four budget targets missed at the corner crossings
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the cells and runs the transient bench at tt, 27 C (start-up, 0.5 to 10 mA step and release), printing its figures |
+| `make sim` | Netlists the cells, draws the core and runs the transient bench at tt, 27 C (start-up, 0.5 to 10 mA step and release, with vcp held at 2 mA), printing its figures |
 | `make layout` | Draws the core with Magic into build/gds/atarail_core.gds |
 | `make picture` | Redraws doc/atarail_core.png from the drawn core with KLayout |
 | `make check` | The test command: netlists, the layout, the post script's tests, then `signoff run` on every configuration in signoff/ |
