@@ -1,7 +1,7 @@
 Atarail datasheet
 =================
 
-.. |run| replace:: signoff run signoff/atarail.toml on commit 4d5c826
+.. |run| replace:: signoff run signoff/atarail.toml on commit 85596b2
 
 Atarail is a capless linear regulator with two 1.8 V outputs for a SKY130
 radio transceiver. The main output, vout, supplies the LO divider and
@@ -11,10 +11,8 @@ divider's load steps don't reach it. Atarail takes the 3.0 to 3.6 V chip rail
 and needs no external capacitor. Every measured figure in this datasheet, in
 the text, the tables and the plots, comes from |run|, with the main core
 extracted from its layout and the rest of the regulator from its schematics,
-unless the text says otherwise. |run| was made before the charge-pump output
-and the reference capacitor were added, so its figures are those of the main
-output alone, and the charge-pump output has no measured figure here yet.
-Figures from the loop model say so, and figures worked out by hand say so too.
+unless the text says otherwise. Figures from the loop model say so, and
+figures worked out by hand say so too.
 
 The main output is the source of a native NMOS follower (nfet_03v3_nvt). When
 the load steps, the follower's 1/gm answers within nanoseconds while its gate
@@ -211,42 +209,56 @@ cell alone with the enable and the schematics of its loads, and says
 the transistors at the same corner, and their Source column says "model
 against the extracted core".
 
+The accuracy rows take each output's light end from the operating point and
+its heavy end from the last microsecond of a 14 us transient, in which both
+loads rise together from 2 to 2.5 us. The headroom bench holds vout at 10 mA
+and vcp at 2 mA on a 3.0 V rail and ramps vref from 1.2 to 1.8 V over 240 us.
+The headroom row is how far 1.5 times vref has risen above 1.8 V when vout
+falls 0.5% short of it.
+
 .. include:: characteristics.rst
 
-The peak output misses its stretch row by 14 mV at ss, 85 C, 3.0 V (see
-`Release overshoot and peak`_).
+Two stretch rows are missed. The peak output reaches 1.963 V at ss, 85 C,
+3.0 V, 13 mV above its 1.95 V (see `Release overshoot and peak`_). The
+quiescent current reaches 344.0 uA at ff, 85 C, 3.6 V against the stretch
+row's 300 uA, while the quiescent row, which is at tt, stays at 293.4 uA or
+less. Every part of the budget below except the dividers draws more at 85 C,
+and the ff corner adds to that.
 
 Current budget
 ~~~~~~~~~~~~~~
 
 The quiescent row gives the current of both outputs at tt over supply and
 temperature, and the quiescent_corners row gives it at every corner. The
-highest figure of quiescent_corners is the one to budget. The table below
-splits the current into its parts.
+highest figure of quiescent_corners, 344.0 uA at ff, 85 C, 3.6 V, is the one
+to budget. The table below splits the current at tt into its parts.
 
 .. include:: current_budget.rst
 
 Loop model figures
 ~~~~~~~~~~~~~~~~~~
 
-The bench model of the same run gives the loop model's figures for the main
-output at each corner, at the corner's own supply and temperature. The model
-is fed by block runs of the extracted core with the bias cell, divider and
-bleed as schematics, and the bench model now runs the charge-pump output in
-its own loop beside the core in those runs. Phase margin is the least over
-0.5, 2 and 10 mA, supply rejection is at 10 mA and noise at 0.5 mA, 10 Hz to
-1 MHz, with the reference left out.
+The bench model of |run| gives the loop model's figures for the main output at
+each corner, at the corner's own supply and temperature. The model is fed by
+block runs of the extracted core with the bias cell, divider and bleed as
+schematics, and the charge-pump output runs in its own loop beside the core in
+those runs. Phase margin is the least over 0.5, 2 and 10 mA, with the
+unity-gain frequency at the same load. Supply rejection is at 10 mA, and noise
+is at 0.5 mA from 10 Hz to 1 MHz with the reference left out.
 
-The bench model also runs the transient, loop and psrr benches on the
-transistors at its corner, and five rows hold the model to them. These are
-model_droop for the droop, model_recovery for the recovery after the step,
-model_phase_margin for the phase margin at 0.5, 2 and 10 mA,
-model_gain_margin for the gain margin at 10 mA and model_psrr for the 1 MHz
-rejection at 10 mA.
+At each corner the bench model also runs the transient, loop and psrr benches
+on the transistors, and the transistors' figures in the table come from those
+runs. The model_droop, model_recovery, model_gain_margin and model_psrr rows
+hold the model to the same figures. The model_phase_margin row takes the
+largest difference over the three loads, which need not be at the load of the
+least margin. No row holds the release, the unity-gain frequency or the noise
+to the transistors. The transistors' release, least phase margin and
+unity-gain frequency were read from the bench model's runs afterwards with the
+figure code of bench/post.py.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 40 15 15 15 15
 
    * - Model figure
      - tt, 3.3 V, 27 C
@@ -258,35 +270,70 @@ rejection at 10 mA.
      - 111.5
      - 154.9
      - mV
-   * - Transistors' droop, same bench
-     - 135.4
+   * - Transistors' droop
+     - 135.3
      - 114.0
-     - 154.0
+     - 153.8
      - mV
    * - Release, 10 to 0.5 mA
-     - 126.7
+     - 126.6
      - 107.2
      - 141.2
      - mV
-   * - Transistors' release, same bench
-     - 127.8
-     - 109.4
-     - 142.0
+   * - Transistors' release
+     - 127.4
+     - 109.2
+     - 141.4
      - mV
-   * - Phase margin
+   * - Recovery to within 10 mV after the step
+     - 0.342
+     - 0.407
+     - 0.277
+     - us
+   * - Transistors' recovery
+     - 0.342
+     - 0.418
+     - 0.274
+     - us
+   * - Phase margin, least over the loads
      - 75.3
      - 78.3
      - 71.7
      - deg
-   * - Unity-gain frequency
+   * - Transistors' phase margin, least over the loads
+     - 74.4
+     - 77.4
+     - 70.9
+     - deg
+   * - Unity-gain frequency at that load
      - 1.15
      - 0.93
      - 1.42
      - MHz
-   * - Supply rejection at 1 MHz
-     - 54.5
-     - 56.2
-     - 54.7
+   * - Transistors' unity-gain frequency
+     - 1.13
+     - 0.92
+     - 1.41
+     - MHz
+   * - Gain margin at 10 mA
+     - 29.2
+     - 31.0
+     - 27.2
+     - dB
+   * - Transistors' gain margin at 10 mA
+     - 29.3
+     - 31.1
+     - 27.6
+     - dB
+   * - Supply rejection at 1 MHz, 10 mA
+     - 50.4
+     - 53.0
+     - 49.2
+     - dB
+   * - Transistors' supply rejection
+     - 50.2
+     - 52.2
+     - 49.5
      - dB
    * - Output noise
      - 44.2
@@ -304,14 +351,13 @@ rejection at 10 mA.
      - 0.011
      - mV/V
    * - Output error sigma from mismatch
-     - 0.081
-     - 0.082
-     - 0.081
+     - 0.094
+     - 0.095
+     - 0.094
      - \%
 
-The transistors' release is from the same transient runs of the bench model,
-read afterwards with its own figure code. The model's equations and its
-agreement with the transistors are described in Loop model.
+The model's equations and its agreement with the transistors are described in
+Loop model.
 
 Typical performance
 -------------------
@@ -325,7 +371,7 @@ bench model left in the same run.
 .. figure:: atarail_load_step.png
 
    vout on the 0.5 to 10 mA load step at 30 us and its release at 40 us,
-   with 10 ns edges, 200 pF via 1 ohm at vout and vcp held at 0.5 mA. The
+   with 10 ns edges, 200 pF via 1 ohm at vout and vcp held at 2 mA. The
    runs are tt at 3.3 V and 27 C and the run with the largest droop, with the
    model at tt dashed. Extracted core and model, |run|.
 
@@ -376,14 +422,22 @@ On a main load step the main input pair throws charge onto vref, and the
 charge pump's amplifier, whose input pair sits on the same vref, would
 integrate it into vcp. The 19.7 pF of atarail_cref spreads that charge over a
 few hundred nanoseconds, within which the main loop takes it back. The
-crosstalk row holds the largest move of vcp, loaded with 0.5 mA, from its
-level just before the main output's 0.5 to 10 mA step, over that step and
-its release (30 to 50 us of the transient bench).
+crosstalk row holds the largest move of vcp, loaded with 2 mA, from its level
+just before the main output's 0.5 to 10 mA step, over that step and its
+release (30 to 50 us of the transient bench).
+
+vcp is still settling from the supply ramp when the step comes, and the row
+takes that slow tail in with the kicks at the edges. At ss, -40 C, 3.0 V,
+where the row is largest, vcp falls by 1.0 mV from 20 to 30 us and by another
+0.40 mV from 30 to 50 us, so the 0.41 mV there is mostly the tail. Taken from
+vcp's level just before each edge, the kick is at most 0.34 mV on the step
+and 0.46 mV on the release, both at ff, 85 C, 3.0 V. These two figures were
+read from the waveforms of the same transient runs.
 
 .. figure:: atarail_crosstalk.png
 
    vout on its 0.5 to 10 mA step at 30 us and its release at 40 us (top),
-   and the move of vcp, held at 0.5 mA, from its level before the step
+   and the move of vcp, held at 2 mA, from its level before the step
    (bottom). The runs are tt at 3.3 V and 27 C and the run with the largest
    crosstalk, shown once where they are the same run. The dotted lines are
    the crosstalk row's limit. Extracted core and schematic charge pump,
@@ -391,9 +445,11 @@ its release (30 to 50 us of the transient bench).
 
 The cp_step bench steps vcp from 0.5 to 2 mA at 5 us and back at 12 us, with
 10 ns edges and vout held at 0.5 mA. The cp_droop row holds the droop. The
-bench also prints the rise of vcp on the release and its peak (cp_release_mv
-and cp_peak_v), and the largest move of vout over the step and the release
-(vout_move_mv), and no row holds these three.
+bench also prints three figures that no row holds. On the release vcp rises
+by 45.9 to 82.1 mV (cp_release_mv) and peaks at 1.882 V at most (cp_peak_v,
+ss, 85 C, 3.0 V), below the 1.95 V of the main output's peak row. vout moves
+by 0.14 to 0.34 mV over the step and the release (vout_move_mv, largest at
+ff, 85 C, 3.0 V).
 
 .. figure:: atarail_cp_step.png
 
@@ -401,6 +457,11 @@ and cp_peak_v), and the largest move of vout over the step and the release
    via 1 ohm at vcp and vout held at 0.5 mA. The runs are the tt run with the
    largest droop and the run with the largest droop of all, shown once where
    they are the same run. Extracted core and schematic charge pump, |run|.
+
+The headroom bench prints the charge pump's margin beside the main one
+(cp_margin_mv), and no row holds it. With vcp at 2 mA on a 3.0 V rail it is
+733 to 899 mV, least at ss, -40 C. At ff, 85 C vcp had not dropped out when
+vref reached 1.8 V, so its 899 mV there is a lower bound.
 
 Power-down
 ----------
@@ -433,26 +494,25 @@ output has its own row.
    settles last and the slowest run of all, into a resistive load. Extracted
    core, |run|.
 
-Over tt, ss and ff, 3.0 and 3.6 V, -40 and 85 C and 0.5 and 10 mA, the
-wake-up takes 1.73 to 4.58 us (slowest at ss, 85 C, 3.0 V, 10 mA) with at
-most 0.35% overshoot, and a wake whose en falls for 1 us in its middle
-settles 4.51 us after en's last rise at worst. No native device sees more
-than 2.34 V from drain to source on these wakes. With en low the regulator
-draws 0.042 uA from vdd, dvdd and the en driver together at tt, 27 C, 3.6 V
-and 0.053 uA at ff, 85 C, 3.6 V, the 100 kohm load's share included. vout
-stays under 8.8 mV through a 10 us supply ramp with en low, and falls to
-20.7 mV or less within 30 us when dvdd is lost while en is driven high. These
-rows are in the table above, and all of them are from |run|.
+vcp wakes more slowly than vout. Its slowest wake takes 8.15 us, at ss,
+-40 C, 3.0 V with vcp at 2 mA, and after an en that fell for 1 us in the
+middle of a wake it settles 8.11 us after en's last rise. vout's slowest are
+4.58 and 4.51 us, at ss, 85 C, 3.0 V and 10 mA. No native device of either
+output sees more than 2.35 V from drain to source on these wakes. With en low
+the regulator draws 0.081 uA from vdd, dvdd and the en driver together at tt,
+27 C, 3.6 V and 0.099 uA at ff, 85 C, 3.6 V, including the current of the
+100 kohm on each output. The table above holds these rows and the levels of
+both outputs while off.
 
 If the load side holds vout up after en falls, the off regulator sinks 62 to
 105 uA from it at 1.745 V, mostly through the vout pull-down, whose gate is
-then at the rail, and 9.7 uA through the divider (schematic
-runs in the review of the power-down circuit, Design review). The natives
-then see 3.1 to 3.16 V from gate to drain. On a wake at 3.6 V the catch-up
-device's gate is still near vss while its drain is at the rail, 3.5 V from
-gate to drain for about a microsecond. The wake benches print the largest
-gate-to-drain voltage of every native of both pass cells as max_vgd_v, and no
-row holds it.
+then at the rail, and 9.7 uA through the divider (schematic runs in the review
+of the power-down circuit, Design review). The natives then see 3.1 to 3.16 V
+from gate to drain. On a wake at 3.6 V the catch-up device's gate is still
+near vss while its drain is at the rail. The wake benches print the largest
+gate-to-drain voltage of every native of both pass cells as max_vgd_v, which
+no row holds. It reaches 3.58 V on a wake and on a wake with an off pulse
+alike, at ss, -40 C, 3.6 V, 0.5 mA.
 
 Layout
 ------
@@ -472,7 +532,7 @@ drawn yet, so the finished regulator will be larger than the core.
      - From
    * - Size of atarail_core
      - 455.9 x 147.1 um, 67,046 um2
-     - signoff run signoff/atarail_core.toml on commit 4d5c826
+     - signoff run signoff/atarail_core.toml on commit 85596b2
    * - vdd pin to the cascode drains through the head switch's straps
      - 0.28 ohm, which the top level adds as a strap
      - hand figure in layout/atarail_pass.tcl
@@ -547,25 +607,26 @@ make a pole at 0.81 MHz, a time constant of 0.2 us. Above that pole the
 capacitor rather than the source sets the impedance at vref. At 17 MHz, where
 the 10 kohm and the input pair's gate capacitance alone once made a second
 pole of the amplifier (Design failures, Error amplifier), the capacitor is
-about 0.5 kohm. A source impedance much
-higher than 10 kohm lowers the pole and lengthens the time over which the
-charge from a main load step leaves vref, which can raise the crosstalk at
-vcp. No source impedance other than 10 kohm was simulated.
+about 0.5 kohm. A source impedance much higher than 10 kohm lowers the pole
+and lengthens the time over which the charge from a main load step leaves
+vref, which can raise the crosstalk at vcp. No source impedance other than
+10 kohm was simulated.
 
 The noise rows leave the reference out, since the bench holds the source ideal
 and makes the 10 kohm noiseless. Noise on vref reaches each output with the
 gain of 1.5, up to about that output's loop crossover. By hand, the 10 kohm
 alone is 14.1 nV/rtHz at 85 C, and the 19.7 pF rolls it off above 0.81 MHz,
-which leaves about 12 uVrms on vref from 10 Hz to 1 MHz, or about 18 uVrms at
-either output. Added in power to the highest figure of the noise row
-(50.4 uVrms at ss, 85 C, 3.6 V, 0.5 mA), it gives about 53.5 uVrms. The
-reference's own noise comes on top, times 1.5.
+which leaves about 12 uVrms on vref from 10 Hz to 1 MHz, or up to about
+18 uVrms at either output. Added in power to the highest figure of each noise
+row (50.3 uVrms at vout at ss, 85 C, 3.6 V and 50.8 uVrms at vcp at tt, 85 C,
+3.6 V, both at 0.5 mA), it gives about 53.4 and 53.9 uVrms. The reference's
+own noise comes on top, times 1.5.
 
 In the start-up and transient benches the reference already stands at 1.2 V
 on the capacitor when the supply ramp begins. The 0.2 us time constant is
-short against the 10 us ramp, and vout settles 8.6 to 12.1 us after
-the ramp starts. A reference that rises with the supply or after it was not
-simulated, so the start-up rows do not cover that case.
+short against the 10 us ramp, and vout settles 8.6 to 12.1 us and vcp 10.3 to
+16.3 us after the ramp starts. A reference that rises with the supply or after
+it was not simulated, so the start-up rows do not cover that case.
 
 Load decoupling
 ~~~~~~~~~~~~~~~
@@ -574,12 +635,15 @@ Every bench loads vout with 200 pF through 1 ohm and vcp with 100 pF through
 1 ohm, beside the load current (a current sink, or a resistor during
 start-up). The loop bench runs the main loop with its load block at 0.5, 2 and
 10 mA, and the cp_loop bench runs the charge pump's loop at 0.5 and 2 mA with
-vout at 10 mA, at tt, ss and ff, 3.0 and 3.6 V and -40 and 85 C. The main
-loop's phase margin was at least 70.1 degrees and its gain margin, which
-bench/post.py gives beside it, at least 18.6 dB. The load steps in the
-transient and cp_step benches drive the same blocks. No other capacitance,
-ESR or added decoupling at either output was simulated, and this datasheet
-gives no figure for one.
+vout at 10 mA, at tt, ss and ff, 3.0 and 3.6 V and -40 and 85 C. bench/post.py
+gives the gain margin and the unity-gain frequency beside each phase margin,
+and no row holds them. The main loop's gain margin is at least 19.3 dB and its
+unity-gain frequency 0.82 to 1.52 MHz. The charge pump's loop has at least
+26.1 dB of gain margin and crosses over at 0.38 to 0.71 MHz. Both least gain
+margins are at ff, 85 C, 3.6 V, 0.5 mA, where the least phase margins are as
+well. The load steps in the transient and cp_step benches drive the same
+blocks. No other capacitance, ESR or added decoupling at either output was
+simulated, and this datasheet gives no figure for one.
 
 Release overshoot and peak
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -588,15 +652,14 @@ The main follower can source current but can't sink it. When the load falls
 from 10 to 0.5 mA in 10 ns, the gate still holds the voltage for 10 mA, and
 the follower's current charges the 200 pF until the loop lowers the gate.
 Meanwhile only the remaining load, the 50 uA bleed and the divider discharge
-the output. The output rises by 127.8 mV at tt, 3.3 V, 27 C, to 1.928 V (the
-bench model's transient run), and by up to 163.7 mV at ss, 85 C, 3.0 V, where
-it peaks at 1.964 V. The stretch row peak, which holds the output at most
-1.95 V for the load's 1.8 V devices, is missed there by 14 mV and stays open.
-The output is above 1.95 V for about 50 ns and above 1.9 V for about 140 ns
-of that release, and the load sees this peak. Halving the bleed for the
-quiescent budget raised the worst rise from 155.8 to 163.7 mV. The release
-row itself (at most 250 mV) is met. An active pull-down for the release is
-planned beyond the specification.
+the output. The output rises by 127.4 mV at tt, 3.3 V, 27 C, to 1.927 V, and
+by up to 163.4 mV at ss, 85 C, 3.0 V, where it peaks at 1.963 V. The stretch
+row peak, which holds the output at most 1.95 V for the load's 1.8 V devices,
+is missed there by 13 mV and stays open. In that run the output is above
+1.95 V for about 55 ns and above 1.9 V for about 150 ns of the release (read
+from its waveform), and the load sees this peak. The release row itself (at
+most 250 mV) is met. An active pull-down for the release is planned beyond
+the specification.
 
 The charge pump's follower can't sink current either, so vcp rises on its own
 2 to 0.5 mA release in the same way (see `Charge-pump output`_).
