@@ -98,7 +98,7 @@ PARAMETERS = {
     "quiescent_corners": ("both", "Quiescent current", "both outputs at 0.5 mA, bias, bleeds and dividers "
                           "included"),
     "quiescent_nominal": ("both", "Quiescent current", "both outputs at 0.5 mA, against the plan's budget"),
-    "crosstalk": ("vcp", "Crosstalk from vout's load step", "largest move at 0.5 mA while vout steps from "
+    "crosstalk": ("vcp", "Crosstalk from vout's load step", "largest move at 2 mA while vout steps from "
                   "0.5 to 10 mA and back in 10 ns"),
     "cp_accuracy": ("vcp", "Output error from 1.5 vref", "0.5 to 2 mA, untrimmed"),
     "cp_droop": ("vcp", "Load-step droop", "0.5 to 2 mA step in 10 ns, vout at 0.5 mA"),
