@@ -262,7 +262,6 @@ def crosstalk(time, quiet, vref, start, stop):
     return 1000 * float(np.abs(quiet[window_mask(time, start, stop)] - level).max())
 
 
-
 def recovery_figures(time, vout, vref, band=RECOVERY_BAND):
     """Time from the step's start until vout stays within band of its settled level before the release.
 
